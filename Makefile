@@ -1,0 +1,65 @@
+SHELL := /bin/bash
+.SHELLFLAGS := -eo pipefail -c
+
+PYTHON_BASE ?= python3.11
+VENV := .venv
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+export PDK := ihp-sg13g2
+export PDK_ROOT ?= /opt/pdk
+
+DESIGN := design/pa_cell.toml
+CELLS := pa_core spiral_ld
+LAYOUT_SOURCES := $(wildcard src/phoutphase/layout/*.py) src/phoutphase/design.py
+NETLIST_SOURCES := src/phoutphase/params.py src/phoutphase/design.py xschem/xschemrc
+
+.PHONY: design test venv layout netlist extract signoff check-guard clean
+
+design: signoff
+
+# PYTHON ENVIRONMENT
+$(VENV)/.installed: pyproject.toml
+	test -x $(VENV)/bin/python || $(PYTHON_BASE) -m venv $(VENV)
+	$(VENV)/bin/pip install -q -e ".[test]"
+	touch $@
+
+venv: $(VENV)/.installed
+
+# LAYOUTS
+layout: $(CELLS:%=build/gds/%.gds)
+
+build/gds/pa_core.gds: $(DESIGN) $(LAYOUT_SOURCES) | venv
+	python -m phoutphase.layout.pa_core $(DESIGN) $@
+
+build/gds/spiral_ld.gds: $(DESIGN) $(LAYOUT_SOURCES) | venv
+	python -m phoutphase.layout.spiral $(DESIGN) spiral_ld $@
+
+# NETLISTS
+netlist: $(CELLS:%=build/netlist/%.spice)
+
+build/xschem/params.tcl: $(DESIGN) $(NETLIST_SOURCES) | venv
+	python -m phoutphase.params $(DESIGN) $@
+
+build/netlist/%.spice: xschem/%.sch xschem/%.sym build/xschem/params.tcl
+	mkdir -p $(HOME)/.xschem $(@D)
+	xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' \
+	  --tcl 'source $(CURDIR)/build/xschem/params.tcl' --tcl 'set top_subckt 1' -o $(@D) $<
+	test -s $@
+
+# OWN EXTRACTION OF CELLS THAT HOLD INDUCTORS
+extract: build/extracted/spiral_ld.spice
+
+build/extracted/spiral_ld.spice: build/gds/spiral_ld.gds build/netlist/spiral_ld.spice | venv
+	python -m phoutphase.layout.extract $< spiral_ld build/netlist/spiral_ld.spice $@
+
+# CHECKS
+check-guard: build/gds/pa_core.gds | venv
+	python -m phoutphase.layout.guard $< pa_core
+
+signoff: layout netlist extract
+	signoff run signoff/pa_cell.toml
+
+test: venv
+	python -m pytest -q
+
+clean:
+	rm -rf build
