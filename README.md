@@ -1,0 +1,42 @@
+# phoutphase-sizer
+
+phoutphase-sizer sizes, draws and signs off a 10 GHz class-B outphasing power amplifier with a series (current-mode) combiner on IHP SG13G2 1.2 V CMOS. The project is two things that grow together: the Python package `phoutphase`, which turns the design intent into device sizes, schematics, benches and a layout, and the PA cell that it produces, which must meet the specification table in `signoff/pa_cell.limits.toml` over corners and mismatch after extraction.
+
+All sizes live in `design/pa_cell.toml`. The layout generators read it directly, and the xschem schematics take it through a rendered Tcl parameter file, so a size can't differ between layout and schematic.
+
+## Commands
+
+| command | what it does |
+| --- | --- |
+| `make design` | builds every layout and netlist from source, our own extraction of the cells that hold inductors, and runs `signoff run signoff/pa_cell.toml` |
+| `make test` | the tests (pytest) |
+| `make check-guard` | our own layout check: each transistor stack of `pa_core` lies inside a closed substrate-tap ring tied to `vss` |
+
+Both `make design` and `make test` create `.venv` (Python 3.11) from `pyproject.toml` when it is missing and put it first on PATH. `.ci/run` installs what it needs and runs both, then prints `signoff/pending`.
+
+## Sign-off
+
+`signoff` is the project's sign-off command, and the project needs it on PATH. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on the list in `signoff/pending`, which holds every specification row not met and every part, proof, view and fault not built yet. No release is made while that list holds a row.
+
+## Tools
+
+| tool | used for |
+| --- | --- |
+| signoff | DRC, LVS, extraction match and the specification rows |
+| Magic 8.3 | SG13G2 device generators, written as GDS |
+| KLayout 0.30 (Python module `klayout`) | placement and wiring, guard-ring check |
+| xschem 3.4 | schematics, netlisted to SPICE |
+| ngspice 45 | benches |
+| Python 3.11 | the package, with numpy, scipy, optuna, sympy, spicelib, scikit-rf, jinja2, klayout and pytest |
+| IHP SG13G2 PDK | in `$PDK_ROOT/ihp-sg13g2` |
+
+Every Python package listed in `pyproject.toml` is served by PyPI under its own name, so no substitute is needed.
+
+## Cells
+
+| cell | content | ports |
+| --- | --- | --- |
+| `pa_core` | the power stack of one branch, two `sg13_lv_nmos` in series inside a `ptap1` guard ring | `gate_lower`, `gate_upper`, `mid`, `drain`, `vss` |
+| `spiral_ld` | the first-cut drain inductor, the kit's `inductor` device | `plus`, `minus`, `sub` |
+
+The design notes are in `doc/`, and the findings of the design review with the runs that cover them are in `doc/design_review.rst`.
