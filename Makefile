@@ -4,6 +4,8 @@ SHELL := /bin/bash
 PYTHON_BASE ?= python3.11
 VENV := .venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+# The tree's own sources come first, so a patched copy of the project runs its own code.
+export PYTHONPATH := $(CURDIR)/src
 export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
@@ -41,9 +43,10 @@ build/xschem/params.tcl: $(DESIGN) $(NETLIST_SOURCES) | venv
 
 build/netlist/%.spice: xschem/%.sch xschem/%.sym build/xschem/params.tcl
 	mkdir -p $(HOME)/.xschem $(@D)
-	xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' \
-	  --tcl 'source $(CURDIR)/build/xschem/params.tcl' --tcl 'set top_subckt 1' -o $(@D) $<
-	test -s $@
+	xschem -n -s -q -x --rcfile xschem/xschemrc \
+	  --tcl 'set undo_type memory; source $(CURDIR)/build/xschem/params.tcl; set top_is_subckt 1' -o $(@D) $<
+	grep -q '^\.subckt $* ' $@
+	! grep -Eq '=\?|tcleval' $@
 
 # OWN EXTRACTION OF CELLS THAT HOLD INDUCTORS
 extract: build/extracted/spiral_ld.spice

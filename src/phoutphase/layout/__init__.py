@@ -1,0 +1,1 @@
+"""Layout generators: Magic device cells placed and wired with klayout.db."""
