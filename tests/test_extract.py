@@ -3,7 +3,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from phoutphase.layout import extract, spiral
+from phoutphase.layout import extract, layers, spiral
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
@@ -159,10 +159,10 @@ def spiral_cell(widths, space=2.1, inner=55.0):
     layout = db.Layout()
     layout.dbu = 0.001
     cell = layout.create_cell("case")
-    cell.shapes(layout.layer(*extract.IND)).insert(db.DBox(-100, -100, 100, 100))
+    cell.shapes(layout.layer(*layers.IND)).insert(db.DBox(-100, -100, 100, 100))
     left = inner
     for width in widths:
-        cell.shapes(layout.layer(*extract.TOPMETAL2)).insert(db.DBox(left, -20, left + width, 20))
+        cell.shapes(layout.layer(*layers.TOPMETAL2)).insert(db.DBox(left, -20, left + width, 20))
         left += width + space
     return layout, cell
 

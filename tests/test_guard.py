@@ -11,7 +11,7 @@ import pytest
 
 from cases import guard as cases
 from cases.guard import Guard
-from phoutphase.layout import guard
+from phoutphase.layout import guard, layers
 
 NARROW_WIDTH = round(guard.MIN_RING_WIDTH - cases.GRID, 3)
 KIT_TECH = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech"
@@ -51,7 +51,7 @@ def test_tie_through_every_via_to_topmetal2_passes(tmp_path):
 
 
 def test_label_on_pin_datatype_passes(tmp_path):
-    code, lines = run(tmp_path, [Guard(label_datatype=guard.PIN)])
+    code, lines = run(tmp_path, [Guard(label_datatype=layers.PIN)])
     assert code == 0, lines
 
 
@@ -133,7 +133,7 @@ def test_one_of_two_stacks_ringed_fails_in_either_order(tmp_path, ringed_index):
         Guard(tie="open"),
         Guard(tie="mim"),
         Guard(tie="subcell"),
-        Guard(label_datatype=guard.DRAWING),
+        Guard(label_datatype=layers.DRAWING),
     ],
     ids=["no contact", "no via to the label", "through a MIM capacitor", "label in a subcell", "label on drawing"],
 )
@@ -213,18 +213,27 @@ def test_layer_numbers_follow_the_kit_layer_table():
     text = (KIT_TECH / "sg13g2.lyp").read_text()
     table = dict(re.findall(r"<name>([^<]+)</name>\s*<source>(\d+/\d+)(?:@\d+)?</source>", text))
     expected = {
-        "Activ.drawing": guard.ACTIV,
-        "GatPoly.drawing": guard.GATPOLY,
-        "pSD.drawing": guard.PSD,
-        "NWell.drawing": guard.NWELL,
-        "IND.drawing": guard.IND,
-        "MIM.drawing": guard.MIM,
+        "Activ.drawing": layers.ACTIV,
+        "GatPoly.drawing": layers.GATPOLY,
+        "pSD.drawing": layers.PSD,
+        "NWell.drawing": layers.NWELL,
+        "IND.drawing": layers.IND,
+        "IND.pin": layers.IND_PIN,
+        "IND.text": layers.IND_TEXT,
+        "MIM.drawing": layers.MIM,
+        "TEXT.drawing": layers.TEXT_DRAWING,
+        "Metal1.pin": layers.METAL1_PIN,
+        "Metal1.text": layers.METAL1_TEXT,
+        "TopMetal1.pin": layers.TOPMETAL1_PIN,
+        "TopMetal1.text": layers.TOPMETAL1_TEXT,
     }
-    for name, number in guard.CONDUCTORS:
-        expected[f"{name}.drawing"] = (number, guard.DRAWING)
+    for name, layer in layers.STACK:
+        number = layer[0]
+        assert layer == (number, layers.DRAWING), name
+        expected[f"{name}.drawing"] = layer
         if "Metal" in name:
-            expected[f"{name}.pin"] = (number, guard.PIN)
-            expected[f"{name}.text"] = (number, guard.TEXT)
-            expected[f"{name}.res"] = (number, guard.RESISTOR)
+            expected[f"{name}.pin"] = (number, layers.PIN)
+            expected[f"{name}.text"] = (number, layers.TEXT)
+            expected[f"{name}.res"] = (number, layers.RESISTOR)
     for name, (layer, datatype) in expected.items():
         assert table.get(name) == f"{layer}/{datatype}", name

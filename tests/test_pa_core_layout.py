@@ -4,15 +4,15 @@ import klayout.db as db
 import pytest
 
 from phoutphase import design
-from phoutphase.layout import magic, pa_core
+from phoutphase.layout import layers, magic, pa_core
 
 SMALL = Path(__file__).parent / "cases" / "pa_core_small.toml"
 PORTS = {
-    "gate_lower": pa_core.METAL3,
-    "gate_upper": pa_core.METAL3,
-    "mid": pa_core.METAL3,
-    "drain": pa_core.TOPMETAL2,
-    "vss": pa_core.TOPMETAL1,
+    "gate_lower": layers.METAL3,
+    "gate_upper": layers.METAL3,
+    "mid": layers.METAL3,
+    "drain": layers.TOPMETAL2,
+    "vss": layers.TOPMETAL1,
 }
 
 
@@ -31,8 +31,8 @@ def build(tmp_path, design_path):
 def gate_rows(layout):
     """Count of gate fingers (GatPoly over Activ) in each row, bottom row first."""
     top = layout.top_cell()
-    poly = db.Region(top.begin_shapes_rec(layout.layer(5, 0)))
-    activ = db.Region(top.begin_shapes_rec(layout.layer(*pa_core.ACTIV)))
+    poly = db.Region(top.begin_shapes_rec(layout.layer(*layers.GATPOLY)))
+    activ = db.Region(top.begin_shapes_rec(layout.layer(*layers.ACTIV)))
     rows = {}
     for gate in (poly & activ).merged().each():
         rows.setdefault(gate.bbox().center().y, []).append(gate)
@@ -74,7 +74,7 @@ def test_fingers_follow_each_device(tmp_path, lower, upper):
 def test_port_labels_on_metal(committed):
     top = committed.top_cell()
     for name, metal in PORTS.items():
-        texts = [shape.text for shape in top.shapes(committed.layer(metal[0], pa_core.TEXT_DATATYPE)).each()
+        texts = [shape.text for shape in top.shapes(committed.layer(metal[0], layers.TEXT)).each()
                  if shape.is_text() and shape.text.string == name]
         assert len(texts) == 1, name
         spot = db.Region(db.Box(texts[0].x - 5, texts[0].y - 5, texts[0].x + 5, texts[0].y + 5))
@@ -82,13 +82,13 @@ def test_port_labels_on_metal(committed):
 
 
 def test_guard_ring_is_closed_round_the_gates(committed):
-    poly = db.Region(committed.top_cell().begin_shapes_rec(committed.layer(5, 0)))
-    for layer in (pa_core.ACTIV, pa_core.PSD, pa_core.METAL1):
+    poly = db.Region(committed.top_cell().begin_shapes_rec(committed.layer(*layers.GATPOLY)))
+    for layer in (layers.ACTIV, layers.PSD, layers.METAL1):
         ring = list(top_region(committed, layer).each())
         assert len(ring) == 1 and ring[0].holes() == 1, layer
         hole = db.Region(db.Polygon(list(ring[0].each_point_hole(0))))
         assert (poly - hole).is_empty(), layer
-    assert (top_region(committed, pa_core.ACTIV) - top_region(committed, pa_core.PSD)).is_empty()
+    assert (top_region(committed, layers.ACTIV) - top_region(committed, layers.PSD)).is_empty()
 
 
 def test_wrong_stripe_count_stops(committed):

@@ -6,7 +6,7 @@ import klayout.db as db
 import pytest
 
 from phoutphase import design, params
-from phoutphase.layout import extract, spiral
+from phoutphase.layout import extract, layers, spiral
 
 ROOT = Path(__file__).resolve().parents[1]
 COMMITTED = ROOT / "design" / "pa_cell.toml"
@@ -50,10 +50,10 @@ def test_design_geometry_reaches_gds(tmp_path):
 
 def test_ports_labelled_on_metal_in_top_cell(tmp_path):
     layout, top = build(tmp_path, COMMITTED)
-    top_metal = db.Region(top.shapes(layout.layer(*spiral.TOPMETAL1)))
-    metal1 = db.Region(top.shapes(layout.layer(*spiral.METAL1)))
-    on_top_metal = labels(layout, top, spiral.TOPMETAL1_TEXT)
-    on_metal1 = labels(layout, top, spiral.METAL1_TEXT)
+    top_metal = db.Region(top.shapes(layout.layer(*layers.TOPMETAL1)))
+    metal1 = db.Region(top.shapes(layout.layer(*layers.METAL1)))
+    on_top_metal = labels(layout, top, layers.TOPMETAL1_TEXT)
+    on_metal1 = labels(layout, top, layers.METAL1_TEXT)
     assert set(on_top_metal) == {"plus", "minus"}
     assert set(on_metal1) == {"sub"}
     for name, point in on_top_metal.items():
@@ -62,8 +62,8 @@ def test_ports_labelled_on_metal_in_top_cell(tmp_path):
     assert metal1.interacting(db.Region(db.Box(point, point).enlarged(1))).count() == 1
 
     # The tap lies outside the keep-out, so that it reaches the substrate
-    keepout = db.Region(top.begin_shapes_rec(layout.layer(*spiral.IND)))
-    activ = db.Region(top.shapes(layout.layer(*spiral.ACTIV)))
+    keepout = db.Region(top.begin_shapes_rec(layout.layer(*layers.IND)))
+    activ = db.Region(top.shapes(layout.layer(*layers.ACTIV)))
     assert not activ.is_empty()
     assert (activ & keepout).is_empty()
 
@@ -71,7 +71,7 @@ def test_ports_labelled_on_metal_in_top_cell(tmp_path):
 def test_outer_size_follows_design(tmp_path):
     layout, top = build(tmp_path, COMMITTED)
     shape = spiral.geometry(design.load(COMMITTED), "spiral_ld")
-    metal = db.Region(top.begin_shapes_rec(layout.layer(*extract.TOPMETAL2)))
+    metal = db.Region(top.begin_shapes_rec(layout.layer(*layers.TOPMETAL2)))
     assert metal.bbox().width() * layout.dbu == pytest.approx(shape.outer_um, abs=0.1)
 
 

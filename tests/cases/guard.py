@@ -2,7 +2,7 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from phoutphase.layout import guard
+from phoutphase.layout import guard, layers
 
 DBU = 0.001  # um
 GRID = 0.005  # um
@@ -15,7 +15,7 @@ PAD = 1.0
 
 DEVICE_GAP = 1.0  # um between the lower and the upper device's Activ
 
-LAYER = {name: (number, guard.DRAWING) for name, number in guard.CONDUCTORS}
+LAYER = dict(layers.STACK)
 
 
 @dataclass
@@ -25,7 +25,7 @@ class Guard:
     contacts: bool = True
     poly_across: bool = False  # GatPoly strip across the bottom side
     label_on: str = "Metal2"
-    label_datatype: int = guard.TEXT
+    label_datatype: int = layers.TEXT
     tie: str = "stack"  # stack, open, mim, subcell
 
 
@@ -38,7 +38,7 @@ def box(cell, layer, x1, y1, x2, y2):
     cell.shapes(index).insert(db.Box(um(x1), um(y1), um(x2), um(y2)))
 
 
-def label(cell, layer, x, y, datatype=guard.TEXT, text="vss"):
+def label(cell, layer, x, y, datatype=layers.TEXT, text="vss"):
     index = cell.layout().layer(layer[0], datatype)
     cell.shapes(index).insert(db.Text(text, db.Trans(db.Point(um(x), um(y)))))
 
@@ -56,9 +56,9 @@ def stack_center(index, gap=DEVICE_GAP):
 def device_cell(layout, gap):
     cell = layout.create_cell("nmos_stack")
     for bottom in (0.0, 2.0 + gap):
-        box(cell, guard.ACTIV, 0.0, bottom, 4.0, bottom + 2.0)
+        box(cell, layers.ACTIV, 0.0, bottom, 4.0, bottom + 2.0)
         for left in (0.8, 1.8, 2.8):
-            box(cell, guard.GATPOLY, left, bottom - 0.18, left + 0.13, bottom + 2.18)
+            box(cell, layers.GATPOLY, left, bottom - 0.18, left + 0.13, bottom + 2.18)
     return cell
 
 
@@ -73,7 +73,7 @@ def ring_sides(x1, y1, x2, y2, width):
 
 
 def via_stack(cell, x, y, top):
-    for name, _ in guard.CONDUCTORS[1:]:
+    for name, _ in layers.STACK[1:]:
         box(cell, LAYER[name], x - PAD / 2, y - PAD / 2, x + PAD / 2, y + PAD / 2)
         if name == top:
             return
@@ -88,17 +88,17 @@ def ring(layout, top, devices, spec, clearance=CLEARANCE):
     for index, side in enumerate(sides):
         if index == 0 and spec.gap:
             middle = (x1 + x2) / 2
-            box(top, guard.ACTIV, side[0], side[1], middle, side[3])
-            box(top, guard.ACTIV, middle + spec.gap, side[1], side[2], side[3])
+            box(top, layers.ACTIV, side[0], side[1], middle, side[3])
+            box(top, layers.ACTIV, middle + spec.gap, side[1], side[2], side[3])
         else:
-            box(top, guard.ACTIV, *side)
+            box(top, layers.ACTIV, *side)
         box(top, LAYER["Metal1"], *side)
     if spec.poly_across:
         middle = (x1 + x2) / 2
-        box(top, guard.GATPOLY, middle, y1 - width - 0.18, middle + 0.13, y1 + 0.18)
+        box(top, layers.GATPOLY, middle, y1 - width - 0.18, middle + 0.13, y1 + 0.18)
     for side in ring_sides(x1 + PSD_ENCLOSURE, y1 + PSD_ENCLOSURE, x2 - PSD_ENCLOSURE, y2 - PSD_ENCLOSURE,
                            width + 2 * PSD_ENCLOSURE):
-        box(top, guard.PSD, *side)
+        box(top, layers.PSD, *side)
 
     if spec.contacts:
         x = x1 + 0.1
@@ -115,7 +115,7 @@ def ring(layout, top, devices, spec, clearance=CLEARANCE):
         box(top, LAYER[spec.label_on], pad_x - PAD / 2, pad_y - PAD / 2, pad_x + PAD / 2, pad_y + PAD / 2)
     elif spec.tie == "mim":
         via_stack(top, pad_x, pad_y, "Metal5")
-        box(top, guard.MIM, pad_x - PAD / 2, pad_y - PAD / 2, pad_x + PAD / 2, pad_y + PAD / 2)
+        box(top, layers.MIM, pad_x - PAD / 2, pad_y - PAD / 2, pad_x + PAD / 2, pad_y + PAD / 2)
         box(top, LAYER["TopVia1"], pad_x - 0.2, pad_y - 0.2, pad_x + 0.2, pad_y + 0.2)
         box(top, LAYER["TopMetal1"], pad_x - PAD / 2, pad_y - PAD / 2, pad_x + PAD / 2, pad_y + PAD / 2)
         label(top, LAYER["TopMetal1"], pad_x, pad_y, spec.label_datatype)

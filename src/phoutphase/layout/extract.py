@@ -1,23 +1,15 @@
 import argparse
-import os
 import re
 import statistics
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as db
 
-KIT = "ihp-sg13g2"
-MAGIC_TIMEOUT_S = 120
-
-# SG13G2 LAYERS (GDS layer, datatype)
-IND = (27, 0)
-IND_PIN = (27, 2)
-IND_TEXT = (27, 25)
-TEXT = (63, 0)
-TOPMETAL2 = (134, 0)
+from . import cli, magic
+from .gds import read_cell
+from .layers import IND, IND_PIN, IND_TEXT, TEXT_DRAWING, TOPMETAL2
 
 DEVICE_TEXT = "inductor2"
 TERMINALS = ("LA", "LB")
@@ -52,24 +44,14 @@ class Device:
 
 # LAYOUT
 def read_layout(path, cell):
-    path = Path(path)
-    if not path.is_file():
-        raise ExtractError(f"no layout {path}")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise ExtractError(f"can't read {path}: {str(error).splitlines()[0]}") from None
-    top = layout.cell(cell)
-    if top is None:
-        raise ExtractError(f"{path} holds no cell {cell}")
-    return layout, top
+    return read_cell(path, cell, ExtractError, missing="no layout {path}",
+                     unreadable="can't read {path}: {reason}", no_cell="{path} holds no cell {cell}")
 
 
 def is_inductor(layout, cell):
     if cell.shapes(layout.layer(*IND)).is_empty():
         return False
-    texts = [shape.text.string for shape in cell.shapes(layout.layer(*TEXT)).each() if shape.is_text()]
+    texts = [shape.text.string for shape in cell.shapes(layout.layer(*TEXT_DRAWING)).each() if shape.is_text()]
     if any(text.startswith("inductor3") for text in texts):
         raise ExtractError(f"{cell.name} is an inductor3, which this extraction does not handle")
     return DEVICE_TEXT in texts
@@ -136,16 +118,6 @@ def find_devices(layout, top):
 
 
 # MAGIC
-def magic_rcfile():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise ExtractError("PDK_ROOT is not set")
-    path = Path(root) / KIT / "libs.tech" / "magic" / f"{KIT}.magicrc"
-    if not path.is_file():
-        raise ExtractError(f"no Magic start-up file at {path}")
-    return path
-
-
 EXTRACT_SETTINGS = """\
 extract do local
 extract no resistance
@@ -179,18 +151,12 @@ def magic_script(gds, cell, devices):
 def run_magic(script, work_dir):
     path = Path(work_dir) / "extract.tcl"
     path.write_text(script)
-    command = ["magic", "-dnull", "-noconsole", "-rcfile", str(magic_rcfile()), str(path)]
     try:
-        result = subprocess.run(command, cwd=work_dir, capture_output=True, text=True,
-                                stdin=subprocess.DEVNULL, timeout=MAGIC_TIMEOUT_S)
-    except FileNotFoundError:
-        raise ExtractError("magic is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise ExtractError(f"magic took over {MAGIC_TIMEOUT_S} s") from None
-    (Path(work_dir) / "extract.log").write_text(result.stdout + result.stderr)
+        result = magic.run(path, Path(work_dir) / "extract.log")
+    except magic.MagicError as error:
+        raise ExtractError(str(error)) from None
     if "EXTRACT-DONE" not in result.stdout:
-        errors = [line for line in (result.stdout + result.stderr).splitlines() if re.search("error", line, re.I)]
-        raise ExtractError(f"magic stopped: {errors[0] if errors else f'exit {result.returncode}'}")
+        raise ExtractError(f"magic stopped: {magic.first_error(result, '(?i)error')}")
 
 
 def substrate_node(ext_path):
@@ -383,14 +349,12 @@ def main(argv=None):
     command = f"python -m phoutphase.layout.extract {args.gds} {args.cell} {args.schematic} {args.out}"
     work_dir = Path(args.work_dir or f"build/magic/extract_{args.cell}")
 
-    try:
+    def extract_cell():
         work_dir.mkdir(parents=True, exist_ok=True)
         total = extract(args.gds, args.cell, args.schematic, args.out, work_dir, command)
-    except ExtractError as error:
-        print(f"phoutphase.layout.extract: {error}", file=sys.stderr)
-        return 1
-    print(f"{args.out}: {args.cell}, {femto(total)} in all")
-    return 0
+        return f"{args.out}: {args.cell}, {femto(total)} in all"
+
+    return cli.run("phoutphase.layout.extract", ExtractError, extract_cell)
 
 
 if __name__ == "__main__":

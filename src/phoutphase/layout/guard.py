@@ -1,41 +1,13 @@
 import argparse
 import sys
 from dataclasses import dataclass, field
-from pathlib import Path
 
 import klayout.db as db
 
-# SG13G2 LAYERS (GDS layer, datatype)
-ACTIV = (1, 0)
-GATPOLY = (5, 0)
-PSD = (14, 0)
-NWELL = (31, 0)
-IND = (27, 0)
-MIM = (36, 0)
+from .gds import read_cell
+from .layers import ACTIV, DRAWING, GATPOLY, IND, MIM, NWELL, PIN, PSD, RESISTOR, STACK, TEXT
 
-# Contact, metal and via stack from the substrate tap upwards
-CONDUCTORS = (
-    ("Cont", 6),
-    ("Metal1", 8),
-    ("Via1", 19),
-    ("Metal2", 10),
-    ("Via2", 29),
-    ("Metal3", 30),
-    ("Via3", 49),
-    ("Metal4", 50),
-    ("Via4", 66),
-    ("Metal5", 67),
-    ("TopVia1", 125),
-    ("TopMetal1", 126),
-    ("TopVia2", 133),
-    ("TopMetal2", 134),
-)
-DRAWING = 0
-PIN = 2
-RESISTOR = 29
-TEXT = 25
 LABEL_DATATYPES = (PIN, TEXT)
-GDS_HEADER = b"\x00\x06\x00\x02"  # length 6, HEADER record
 
 # A contacted tap is one Cont (Cnt.a, 0.16 um) plus the Activ enclosure of Cont
 # (Cnt.c, 0.07 um) on both sides. Act.a (0.15 um) only holds for uncontacted Activ.
@@ -79,21 +51,9 @@ def where(box, dbu):
 
 # GDS INPUT
 def load(path, cell_name):
-    path = Path(path)
-    if not path.is_file():
-        raise GuardError(f"GDS not found: {path}")
-    with path.open("rb") as stream:
-        if stream.read(4) != GDS_HEADER:
-            raise GuardError(f"cannot read GDS {path}: not a GDSII stream")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise GuardError(f"cannot read GDS {path}: {error}") from None
-    cell = layout.cell(cell_name)
-    if cell is None:
-        raise GuardError(f"no cell {cell_name} in {path}")
-    return layout, cell
+    return read_cell(path, cell_name, GuardError, missing="GDS not found: {path}",
+                     unreadable="cannot read GDS {path}: {reason}", no_cell="no cell {cell} in {path}",
+                     stream_only=True)
 
 
 def shapes(layout, cell, layer, datatype=DRAWING):
@@ -117,7 +77,7 @@ def supply_labels(layout, cell, layer):
 
 def conductors(layout, cell):
     layers = []
-    for name, layer in CONDUCTORS:
+    for name, (layer, _) in STACK:
         region = shapes(layout, cell, layer) - shapes(layout, cell, layer, RESISTOR)
         if name.startswith("TopMetal"):
             region -= shapes(layout, cell, *IND)

@@ -1,5 +1,6 @@
 import hashlib
 import os
+import re
 import subprocess
 from pathlib import Path
 
@@ -70,6 +71,26 @@ quit -noprompt
 """
 
 
+def run(tcl, log):
+    """Run the script TCL in Magic without display, from the script's folder, and keep the output in LOG."""
+    command = ["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile()), str(tcl.resolve())]
+    try:
+        result = subprocess.run(command, cwd=tcl.parent, capture_output=True, text=True,
+                                stdin=subprocess.DEVNULL, timeout=TIMEOUT_S)
+    except FileNotFoundError:
+        raise MagicError("magic is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise MagicError(f"magic took over {TIMEOUT_S} s on {tcl.stem}; see {tcl}") from None
+    log.write_text(result.stdout + result.stderr)
+    return result
+
+
+def first_error(result, pattern):
+    """First line of Magic's output that matches PATTERN, else its exit status."""
+    lines = [line for line in (result.stdout + result.stderr).splitlines() if re.search(pattern, line)]
+    return lines[0] if lines else f"exit {result.returncode}"
+
+
 def generate(device, parameters, cell=None, out_dir=DEFAULT_DIR):
     """Draw one device with the kit's Magic generator and return the GDS path.
 
@@ -85,22 +106,11 @@ def generate(device, parameters, cell=None, out_dir=DEFAULT_DIR):
     log = out_dir / f"{cell}.log"
     gds.unlink(missing_ok=True)
     tcl.write_text(script(device, parameters, cell, gds))
-
-    command = ["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile()), str(tcl.resolve())]
-    try:
-        result = subprocess.run(command, cwd=out_dir, capture_output=True, text=True,
-                                stdin=subprocess.DEVNULL, timeout=TIMEOUT_S)
-    except FileNotFoundError:
-        raise MagicError("magic is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise MagicError(f"magic took over {TIMEOUT_S} s on {cell}; see {tcl}") from None
-    log.write_text(result.stdout + result.stderr)
+    result = run(tcl, log)
 
     errors = [line for line in result.stdout.splitlines() if line.startswith("GENERATOR-ERROR")]
     if errors:
         raise MagicError(f"{device}: {errors[0].split(': ', 1)[1]} (log {log})")
     if "GENERATOR-DONE" not in result.stdout or not gds.is_file() or gds.stat().st_size == 0:
-        parse = [line for line in (result.stdout + result.stderr).splitlines() if line.startswith("Error")]
-        reason = parse[0] if parse else f"exit {result.returncode}"
-        raise MagicError(f"magic wrote no GDS for {cell}: {reason} (log {log})")
+        raise MagicError(f"magic wrote no GDS for {cell}: {first_error(result, '^Error')} (log {log})")
     return gds

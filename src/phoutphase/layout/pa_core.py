@@ -5,30 +5,13 @@ from pathlib import Path
 import klayout.db as db
 
 from phoutphase import design
-from phoutphase.layout import magic
+from phoutphase.layout import cli, magic
+from phoutphase.layout.layers import (ACTIV, CONT, METAL1, METAL2, METAL3, METAL4, METAL5, PSD, TEXT, TOPMETAL1,
+                                      TOPMETAL2, TOPVIA1, TOPVIA2, VIA1, VIA2, VIA3, VIA4)
 
 TOP = "pa_core"
 DEVICE = "sg13_lv_nmos"
 MAGIC_DIR = Path("build/magic")
-
-# LAYERS
-ACTIV = (1, 0)
-CONT = (6, 0)
-METAL1 = (8, 0)
-METAL2 = (10, 0)
-PSD = (14, 0)
-VIA1 = (19, 0)
-VIA2 = (29, 0)
-METAL3 = (30, 0)
-VIA3 = (49, 0)
-METAL4 = (50, 0)
-VIA4 = (66, 0)
-METAL5 = (67, 0)
-TOPVIA1 = (125, 0)
-TOPMETAL1 = (126, 0)
-TOPVIA2 = (133, 0)
-TOPMETAL2 = (134, 0)
-TEXT_DATATYPE = 25
 
 # CUTS: size, space, enclosure below and above (nm)
 CUTS = {
@@ -115,7 +98,7 @@ def stack(cell, box, metals, cuts):
 
 
 def label(cell, metal, text, point):
-    layer = cell.layout().layer(metal[0], TEXT_DATATYPE)
+    layer = cell.layout().layer(metal[0], TEXT)
     cell.shapes(layer).insert(db.Text(text, db.Trans(point)))
 
 
@@ -311,14 +294,13 @@ def main(argv=None):
         print("usage: python -m phoutphase.layout.pa_core DESIGN.toml OUT.gds", file=sys.stderr)
         return 2
     start = time.monotonic()
-    try:
+
+    def draw_cell():
         size = write(*argv)
-    except (design.DesignError, magic.MagicError, LayoutError) as error:
-        print(f"phoutphase.layout.pa_core: {error}", file=sys.stderr)
-        return 1
-    print(f"{argv[1]}: {TOP} from Magic's {DEVICE} generator, {size.width():.2f} x {size.height():.2f} um, "
-          f"{time.monotonic() - start:.1f} s")
-    return 0
+        return (f"{argv[1]}: {TOP} from Magic's {DEVICE} generator, {size.width():.2f} x {size.height():.2f} um, "
+                f"{time.monotonic() - start:.1f} s")
+
+    return cli.run("phoutphase.layout.pa_core", (design.DesignError, magic.MagicError, LayoutError), draw_cell)
 
 
 if __name__ == "__main__":

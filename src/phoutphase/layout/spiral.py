@@ -7,25 +7,15 @@ from pathlib import Path
 import klayout.db as db
 
 from .. import design
+from . import cli
 from .extract import ExtractError, measure, terminal_pins
+from .layers import ACTIV, CONT, IND, METAL1, METAL1_PIN, METAL1_TEXT, PSD, TOPMETAL1, TOPMETAL1_PIN, TOPMETAL1_TEXT
 
 KIT = "ihp-sg13g2"
 PCELL_LIBRARY = "SG13_dev"
 PCELL = "inductor2"
 DRAWN_TOLERANCE = 0.01       # drawn against asked w, s and d, as LVS compares sizes
 DBU_UM = 0.001
-
-# SG13G2 LAYERS (GDS layer, datatype)
-ACTIV = (1, 0)
-PSD = (14, 0)
-CONT = (6, 0)
-METAL1 = (8, 0)
-METAL1_PIN = (8, 2)
-METAL1_TEXT = (8, 25)
-IND = (27, 0)
-TOPMETAL1 = (126, 0)
-TOPMETAL1_PIN = (126, 2)
-TOPMETAL1_TEXT = (126, 25)
 
 # PORT STUBS
 STUB_UM = 2.0         # TopMetal1 below the PCell's own 1 um past the keep-out, where the ports are labelled
@@ -189,15 +179,13 @@ def main(argv=None):
     parser.add_argument("out")
     args = parser.parse_args(argv)
 
-    try:
+    def draw_cell():
         shape = geometry(design.load(args.design), args.cell)
         bbox = build(shape, args.cell, args.out)
-    except (design.DesignError, SpiralError) as error:
-        print(f"phoutphase.layout.spiral: {error}", file=sys.stderr)
-        return 1
-    print(f"{args.out}: {args.cell}, {bbox.width() * DBU_UM:g} x {bbox.height() * DBU_UM:g} um, "
-          f"outer turn {shape.outer_um:g} um")
-    return 0
+        return (f"{args.out}: {args.cell}, {bbox.width() * DBU_UM:g} x {bbox.height() * DBU_UM:g} um, "
+                f"outer turn {shape.outer_um:g} um")
+
+    return cli.run("phoutphase.layout.spiral", (design.DesignError, SpiralError), draw_cell)
 
 
 if __name__ == "__main__":
