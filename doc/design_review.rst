@@ -34,7 +34,7 @@ First review
      - high
      - With the combiner capacitor given the inductor's sign the output goes as cos^2(theta) and vanishes at 90 deg, where Psat was taken, so the drive search crashes and the fault counts as not caught.
      - Psat and full drive are taken at theta_max, the angle of greatest output, and de_6db at the first crossing from theta_max towards falling output.
-     - Not yet: the ideal-switch comparison with both paths inductive and the fault entry on de_6db (``release1:proof:ideal_switch``, ``release1:fault:combiner_capacitor_sign``).
+     - The ideal-switch comparison with both paths inductive in ``tests/test_ideal_switch.py``, which misses the correct curve by 69.9 points at 6 dB back-off. Not yet: the fault entry on de_6db (``release1:fault:combiner_capacitor_sign``).
    * - DR5
      - high
      - Magic writes one transistor per finger, and an 80-finger branch made one outphasing run 11 s instead of 1.1 s.

@@ -1,0 +1,228 @@
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+STEP_TOLERANCE = 1e-3     # relative, as wrdata prints 9 digits
+CYCLE_TOLERANCE = 1e-6    # relative, steps per cycle and record length
+LIMIT_TOLERANCE = 1e-9    # absolute, so that 2.0 points is not failed by rounding
+
+
+class MeasureError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Waveforms:
+    path: Path
+    names: tuple
+    data: np.ndarray        # one column a vector, time first
+
+    def __getitem__(self, name):
+        if name not in self.names:
+            raise MeasureError(f"{self.path} holds no vector {name} (it has {', '.join(self.names)})")
+        return self.data[:, self.names.index(name)]
+
+    @property
+    def time(self):
+        return self["time"]
+
+
+# READING WRDATA OUTPUT
+def read_wrdata(path):
+    """Read ngspice wrdata output written with wr_singlescale and wr_vecnames set."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise MeasureError(f"no waveform file {path}") from None
+    except OSError as error:
+        raise MeasureError(f"can't read {path}: {error.strerror}") from None
+
+    lines = [(number, line.split()) for number, line in enumerate(text.splitlines(), start=1) if line.strip()]
+    if not lines:
+        raise MeasureError(f"{path} is empty")
+
+    header_number, names = lines[0]
+    if names[0] != "time":
+        raise MeasureError(f"{path}:{header_number}: expected a header starting with time, got {' '.join(names)!r}")
+    if len(set(names)) != len(names):
+        raise MeasureError(f"{path}:{header_number}: a vector name appears twice")
+
+    rows = []
+    for number, words in lines[1:]:
+        if len(words) != len(names):
+            raise MeasureError(f"{path}:{number}: {len(words)} columns where the header has {len(names)}")
+        try:
+            row = [float(word) for word in words]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number in {' '.join(words)!r}") from None
+        if not all(math.isfinite(value) for value in row):
+            raise MeasureError(f"{path}:{number}: value is not finite")
+        rows.append(row)
+    if len(rows) < 2:
+        raise MeasureError(f"{path} holds {len(rows)} samples, too few for a waveform")
+
+    data = np.array(rows)
+    if np.any(np.diff(data[:, 0]) <= 0):
+        index = int(np.argmax(np.diff(data[:, 0]) <= 0)) + 1
+        raise MeasureError(f"{path}: time does not increase at sample {index}")
+    return Waveforms(path, tuple(names), data)
+
+
+# TIME GRID
+def uniform_step(time):
+    time = np.asarray(time, dtype=float)
+    if time.size < 2:
+        raise MeasureError("fewer than two samples")
+    steps = np.diff(time)
+    step = (time[-1] - time[0]) / (time.size - 1)
+    off = np.abs(steps - step) > STEP_TOLERANCE * step
+    if np.any(off):
+        index = int(np.argmax(off))
+        raise MeasureError(f"step is not uniform: {steps[index]:.6g} s after sample {index}, "
+                           f"against {step:.6g} s on average")
+    return step
+
+
+def resample(time, values, step):
+    time = np.asarray(time, dtype=float)
+    count = int(math.floor((time[-1] - time[0]) / step * (1 + CYCLE_TOLERANCE))) + 1
+    grid = time[0] + step * np.arange(count)
+    return grid, np.interp(grid, time, np.asarray(values, dtype=float))
+
+
+def cycle_window(time, f0, cycles, settle=0.0):
+    """Index range of the last whole cycles at f0 on a uniform grid."""
+    if cycles < 1 or int(cycles) != cycles:
+        raise MeasureError(f"cycle count must be a whole number of at least 1, not {cycles}")
+    time = np.asarray(time, dtype=float)
+    step = uniform_step(time)
+    period = 1.0 / f0
+    per_cycle = period / step
+    if abs(per_cycle - round(per_cycle)) > CYCLE_TOLERANCE * per_cycle:
+        raise MeasureError(f"a period of {period:.6g} s is {per_cycle:.6g} steps of {step:.6g} s, "
+                           f"not a whole number")
+
+    needed = settle + cycles * period
+    length = time[-1] - time[0]
+    if length < needed * (1 - CYCLE_TOLERANCE):
+        raise MeasureError(f"waveform is {length:.6g} s long, {cycles} cycles at {f0:.6g} Hz "
+                           f"after {settle:.6g} s of settling need {needed:.6g} s")
+
+    # The window holds the first sample of each cycle and not the repeat at its end.
+    count = int(round(per_cycle)) * int(cycles)
+    stop = time.size - 1
+    return stop - count, stop
+
+
+# PHASORS AND POWER
+def phasor(time, values, f0, cycles, settle=0.0, harmonic=1):
+    """Peak phasor A of values = Re(A exp(j 2 pi harmonic f0 t)) over the last cycles."""
+    start, stop = cycle_window(time, f0, cycles, settle)
+    window = np.asarray(values, dtype=float)[start:stop]
+    spectrum = np.fft.rfft(window)
+    index = int(cycles) * harmonic
+    if index >= spectrum.size:
+        raise MeasureError(f"harmonic {harmonic} is above the Nyquist frequency of the grid")
+    origin = np.asarray(time, dtype=float)[start]
+    return 2 * spectrum[index] / window.size * np.exp(-2j * math.pi * harmonic * f0 * origin)
+
+
+def average_power(time, voltage, current, f0, cycles, settle=0.0):
+    start, stop = cycle_window(time, f0, cycles, settle)
+    size = np.asarray(time).size
+    voltage = np.broadcast_to(np.asarray(voltage, dtype=float), (size,))
+    current = np.broadcast_to(np.asarray(current, dtype=float), (size,))
+    return float(np.mean(voltage[start:stop] * current[start:stop]))
+
+
+def sine_power(amplitude, resistance):
+    return abs(amplitude) ** 2 / (2 * resistance)
+
+
+def efficiency(output_power, supply_power):
+    if not supply_power > 0:
+        raise MeasureError(f"supply power {supply_power:.6g} W is not positive")
+    return output_power / supply_power
+
+
+def dbm(power):
+    if not power > 0:
+        raise MeasureError(f"power {power:.6g} W is not positive")
+    return 10 * math.log10(power / 1e-3)
+
+
+# LIMITS
+def points(measured, expected):
+    return 100 * (measured - expected)
+
+
+def db_difference(measured, expected):
+    if not (measured > 0 and expected > 0):
+        raise MeasureError(f"powers {measured:.6g} W and {expected:.6g} W must both be positive")
+    return 10 * math.log10(measured / expected)
+
+
+def within(difference, limit):
+    return abs(difference) <= limit + LIMIT_TOLERANCE
+
+
+# BACK-OFF
+def _sweep(theta, power):
+    theta = np.asarray(theta, dtype=float)
+    power = np.asarray(power, dtype=float)
+    if theta.shape != power.shape or theta.ndim != 1 or theta.size < 2:
+        raise MeasureError("a sweep needs two or more angles, each with one output power")
+    if np.any(np.diff(theta) <= 0):
+        raise MeasureError("sweep angles must increase")
+    if np.any(power < 0):
+        raise MeasureError("output power is negative")
+    return theta, power
+
+
+def peak(theta, power):
+    """Index of the greatest output, the first one where two are equal."""
+    theta, power = _sweep(theta, power)
+    return int(np.argmax(power))
+
+
+def backoff_point(theta, power, eta, backoff_db=6.0):
+    """Angle and efficiency where the output first lies backoff_db below its peak.
+
+    The search walks away from the peak towards falling output. A peak inside the
+    sweep falls both ways, and the side with the lower neighbour is taken.
+    """
+    theta, power = _sweep(theta, power)
+    eta = np.asarray(eta, dtype=float)
+    if eta.shape != theta.shape:
+        raise MeasureError("efficiency and angle counts differ")
+
+    top = peak(theta, power)
+    if not power[top] > 0:
+        raise MeasureError("output is zero over the whole sweep")
+    if top == 0:
+        step = 1
+    elif top == theta.size - 1:
+        step = -1
+    elif power[top - 1] == power[top + 1]:
+        raise MeasureError(f"output falls equally both ways from the peak at {theta[top]:.6g}")
+    else:
+        step = -1 if power[top - 1] < power[top + 1] else 1
+
+    target = power[top] * 10 ** (-backoff_db / 10)
+    index = top
+    while 0 <= index + step < theta.size:
+        near, far = index, index + step
+        if power[far] <= target:
+            if power[far] <= 0:
+                fraction = (power[near] - target) / (power[near] - power[far])
+            else:
+                level = 10 * np.log10(target)
+                fraction = (10 * np.log10(power[near]) - level) / (10 * np.log10(power[near] / power[far]))
+            angle = theta[near] + fraction * (theta[far] - theta[near])
+            return float(angle), float(eta[near] + fraction * (eta[far] - eta[near]))
+        index = far
+    raise MeasureError(f"output does not fall {backoff_db:g} dB below its peak at {theta[top]:.6g} "
+                       f"within the sweep")

@@ -1,0 +1,258 @@
+import math
+
+import numpy as np
+import pytest
+
+from phoutphase import measure
+from phoutphase.measure import MeasureError
+
+F0 = 10e9
+STEPS = 100
+
+
+def grid(cycles, start=0.0, steps=STEPS):
+    return start + np.arange(int(cycles * steps) + 1) / (F0 * steps)
+
+
+def write_wrdata(path, names, columns):
+    lines = [" ".join(names)]
+    lines += [" ".join(f"{value:.8e}" for value in row) for row in zip(*columns)]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+# READING WRDATA OUTPUT
+def test_reads_named_columns(tmp_path):
+    time = grid(2)
+    path = write_wrdata(tmp_path / "waves.txt", ["time", "v(out)", "i(vdd)"], [time, 2 * time, -time])
+    waves = measure.read_wrdata(path)
+    assert waves.names == ("time", "v(out)", "i(vdd)")
+    assert waves.time == pytest.approx(time, rel=1e-7)
+    assert waves["i(vdd)"] == pytest.approx(-time, rel=1e-7)
+    with pytest.raises(MeasureError, match=r"no vector v\(in\)"):
+        waves["v(in)"]
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(MeasureError, match="no waveform file"):
+        measure.read_wrdata(tmp_path / "absent.txt")
+
+
+@pytest.mark.parametrize("text", ["", "\n  \n"])
+def test_empty_file_fails(tmp_path, text):
+    path = tmp_path / "waves.txt"
+    path.write_text(text)
+    with pytest.raises(MeasureError, match="is empty"):
+        measure.read_wrdata(path)
+
+
+def test_garbled_line_fails_with_its_number(tmp_path):
+    path = tmp_path / "waves.txt"
+    path.write_text("time v(out)\n0 0.1\n1e-12 0.2\n2e-12 0.3x\n3e-12 0.4\n")
+    with pytest.raises(MeasureError, match=r"waves.txt:4: not a number"):
+        measure.read_wrdata(path)
+
+
+def test_short_line_fails_with_its_number(tmp_path):
+    path = tmp_path / "waves.txt"
+    path.write_text("time v(out)\n0 0.1\n1e-12\n")
+    with pytest.raises(MeasureError, match=r"waves.txt:3: 1 columns"):
+        measure.read_wrdata(path)
+
+
+def test_header_is_needed(tmp_path):
+    path = tmp_path / "waves.txt"
+    path.write_text("0 0.1\n1e-12 0.2\n")
+    with pytest.raises(MeasureError, match="header starting with time"):
+        measure.read_wrdata(path)
+
+
+def test_header_alone_fails(tmp_path):
+    path = tmp_path / "waves.txt"
+    path.write_text("time v(out)\n")
+    with pytest.raises(MeasureError, match="too few"):
+        measure.read_wrdata(path)
+
+
+def test_time_must_increase(tmp_path):
+    path = tmp_path / "waves.txt"
+    path.write_text("time v(out)\n0 0.1\n2e-12 0.2\n1e-12 0.3\n")
+    with pytest.raises(MeasureError, match="does not increase at sample 2"):
+        measure.read_wrdata(path)
+
+
+# TIME GRID
+def test_uniform_step():
+    assert measure.uniform_step(grid(3)) == pytest.approx(1e-12)
+
+
+def test_uneven_step_fails_at_its_sample():
+    time = grid(3)
+    time[57] += 0.01e-12
+    with pytest.raises(MeasureError, match="after sample 56"):
+        measure.uniform_step(time)
+
+
+def test_resample_to_uniform_step():
+    time = np.array([0.0, 0.3e-12, 1.0e-12, 2.5e-12, 4.0e-12])
+    new_time, values = measure.resample(time, 2 * time / 1e-12, 1e-12)
+    assert new_time == pytest.approx([0.0, 1e-12, 2e-12, 3e-12, 4e-12])
+    assert values == pytest.approx([0.0, 2.0, 4.0, 6.0, 8.0])
+
+
+def test_step_must_divide_period():
+    time = np.arange(2000) * 1.03e-12
+    with pytest.raises(MeasureError, match="not a whole number"):
+        measure.cycle_window(time, F0, 5)
+
+
+# PHASORS
+def test_fundamental_amplitude_and_phase():
+    # 0.7 V at -30 deg beside a DC offset and a third harmonic, on a record not starting at zero
+    time = grid(25, start=3.3e-12)
+    omega = 2 * math.pi * F0
+    values = 0.25 + 0.7 * np.cos(omega * time - math.radians(30)) + 0.3 * np.cos(3 * omega * time + math.radians(50))
+    fundamental = measure.phasor(time, values, F0, cycles=10, settle=1e-9)
+    assert abs(fundamental) == pytest.approx(0.7, rel=1e-6)
+    assert math.degrees(np.angle(fundamental)) == pytest.approx(-30.0, abs=1e-4)
+
+    third = measure.phasor(time, values, F0, cycles=10, settle=1e-9, harmonic=3)
+    assert abs(third) == pytest.approx(0.3, rel=1e-6)
+    assert math.degrees(np.angle(third)) == pytest.approx(50.0, abs=1e-4)
+
+
+def test_phasor_takes_last_cycles_only():
+    time = grid(20)
+    omega = 2 * math.pi * F0
+    values = np.where(time < 10 / F0, 5.0, 1.0) * np.sin(omega * time)
+    assert measure.phasor(time, values, F0, cycles=10) == pytest.approx(-1j, abs=1e-9)
+
+
+@pytest.mark.parametrize("cycles, settle, fails", [
+    (10, 5e-10, False),       # 15 cycles held, 15 needed
+    (10, 5.1e-10, True),
+    (15, 0.0, False),
+    (16, 0.0, True),
+])
+def test_record_must_hold_settling_and_cycles(cycles, settle, fails):
+    time = grid(15)
+    values = np.sin(2 * math.pi * F0 * time)
+    if fails:
+        with pytest.raises(MeasureError, match="long"):
+            measure.phasor(time, values, F0, cycles, settle)
+    else:
+        measure.phasor(time, values, F0, cycles, settle)
+
+
+def test_cycle_count_must_be_whole():
+    with pytest.raises(MeasureError, match="whole number"):
+        measure.cycle_window(grid(20), F0, 2.5)
+
+
+# POWER AND EFFICIENCY
+def test_average_power_of_phase_shifted_sines():
+    time = grid(30)
+    omega = 2 * math.pi * F0
+    phi = math.radians(40)
+    voltage = 2.0 * np.cos(omega * time)
+    current = 0.05 * np.cos(omega * time - phi)
+    # V I cos(phi) / 2 = 2.0 x 0.05 x 0.766044 / 2
+    assert measure.average_power(time, voltage, current, F0, cycles=10) == pytest.approx(0.0383022, rel=1e-5)
+
+
+def test_average_power_from_a_rail():
+    time = grid(20)
+    current = 0.03 * np.abs(np.sin(2 * math.pi * F0 * time))
+    # 1.2 V x 2 / pi x 30 mA
+    assert measure.average_power(time, 1.2, current, F0, cycles=10) == pytest.approx(0.0229183, rel=1e-3)
+
+
+def test_sine_power_and_dbm():
+    assert measure.sine_power(1.0 - 1.0j, 50.0) == pytest.approx(0.02)
+    assert measure.dbm(0.02) == pytest.approx(13.0103, abs=1e-4)
+
+
+def test_efficiency_needs_supply_power():
+    assert measure.efficiency(0.3, 0.4) == pytest.approx(0.75)
+    with pytest.raises(MeasureError, match="not positive"):
+        measure.efficiency(0.3, 0.0)
+
+
+# LIMITS
+@pytest.mark.parametrize("measured, passes", [
+    (0.520, True), (0.521, False), (0.480, True), (0.479, False),
+])
+def test_efficiency_limit_two_points(measured, passes):
+    assert measure.within(measure.points(measured, 0.500), 2.0) is passes
+
+
+@pytest.mark.parametrize("difference_db, passes", [
+    (0.10, True), (0.11, False), (-0.10, True), (-0.11, False),
+])
+def test_power_limit_tenth_of_a_db(difference_db, passes):
+    measured = 0.02 * 10 ** (difference_db / 10)
+    assert measure.within(measure.db_difference(measured, 0.02), 0.1) is passes
+
+
+def test_power_difference_needs_positive_powers():
+    with pytest.raises(MeasureError, match="positive"):
+        measure.db_difference(0.0, 0.02)
+
+
+# PEAK AND BACK-OFF
+def test_peak_picks_greatest_in_either_order():
+    assert measure.peak([10, 20, 30], [0.1, 0.2, 0.3]) == 2
+    assert measure.peak([10, 20, 30], [0.3, 0.2, 0.1]) == 0
+    assert measure.peak([10, 20, 30], [0.1, 0.3, 0.2]) == 1
+
+
+def watts(levels_db):
+    return 1e-3 * 10 ** (np.array(levels_db) / 10)
+
+
+def test_backoff_on_rising_output():
+    theta = [0, 10, 20, 30]
+    angle, eta = measure.backoff_point(theta, watts([-12, -8, -4, 0]), [0.1, 0.2, 0.4, 0.6])
+    assert angle == pytest.approx(15.0)
+    assert eta == pytest.approx(0.3)
+
+
+def test_backoff_on_falling_output():
+    theta = [0, 10, 20, 30]
+    angle, eta = measure.backoff_point(theta, watts([0, -4, -8, -12]), [0.6, 0.4, 0.2, 0.1])
+    assert angle == pytest.approx(15.0)
+    assert eta == pytest.approx(0.3)
+
+
+def test_backoff_takes_first_crossing_from_the_peak():
+    theta = [0, 10, 20, 30, 40]
+    angle, _ = measure.backoff_point(theta, watts([-8, -2, -7, -4, 0]), [0.0] * 5)
+    assert angle == pytest.approx(30 - 10 * 2 / 3)
+    angle, _ = measure.backoff_point(theta, watts([0, -4, -7, -2, -8]), [0.0] * 5)
+    assert angle == pytest.approx(10 + 10 * 2 / 3)
+
+
+def test_backoff_from_inner_peak_follows_steeper_side():
+    theta = [0, 10, 20, 30, 40]
+    angle, _ = measure.backoff_point(theta, watts([-10, -1, 0, -3, -9]), [0.0] * 5)
+    assert angle == pytest.approx(35.0)
+    angle, _ = measure.backoff_point(theta, watts([-9, -3, 0, -1, -10]), [0.0] * 5)
+    assert angle == pytest.approx(5.0)
+
+
+def test_backoff_just_short_of_six_db_fails():
+    theta = [0, 10, 20, 30]
+    assert measure.backoff_point(theta, watts([-6.0, -4, -2, 0]), [0.0] * 4)[0] == pytest.approx(0.0)
+    with pytest.raises(MeasureError, match="does not fall 6 dB"):
+        measure.backoff_point(theta, watts([-5.9, -4, -2, 0]), [0.0] * 4)
+
+
+def test_backoff_to_zero_output():
+    angle, eta = measure.backoff_point([0, 10, 20], watts([-3, 0, -1]) * [1, 1, 0], [0.5, 0.7, 0.1])
+    assert 10 < angle < 20
+    assert 0.1 < eta < 0.7
+
+
+def test_sweep_angles_must_increase():
+    with pytest.raises(MeasureError, match="must increase"):
+        measure.backoff_point([0, 20, 10], watts([-8, 0, -4]), [0.0] * 3)
