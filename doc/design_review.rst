@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed twice before any circuit was simulated. The first review worked ordinary operation, limits and budgets; the second read the plan against the specification. Each finding is kept here as a row with its failing case, its severity, the fix taken into the design, and the test or run that covers it. Where that test or run does not exist yet, the row says so and the item stays on ``signoff/pending``.
+The findings below come from two readings of the plan, both made before any circuit was simulated. The design review worked ordinary operation, limits and budgets, and a second reading held the plan against the specification. Each finding is kept here as a row with its failing case, its severity, the fix taken into the design, and the test or run that covers it. Where that test or run does not exist yet, the row says so and the item stays on ``signoff/pending``.
 
 First review
 ------------

@@ -144,3 +144,12 @@ def test_missing_kit_stops(tmp_path, monkeypatch):
 def test_unsafe_value_is_refused():
     with pytest.raises(magic.MagicError, match="can't be passed"):
         magic.tcl_word("1; exit")
+
+
+def test_generator_draws_about_the_origin(tmp_path):
+    # inductor2 reads the box in internal units; in microns its port stubs land about 20 mm away
+    gds = magic.generate("inductor2", {"width": 2.0, "space": 2.1, "diameter": 25.35, "turns": 1}, out_dir=tmp_path)
+    layout = db.Layout()
+    layout.read(str(gds))
+    box = layout.top_cell().dbbox()
+    assert max(abs(box.left), abs(box.right), abs(box.bottom), abs(box.top)) < 200

@@ -51,6 +51,8 @@ def script(device, parameters, cell, gds):
     return f"""\
 drc off
 load {cell} -silent
+# The kit's gencell wrapper draws in internal units; inductor2 misplaces its ports in any other.
+units internal
 box values 0 0 0 0
 set asked [dict create {pairs}]
 set parameters [dict merge [sg13g2::{device}_defaults] $asked]
