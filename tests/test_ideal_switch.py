@@ -1,11 +1,17 @@
 import cmath
 import io
 import math
+import shutil
+import subprocess
+import time
+from pathlib import Path
 
 import pytest
 
-from phoutphase import ideal_switch, simulate
+from phoutphase import cli, ideal_switch, simulate
 from phoutphase.simulate import SimulationError
+
+FAULT = Path(__file__).parent / "faults" / "combiner_lag_inductive.patch"
 
 
 @pytest.fixture(scope="module")
@@ -23,15 +29,39 @@ def test_simulation_follows_equations(report, ratio):
     assert agreement.passed
 
 
-def test_both_paths_inductive_differ_at_backoff(report):
-    case = report.inductive
+@pytest.mark.parametrize("ratio", ideal_switch.RATIOS)
+def test_backoff_follows_equations(report, ratio):
+    agreement = next(item for item in report.agreements if item.ratio == ratio)
+    assert agreement.theta_max_deg == 90.0
+    assert agreement.backoff_theta_deg == pytest.approx(agreement.expected_backoff_theta_deg, abs=0.1)
+    assert abs(agreement.backoff_points) <= ideal_switch.EFFICIENCY_POINTS
+
+
+def test_sweep_reaches_ninety_degrees(report):
+    assert ideal_switch.angles()[0] == pytest.approx(90 / ideal_switch.ANGLES)
+    assert ideal_switch.angles()[-1] == 90.0
+    for curve in report.curves:
+        assert len(curve.points) == ideal_switch.ANGLES
+        assert curve.theta_deg[-1] == 90.0
+
+
+def test_lagging_path_given_inductor_sign_misses_backoff(tmp_path):
+    copy = tmp_path / "copy"
+    deck = copy / ideal_switch.DECK.relative_to(ideal_switch.ROOT)
+    deck.parent.mkdir(parents=True)
+    shutil.copy(ideal_switch.DECK, deck)
+    patched = subprocess.run(["patch", "-p1", "-d", str(copy), "-i", str(FAULT)], capture_output=True, text=True)
+    assert patched.returncode == 0, patched.stdout + patched.stderr
+    assert "lcomb_lag lag_b out" in deck.read_text()
+
+    report = ideal_switch.compare(tmp_path / "runs", deck_path=deck, ratios=(0.8,))
+    case = report.agreements[0]
+    # cos^2(theta): greatest output at the first angle, 6 dB down near 60 deg
     assert case.theta_max_deg < 10
     assert case.backoff_theta_deg == pytest.approx(60, abs=2)
-    assert case.expected_theta_deg == pytest.approx(30, abs=1)
-    assert case.correct_theta_deg == pytest.approx(case.expected_theta_deg, abs=0.1)
-    assert case.correct_efficiency == pytest.approx(case.expected_efficiency, abs=0.02)
-    assert abs(case.difference_points) > ideal_switch.INDUCTIVE_POINTS
-    assert case.passed
+    assert case.expected_backoff_theta_deg == pytest.approx(30, abs=1)
+    assert abs(case.backoff_points) > ideal_switch.EFFICIENCY_POINTS
+    assert not report.passed
 
 
 def test_report_prints_every_ratio(report):
@@ -40,6 +70,7 @@ def test_report_prints_every_ratio(report):
     text = stream.getvalue()
     for ratio in ideal_switch.RATIOS:
         assert f"{ratio:>6.2f} " in text
+    assert "6 dB back-off, first crossing from theta_max:" in text
     assert text.rstrip().endswith("ideal-switch comparison: pass")
     assert report.passed
     assert report.workers <= 4
@@ -108,6 +139,15 @@ def test_runner_fails_on_missing_output(tmp_path):
         simulate.run(DECK.replace("out.txt", "elsewhere.txt"), tmp_path, ["out.txt"])
 
 
+def test_runner_stops_a_hung_run(tmp_path):
+    hung = DECK.replace("op\n", "let k = 0\nwhile k >= 0\nlet k = k + 1\nend\n")
+    start = time.monotonic()
+    with pytest.raises(SimulationError, match=r"stopped after 2 s on bench.cir in .*hung"):
+        simulate.run(hung, tmp_path / "hung", ["out.txt"], hang_guard_s=2)
+    assert time.monotonic() - start < 30
+    assert (tmp_path / "hung" / simulate.LOG).is_file()
+
+
 def test_runner_removes_stale_output(tmp_path):
     (tmp_path / "out.txt").write_text("time v(a)\n")
     with pytest.raises(SimulationError, match="wrote no out.txt"):
@@ -116,11 +156,16 @@ def test_runner_removes_stale_output(tmp_path):
 
 # BENCH DECK
 def test_deck_sets_bench_values():
-    text = ideal_switch.deck(1.2, 33.75, inductive=True)
+    text = ideal_switch.deck(1.2, 33.75)
     assert ".param xc=60\n" in text
     assert ".param theta_deg=33.75\n" in text
-    assert ".param lag_inductive=1\n" in text
     assert ".param stop=4e-09\n" in text
+
+
+def test_product_deck_holds_the_correct_combiner_only():
+    text = ideal_switch.DECK.read_text()
+    assert "ccomb lag_b out {1/(twopi*f0*xc)}" in text
+    assert "lcomb_lag" not in text and ".if" not in text
 
 
 def test_deck_without_a_parameter_fails():
@@ -131,5 +176,27 @@ def test_deck_without_a_parameter_fails():
 
 def test_missing_ngspice_fails_the_command(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("PATH", str(tmp_path))
-    assert ideal_switch.main(["--build-dir", str(tmp_path / "build")]) == 1
+    assert cli.main(["ideal-switch", "--build-dir", str(tmp_path / "build")]) == 1
     assert "ngspice is not on PATH" in capsys.readouterr().err
+
+
+def test_missing_deck_fails_the_command(tmp_path, capsys):
+    assert cli.main(["ideal-switch", "--build-dir", str(tmp_path), "--deck", str(tmp_path / "none.cir")]) == 1
+    assert "can't read the deck" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (["--workers", "5"], "--workers must lie between 1 and 4, not 5"),
+    (["--workers", "0"], "--workers must lie between 1 and 4, not 0"),
+])
+def test_bad_workers_are_refused(tmp_path, capsys, arguments, message):
+    assert cli.main(["ideal-switch", "--build-dir", str(tmp_path), *arguments]) == 2
+    assert message in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("ratios", ["0.8,x", "0.8,-1", ""])
+def test_garbled_ratios_are_refused(capsys, ratios):
+    with pytest.raises(SystemExit) as stop:
+        cli.main(["ideal-switch", "--ratios", ratios])
+    assert stop.value.code == 2
+    assert "argument --ratios" in capsys.readouterr().err

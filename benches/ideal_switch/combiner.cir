@@ -6,7 +6,6 @@ ideal-switch class-B branches into the current-mode outphasing combiner
 .param f0=10g
 .param rl=50
 .param xc=40
-.param lag_inductive=0
 .param step=1p
 .param stop=4n
 .param twopi=6.283185307179586
@@ -24,13 +23,8 @@ vsense_lag lag lag_a 0
 vsense_lag_n lag_b lag_a 0
 
 * COMBINER
-* lag_inductive=1 gives the lagging path the inductor's sign, a planted fault.
 lcomb lead_b out {xc/(twopi*f0)}
-.if (lag_inductive == 1)
-lcomb_lag lag_b out {xc/(twopi*f0)}
-.else
 ccomb lag_b out {1/(twopi*f0*xc)}
-.endif
 rload out 0 {rl}
 
 * SUPPLY RAILS
@@ -54,9 +48,8 @@ wneg_lag sw_lag neg_lag vsense_lag_n steer
 rhold_lag sw_lag 0 1g
 .model steer csw(it=1n ih=0 ron=1m roff=1e12)
 
-* The run starts from zero inductor current (uic) and sine-phase sources. With both
-* paths inductive the loop of the two sources and two inductors has no resistance,
-* so its current keeps whatever DC it starts with. From zero it starts at steady state.
+* The run starts from zero inductor current and capacitor voltage (uic), with the
+* sources at their sine phase.
 .tran {step} {stop} 0 {step} uic
 
 .control

@@ -27,12 +27,10 @@ STEPS_PER_CYCLE = 100
 MAX_WORKERS = 4
 
 # LIMITS
-EFFICIENCY_POINTS = 2.0
+EFFICIENCY_POINTS = 2.0           # also the limit at 6 dB back-off
 POWER_DB = 0.1
 FLOOR_DB = 20.0                   # angles further below the peak output are not compared
 BACKOFF_DB = 6.0
-INDUCTIVE_RATIO = 0.8
-INDUCTIVE_POINTS = 2.0            # least difference at 6 dB back-off
 
 
 @dataclass(frozen=True)
@@ -50,7 +48,6 @@ class Point:
 @dataclass(frozen=True)
 class Curve:
     ratio: float
-    inductive: bool
     points: tuple
 
     @property
@@ -74,44 +71,34 @@ class Agreement:
     power_db: float
     power_theta_deg: float
     compared: int
-
-    @property
-    def passed(self):
-        return measure.within(self.efficiency_points, EFFICIENCY_POINTS) and measure.within(self.power_db, POWER_DB)
-
-
-@dataclass(frozen=True)
-class InductiveCase:
-    ratio: float
-    theta_max_deg: float
-    backoff_theta_deg: float
+    theta_max_deg: float          # simulated
+    backoff_theta_deg: float      # simulated, first 6 dB crossing from theta_max
     backoff_efficiency: float
-    expected_theta_deg: float
-    expected_efficiency: float
-    efficiency_at_expected_theta: float
-    correct_theta_deg: float      # the correct circuit in ngspice
-    correct_efficiency: float
+    expected_backoff_theta_deg: float
+    expected_backoff_efficiency: float
 
     @property
-    def difference_points(self):
-        return measure.points(self.backoff_efficiency, self.expected_efficiency)
+    def backoff_points(self):
+        return measure.points(self.backoff_efficiency, self.expected_backoff_efficiency)
 
     @property
     def passed(self):
-        return abs(self.difference_points) > INDUCTIVE_POINTS
+        return (measure.within(self.efficiency_points, EFFICIENCY_POINTS) and measure.within(self.power_db, POWER_DB)
+                and measure.within(self.backoff_points, EFFICIENCY_POINTS))
 
 
 @dataclass(frozen=True)
 class Report:
+    deck: Path
+    curves: tuple
     agreements: tuple
-    inductive: InductiveCase
     runs: int
     workers: int
     seconds: float
 
     @property
     def passed(self):
-        return all(agreement.passed for agreement in self.agreements) and self.inductive.passed
+        return all(agreement.passed for agreement in self.agreements)
 
 
 # DECK
@@ -129,7 +116,7 @@ def render(template, values):
     return text
 
 
-def deck(ratio, theta_deg, inductive=False, template=None):
+def deck(ratio, theta_deg, template=None):
     step = 1 / (F0 * STEPS_PER_CYCLE)
     return render(template if template is not None else DECK.read_text(), {
         "vdd": f"{VDD:.12g}",
@@ -137,15 +124,13 @@ def deck(ratio, theta_deg, inductive=False, template=None):
         "f0": f"{F0:.12g}",
         "rl": f"{RL:.12g}",
         "xc": f"{ratio * RL:.12g}",
-        "lag_inductive": 1 if inductive else 0,
         "step": f"{step:.12g}",
         "stop": f"{CYCLES * STEPS_PER_CYCLE * step:.12g}",
     })
 
 
-def run_name(ratio, theta_deg, inductive):
-    kind = "inductive" if inductive else "ratio"
-    return f"{kind}_{ratio:.2f}_theta_{theta_deg:06.3f}".replace(".", "p")
+def run_name(ratio, theta_deg):
+    return f"ratio_{ratio:.2f}_theta_{theta_deg:06.3f}".replace(".", "p")
 
 
 # ONE RUN
@@ -163,9 +148,9 @@ def measure_point(waves, theta_deg):
     return Point(theta_deg, measure.sine_power(vout, RL), rail_power, complex(vout))
 
 
-def simulate_point(build, ratio, theta_deg, inductive=False, template=None):
-    folder = Path(build) / run_name(ratio, theta_deg, inductive)
-    files = simulate.run(deck(ratio, theta_deg, inductive, template), folder, [WAVES])
+def simulate_point(build, ratio, theta_deg, template=None):
+    folder = Path(build) / run_name(ratio, theta_deg)
+    files = simulate.run(deck(ratio, theta_deg, template), folder, [WAVES])
     return measure_point(measure.read_wrdata(files[WAVES]), theta_deg)
 
 
@@ -187,42 +172,31 @@ def agreement(curve):
     power_db = np.array([measure.db_difference(a, b) for a, b in zip(simulated, power)])
     worst_efficiency = int(np.argmax(np.where(compared, np.abs(efficiency_points), -1)))
     worst_power = int(np.argmax(np.where(compared, np.abs(power_db), -1)))
-    return Agreement(curve.ratio, float(efficiency_points[worst_efficiency]), float(theta_deg[worst_efficiency]),
-                     float(power_db[worst_power]), float(theta_deg[worst_power]), int(compared.sum()))
 
-
-def inductive_case(curve, correct):
-    theta_deg = curve.theta_deg
-    power, eta = expected(curve.ratio, theta_deg)
+    backoff_theta, backoff_eta = measure.backoff_point(theta_deg, simulated, curve.efficiency, BACKOFF_DB)
     expected_theta, expected_eta = measure.backoff_point(theta_deg, power, eta, BACKOFF_DB)
-    backoff_theta, backoff_eta = measure.backoff_point(theta_deg, curve.output_power, curve.efficiency, BACKOFF_DB)
-    correct_theta, correct_eta = measure.backoff_point(correct.theta_deg, correct.output_power, correct.efficiency,
-                                                       BACKOFF_DB)
-    top = measure.peak(theta_deg, curve.output_power)
-    return InductiveCase(curve.ratio, float(theta_deg[top]), backoff_theta, backoff_eta, expected_theta,
-                         expected_eta, float(np.interp(expected_theta, theta_deg, curve.efficiency)),
-                         correct_theta, correct_eta)
+    return Agreement(curve.ratio, float(efficiency_points[worst_efficiency]), float(theta_deg[worst_efficiency]),
+                     float(power_db[worst_power]), float(theta_deg[worst_power]), int(compared.sum()),
+                     float(theta_deg[measure.peak(theta_deg, simulated)]), backoff_theta, backoff_eta,
+                     expected_theta, expected_eta)
 
 
-def compare(build="build/ideal_switch", workers=None):
+def compare(build="build/ideal_switch", workers=None, deck_path=DECK, ratios=RATIOS):
     workers = min(workers or MAX_WORKERS, MAX_WORKERS, os.cpu_count() or 1)
-    cases = [(ratio, False) for ratio in RATIOS] + [(INDUCTIVE_RATIO, True)]
-    jobs = [(ratio, theta_deg, inductive) for ratio, inductive in cases for theta_deg in angles()]
-    template = DECK.read_text()
+    deck_path = Path(deck_path)
+    try:
+        template = deck_path.read_text()
+    except OSError as error:
+        raise simulate.SimulationError(f"can't read the deck {deck_path}: {error.strerror}") from None
+    jobs = [(ratio, theta_deg) for ratio in ratios for theta_deg in angles()]
 
     start = time.perf_counter()
     with ThreadPoolExecutor(max_workers=workers) as pool:
         results = list(pool.map(lambda job: simulate_point(build, *job, template=template), jobs))
-    curves = []
-    for ratio, inductive in cases:
-        points = tuple(point for job, point in zip(jobs, results) if job[0] == ratio and job[2] == inductive)
-        curves.append(Curve(ratio, inductive, points))
-
-    agreements = tuple(agreement(curve) for curve in curves if not curve.inductive)
-    wrong = next(curve for curve in curves if curve.inductive)
-    correct = next(curve for curve in curves if curve.ratio == wrong.ratio and not curve.inductive)
-    inductive = inductive_case(wrong, correct)
-    return Report(agreements, inductive, len(jobs), workers, time.perf_counter() - start)
+    curves = tuple(Curve(ratio, tuple(point for job, point in zip(jobs, results) if job[0] == ratio))
+                   for ratio in ratios)
+    agreements = tuple(agreement(curve) for curve in curves)
+    return Report(deck_path, curves, agreements, len(jobs), workers, time.perf_counter() - start)
 
 
 # REPORT
@@ -232,10 +206,11 @@ def print_report(report, stream=None):
     def verdict(passed):
         return "pass" if passed else "FAIL"
 
-    print(f"ideal-switch combiner bench: f0 {F0 / 1e9:g} GHz, RL {RL:g} ohm, V {VDD:g} V, {ANGLES} angles, "
-          f"{CYCLES} cycles of {STEPS_PER_CYCLE} steps, last {CYCLES_TAKEN} taken", file=stream)
+    print(f"ideal-switch combiner bench {report.deck}: f0 {F0 / 1e9:g} GHz, RL {RL:g} ohm, V {VDD:g} V, "
+          f"{ANGLES} angles, {CYCLES} cycles of {STEPS_PER_CYCLE} steps, last {CYCLES_TAKEN} taken", file=stream)
     print(f"limits: {EFFICIENCY_POINTS:g} points of efficiency, {POWER_DB:g} dB of output power, "
-          f"at angles within {FLOOR_DB:g} dB of the peak output", file=stream)
+          f"at angles within {FLOOR_DB:g} dB of the peak output, and {EFFICIENCY_POINTS:g} points at "
+          f"{BACKOFF_DB:g} dB back-off", file=stream)
     print("", file=stream)
     print(f"{'Xc/RL':>6} {'eff diff (pt)':>14} {'at deg':>8} {'Pout diff (dB)':>15} {'at deg':>8} "
           f"{'angles':>7}  result", file=stream)
@@ -244,42 +219,55 @@ def print_report(report, stream=None):
               f"{item.power_db:>+15.4f} {item.power_theta_deg:>8.2f} {item.compared:>7d}  {verdict(item.passed)}",
               file=stream)
 
-    case = report.inductive
     print("", file=stream)
-    print(f"both paths inductive, Xc/RL {case.ratio:.2f}, {BACKOFF_DB:g} dB back-off:", file=stream)
-    print(f"  inductive circuit: theta_max {case.theta_max_deg:.2f} deg, {BACKOFF_DB:g} dB point "
-          f"{case.backoff_theta_deg:.2f} deg, efficiency {100 * case.backoff_efficiency:.1f} %", file=stream)
-    print(f"  eqs. 11 and 12: {BACKOFF_DB:g} dB point {case.expected_theta_deg:.2f} deg, "
-          f"efficiency {100 * case.expected_efficiency:.1f} %", file=stream)
-    print(f"  correct circuit: {BACKOFF_DB:g} dB point {case.correct_theta_deg:.2f} deg, "
-          f"efficiency {100 * case.correct_efficiency:.1f} %", file=stream)
-    print(f"  difference {case.difference_points:+.1f} points, more than {INDUCTIVE_POINTS:g} needed: "
-          f"{verdict(case.passed)}", file=stream)
-    print(f"  inductive circuit at {case.expected_theta_deg:.2f} deg: efficiency "
-          f"{100 * case.efficiency_at_expected_theta:.1f} %", file=stream)
+    print(f"{BACKOFF_DB:g} dB back-off, first crossing from theta_max:", file=stream)
+    print(f"{'Xc/RL':>6} {'theta_max':>10} {'simulated':>20} {'eqs. 11 and 12':>20} {'diff (pt)':>10}", file=stream)
+    for item in report.agreements:
+        simulated = f"{100 * item.backoff_efficiency:.1f} % at {item.backoff_theta_deg:.2f}"
+        expected_text = f"{100 * item.expected_backoff_efficiency:.1f} % at {item.expected_backoff_theta_deg:.2f}"
+        print(f"{item.ratio:>6.2f} {item.theta_max_deg:>10.2f} {simulated:>20} {expected_text:>20} "
+              f"{item.backoff_points:>+10.1f}", file=stream)
     print("", file=stream)
     workers = f"{report.workers} worker" + ("s" if report.workers != 1 else "")
     print(f"{report.runs} ngspice runs on {workers} in {report.seconds:.1f} s", file=stream)
     print(f"ideal-switch comparison: {verdict(report.passed)}", file=stream)
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m phoutphase.ideal_switch",
-                                     description="Compare eqs. 11 and 12 with an ideal-switch ngspice bench.")
+HELP = "compare eqs. 11 and 12 with an ideal-switch ngspice bench"
+
+
+def ratio_list(text):
+    try:
+        values = tuple(float(word) for word in text.split(","))
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a comma-separated list of numbers") from None
+    if not values or not all(np.isfinite(value) and value > 0 for value in values):
+        raise argparse.ArgumentTypeError(f"every Xc/RL in {text!r} must be positive")
+    return values
+
+
+def add_arguments(parser):
     parser.add_argument("--build-dir", default="build/ideal_switch", help="parent of the run folders")
     parser.add_argument("--workers", type=int, default=None, help=f"at most {MAX_WORKERS}")
-    args = parser.parse_args(argv)
-    if args.workers is not None and not 1 <= args.workers <= MAX_WORKERS:
-        parser.error(f"--workers must lie between 1 and {MAX_WORKERS}")
+    parser.add_argument("--deck", default=str(DECK), help="the bench deck (default: the product's)")
+    parser.add_argument("--ratios", type=ratio_list, default=RATIOS,
+                        help="Xc/RL values, comma-separated (default: %(default)s)")
 
+
+def run(args):
+    if args.workers is not None and not 1 <= args.workers <= MAX_WORKERS:
+        print(f"ideal-switch: --workers must lie between 1 and {MAX_WORKERS}, not {args.workers}", file=sys.stderr)
+        return 2
     try:
-        report = compare(args.build_dir, args.workers)
+        report = compare(args.build_dir, args.workers, args.deck, args.ratios)
     except (simulate.SimulationError, measure.MeasureError, OSError) as error:
-        print(f"ideal_switch: {error}", file=sys.stderr)
+        print(f"ideal-switch: {error}", file=sys.stderr)
         return 1
     print_report(report)
     return 0 if report.passed else 1
 
 
-if __name__ == "__main__":
-    sys.exit(main())
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="phoutphase ideal-switch", description=HELP)
+    add_arguments(parser)
+    return run(parser.parse_args(argv))

@@ -1,11 +1,13 @@
 import os
 import re
 import shutil
+import signal
 import subprocess
 from pathlib import Path
 
 DECK = "bench.cir"
 LOG = "ngspice.log"
+HANG_GUARD_S = 900.0          # a run that takes longer is taken as hung, never as a result
 
 ONE_THREAD = re.compile(r"^\s*set\s+num_threads\s*=\s*1\s*$", re.IGNORECASE | re.MULTILINE)
 ERROR_LINE = re.compile(r"^\s*error\b|\bfatal\b|simulation\(s\) aborted|timestep too small",
@@ -20,8 +22,20 @@ def _tail(text, count=8):
     return "\n".join(text.strip().splitlines()[-count:])
 
 
-def run(deck, folder, outputs, files=None):
-    """Run deck with ngspice -b in its own folder and return the paths of its output files."""
+def _stop(process):
+    try:
+        os.killpg(process.pid, signal.SIGKILL)
+    except ProcessLookupError:
+        pass
+    return process.communicate()
+
+
+def run(deck, folder, outputs, files=None, hang_guard_s=HANG_GUARD_S):
+    """Run deck with ngspice -b in its own folder and return the paths of its output files.
+
+    A run still going after hang_guard_s seconds is stopped and fails; the guard
+    only catches a hung ngspice and bounds no analysis.
+    """
     if not ONE_THREAD.search(deck):
         raise SimulationError("the deck's control script must hold 'set num_threads=1'")
     ngspice = shutil.which("ngspice")
@@ -38,13 +52,20 @@ def run(deck, folder, outputs, files=None):
     (folder / DECK).write_text(deck)
 
     environment = dict(os.environ, OMP_NUM_THREADS="1")
-    result = subprocess.run([ngspice, "-b", DECK], cwd=folder, env=environment,
-                            stdin=subprocess.DEVNULL, capture_output=True, text=True)
-    log = result.stdout + result.stderr
+    process = subprocess.Popen([ngspice, "-b", DECK], cwd=folder, env=environment, stdin=subprocess.DEVNULL,
+                               stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True, start_new_session=True)
+    try:
+        stdout, stderr = process.communicate(timeout=hang_guard_s)
+    except subprocess.TimeoutExpired:
+        stdout, stderr = _stop(process)
+        (folder / LOG).write_text((stdout or "") + (stderr or ""))
+        raise SimulationError(f"ngspice was stopped after {hang_guard_s:g} s on {DECK} in {folder}, "
+                              f"taken as hung") from None
+    log = stdout + stderr
     (folder / LOG).write_text(log)
 
-    if result.returncode != 0:
-        raise SimulationError(f"ngspice exited with {result.returncode} in {folder}:\n{_tail(log)}")
+    if process.returncode != 0:
+        raise SimulationError(f"ngspice exited with {process.returncode} in {folder}:\n{_tail(log)}")
     errors = [line.strip() for line in log.splitlines() if ERROR_LINE.search(line)]
     if errors:
         raise SimulationError(f"ngspice reported an error in {folder}: {errors[0]}")

@@ -30,7 +30,7 @@ The PA combines its two class-B branches in a series (current-mode) combiner. `s
 
 We solve the node equations of eq. 7 together with I_1 + I_2 = V_out / RL, and the Chireix network as two quarter-wave lines (ABCD = [[0, j Z0], [j/Z0, 0]]) into RL with the shunts of eq. 4 and Fig. 4 at the branch outputs. The table holds each printed equation against that solution at theta of 5, 30, 45, 60, 80 and 90 deg and Xc/RL of 0.4, 0.8 and 1.2 (gamma 0.4 and alpha 0.19 where they enter). The difference is the largest absolute difference over those points divided by the largest derived magnitude.
 
-<!-- begin equations, made by `python -m phoutphase.combiner_report doc/combiner.md` -->
+<!-- begin equations, made by `phoutphase combiner-report doc/combiner.md` -->
 | printed | derived from | result | largest relative difference |
 |---|---|---|---|
 | eq. 1 | quarter-wave lines into RL | agrees | 0 |
@@ -65,7 +65,7 @@ where the paper has B0 (1 - gamma -/+ alpha). With gamma = alpha = 0 both forms 
 
 `tests/test_combiner.py` holds these marks. Each test has a case just past its limit.
 
-<!-- begin marks, made by `python -m phoutphase.combiner_report doc/combiner.md` -->
+<!-- begin marks, made by `phoutphase combiner-report doc/combiner.md` -->
 | quantity | computed | paper |
 |---|---|---|
 | class-B peak efficiency, B0 = 0 (eq. 3) | 78.5 % | 78 % |
@@ -89,7 +89,7 @@ These values gate nothing.
 
 ### Chireix efficiency at 6 dB back-off with 20 fF
 
-<!-- begin voltage-mode, made by `python -m phoutphase.combiner_report doc/combiner.md` -->
+<!-- begin voltage-mode, made by `phoutphase combiner-report doc/combiner.md` -->
 At theta = 59.92 deg (6.0 dB below theta = 0), gamma = 0.4, C_out = 20 fF, R'L = 50 ohm, 30 GHz. The paper gives 56 %.
 
 | alpha reading | B_C and C_out | alpha | eta at 6 dB back-off |
@@ -113,7 +113,7 @@ Only fixed shunts with alpha = omega C_out R'L reproduce the 56 %. The Fig. 5 ca
 
 ### Current-mode back-off peak
 
-<!-- begin current-mode, made by `python -m phoutphase.combiner_report doc/combiner.md` -->
+<!-- begin current-mode, made by `phoutphase combiner-report doc/combiner.md` -->
 Xc / RL = 0.4. The paper gives the peak at 14 dB back-off and 80 deg.
 
 | peak | theta (eq. 8) | 90 deg - theta | output from full power | eta |
@@ -126,18 +126,30 @@ The 14 dB is reproduced by the back-off peak. Its angle is 11.79 deg in theta of
 
 ## Numbers
 
-The tables between the `begin` and `end` marks are written by `python -m phoutphase.combiner_report doc/combiner.md`. A test fails when they differ from a fresh run.
+The tables between the `begin` and `end` marks are written by `phoutphase combiner-report doc/combiner.md`. A test fails when they differ from a fresh run.
 
 ## Ideal-switch comparison in ngspice
 
-`benches/ideal_switch/combiner.cir` drives the current-mode combiner with two sine sources at +/- theta. Each branch current is copied and steered by two current-controlled switches to a +V and a -V rail, so the rails deliver (2/pi) |V| |I| as eq. 2b assumes. The combiner is an ideal L on the leading path and an ideal C on the lagging path into 50 ohm. The output fundamental comes from an FFT of the last 10 of 40 cycles at 100 steps a cycle, over 16 angles from 5.625 to 90 deg. `python -m phoutphase.ideal_switch` runs the comparison, and `tests/test_ideal_switch.py` runs it in CI. Every angle where the output lies within 20 dB of its peak must agree with eqs. 11 and 12 within 2 points of efficiency and 0.1 dB of output power.
+`benches/ideal_switch/combiner.cir` drives the current-mode combiner with two sine sources at +/- theta. Each branch current is copied and steered by two current-controlled switches to a +V and a -V rail, so the rails deliver (2/pi) |V| |I| as eq. 2b assumes. The combiner is an ideal L on the leading path and an ideal C on the lagging path into 50 ohm. The output fundamental comes from an FFT of the last 10 of 40 cycles at 100 steps a cycle, over 16 angles from 5.625 to 90 deg. `phoutphase ideal-switch` (or `make ideal-switch`) runs the comparison, and `tests/test_ideal_switch.py` runs it in CI. Every angle where the output lies within 20 dB of its peak must agree with eqs. 11 and 12 within 2 points of efficiency and 0.1 dB of output power, and the efficiency at the first 6 dB crossing from theta_max must agree within 2 points.
 
-The run of `python -m phoutphase.ideal_switch` on the commit that added this section gave:
+`phoutphase ideal-switch` on the commit that moved the planted circuit out of the deck gave:
 
-| Xc/RL | greatest efficiency difference | at | greatest output power difference | at |
-|---|---|---|---|---|
-| 0.4 | -0.023 points | 61.88 deg | -0.0007 dB | 90 deg |
-| 0.8 | -0.024 points | 61.88 deg | -0.0007 dB | 90 deg |
-| 1.2 | -0.024 points | 56.25 deg | -0.0007 dB | 90 deg |
+| Xc/RL | greatest efficiency difference | at | greatest output power difference | at | 6 dB back-off, simulated and eq. 12 |
+|---|---|---|---|---|---|
+| 0.4 | -0.023 points | 61.88 deg | -0.0007 dB | 90 deg | 57.7 % and 57.7 % at 30.22 deg |
+| 0.8 | -0.024 points | 61.88 deg | -0.0007 dB | 90 deg | 77.8 % and 77.8 % at 30.22 deg |
+| 1.2 | -0.024 points | 56.25 deg | -0.0007 dB | 90 deg | 64.6 % and 64.6 % at 30.22 deg |
 
-With the combiner capacitor given the inductor's sign (Xc/RL = 0.8) the output goes as cos^2(theta) and peaks at the first swept angle. Its efficiency at its own 6 dB back-off point (59.94 deg) is 7.9 %, against 77.8 % for the correct circuit at 30.22 deg, so it misses the correct curve by 69.9 points. At 30.22 deg it reaches 38.9 %. The 64 runs took 2.3 s on 4 workers.
+The 48 runs took 3.8 s on 4 workers.
+
+### The combiner capacitor given the inductor's sign
+
+`tests/faults/combiner_lag_inductive.patch` is a deliberate test bug. It replaces the lagging path's capacitor with an inductor of the same reactance. `tests/test_ideal_switch.py` applies it to a copy of the deck and runs the same comparison at Xc/RL = 0.8, which must miss eq. 12 by more than 2 points at 6 dB back-off. By hand:
+
+    mkdir -p build/lag_inductive
+    cp --parents benches/ideal_switch/combiner.cir build/lag_inductive/
+    patch -p1 -d build/lag_inductive -i $PWD/tests/faults/combiner_lag_inductive.patch
+    phoutphase ideal-switch --build-dir build/lag_inductive/runs \
+        --deck build/lag_inductive/benches/ideal_switch/combiner.cir --ratios 0.8
+
+On the same commit the output went as cos^2(theta) and peaked at the first swept angle, 5.62 deg. The efficiency at its own 6 dB crossing (59.94 deg) was 7.9 %, against 77.8 % from eq. 12 at 30.22 deg, a miss of 69.9 points. The command exits 1 with the comparison failed.
