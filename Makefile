@@ -14,7 +14,7 @@ CELLS := pa_core spiral_ld
 LAYOUT_SOURCES := $(wildcard src/phoutphase/layout/*.py) src/phoutphase/design.py
 NETLIST_SOURCES := src/phoutphase/params.py src/phoutphase/design.py xschem/xschemrc
 
-.PHONY: design test venv layout netlist extract signoff check-guard clean
+.PHONY: design test venv layout netlist extract signoff check-guard ideal-switch combiner-report clean
 
 design: signoff
 
@@ -30,16 +30,16 @@ venv: $(VENV)/.installed
 layout: $(CELLS:%=build/gds/%.gds)
 
 build/gds/pa_core.gds: $(DESIGN) $(LAYOUT_SOURCES) | venv
-	python -m phoutphase.layout.pa_core $(DESIGN) $@
+	phoutphase layout $(DESIGN) pa_core $@
 
 build/gds/spiral_ld.gds: $(DESIGN) $(LAYOUT_SOURCES) | venv
-	python -m phoutphase.layout.spiral $(DESIGN) spiral_ld $@
+	phoutphase layout $(DESIGN) spiral_ld $@
 
 # NETLISTS
 netlist: $(CELLS:%=build/netlist/%.spice)
 
 build/xschem/params.tcl: $(DESIGN) $(NETLIST_SOURCES) | venv
-	python -m phoutphase.params $(DESIGN) $@
+	phoutphase params $(DESIGN) $@
 
 build/netlist/%.spice: xschem/%.sch xschem/%.sym build/xschem/params.tcl
 	mkdir -p $(HOME)/.xschem $(@D)
@@ -52,11 +52,18 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym build/xschem/params.tcl
 extract: build/extracted/spiral_ld.spice
 
 build/extracted/spiral_ld.spice: build/gds/spiral_ld.gds build/netlist/spiral_ld.spice | venv
-	python -m phoutphase.layout.extract $< spiral_ld build/netlist/spiral_ld.spice $@
+	phoutphase extract $< spiral_ld build/netlist/spiral_ld.spice $@
 
 # CHECKS
 check-guard: build/gds/pa_core.gds | venv
-	python -m phoutphase.layout.guard $< pa_core
+	phoutphase check-guard $< pa_core
+
+# COMBINER MATHS
+ideal-switch: | venv
+	phoutphase ideal-switch
+
+combiner-report: | venv
+	phoutphase combiner-report doc/combiner.md
 
 signoff: layout netlist extract
 	signoff run signoff/pa_cell.toml

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from phoutphase import combiner, combiner_report
+from phoutphase import cli, combiner, combiner_report
 
 RL = 50.0
 V = 1.2
@@ -229,7 +229,7 @@ def test_report_writes_blocks(tmp_path):
     path = tmp_path / "combiner.md"
     path.write_text("".join(f"<!-- begin {name}, made by `{combiner_report.COMMAND}` -->\nold\n<!-- end {name} -->\n"
                             for name in combiner_report.BLOCKS))
-    assert combiner_report.main([str(path)]) == 0
+    assert cli.main(["combiner-report", str(path)]) == 0
     text = path.read_text()
     assert "old" not in text and "| eq. 10 | node equations of eq. 7 | differs |" in text
     assert "| back-off peak | 11.79 deg | 78.21 deg | -13.79 dB | 78.5 % |" in text
@@ -239,12 +239,14 @@ def test_report_fails_on_missing_block(tmp_path, capsys):
     path = tmp_path / "combiner.md"
     text = f"<!-- begin marks, made by `{combiner_report.COMMAND}` -->\n<!-- end marks -->\n"
     path.write_text(text)
-    assert combiner_report.main([str(path)]) == 1
+    assert cli.main(["combiner-report", str(path)]) == 1
     assert "no block 'equations'" in capsys.readouterr().err
     assert path.read_text() == text
 
 
 def test_report_fails_on_missing_file(tmp_path, capsys):
-    assert combiner_report.main([str(tmp_path / "absent.md")]) == 1
+    assert cli.main(["combiner-report", str(tmp_path / "absent.md")]) == 1
     assert "absent.md" in capsys.readouterr().err
-    assert combiner_report.main([]) == 2
+    with pytest.raises(SystemExit) as stop:
+        cli.main(["combiner-report"])
+    assert stop.value.code == 2

@@ -1,6 +1,6 @@
 import pytest
 
-from phoutphase import design, params
+from phoutphase import cli, design, params
 
 GOOD = """
 [pa_core]
@@ -73,6 +73,6 @@ def test_params_are_plain_numbers(tmp_path):
 
 def test_params_command_fails_on_bad_design(tmp_path, capsys):
     bad = write(tmp_path, GOOD.replace("turns = 2", "turns = -1"))
-    assert params.main([str(bad), str(tmp_path / "out.tcl")]) == 1
+    assert cli.main(["params", str(bad), str(tmp_path / "out.tcl")]) == 1
     assert "spiral_ld.turns" in capsys.readouterr().err
     assert not (tmp_path / "out.tcl").exists()

@@ -3,7 +3,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from phoutphase import design
+from phoutphase import cli, design
 from phoutphase.layout import layers, magic, pa_core
 
 SMALL = Path(__file__).parent / "cases" / "pa_core_small.toml"
@@ -101,7 +101,7 @@ def test_bad_design_names_the_key(tmp_path, capsys):
     case = tmp_path / "case.toml"
     case.write_text(SMALL.read_text().replace("nf = 4\n", ""))
     out = tmp_path / "pa_core.gds"
-    assert pa_core.main([str(case), str(out)]) == 1
+    assert cli.main(["layout", str(case), "pa_core", str(out)]) == 1
     assert "pa_core.upper.nf" in capsys.readouterr().err
     assert not out.exists()
 
@@ -109,13 +109,22 @@ def test_bad_design_names_the_key(tmp_path, capsys):
 def test_garbled_design_stops(tmp_path, capsys):
     case = tmp_path / "case.toml"
     case.write_text(SMALL.read_text().replace("[pa_core]", "[pa_core"))
-    assert pa_core.main([str(case), str(tmp_path / "pa_core.gds")]) == 1
+    assert cli.main(["layout", str(case), "pa_core", str(tmp_path / "pa_core.gds")]) == 1
     assert "not valid TOML" in capsys.readouterr().err
 
 
 def test_usage(capsys):
-    assert pa_core.main(["design/pa_cell.toml"]) == 2
-    assert "usage" in capsys.readouterr().err
+    with pytest.raises(SystemExit) as stop:
+        cli.main(["layout", "design/pa_cell.toml"])
+    assert stop.value.code == 2
+    assert "usage: phoutphase layout" in capsys.readouterr().err
+
+
+def test_unknown_cell_is_refused(capsys):
+    with pytest.raises(SystemExit) as stop:
+        cli.main(["layout", "design/pa_cell.toml", "pa_cored", "out.gds"])
+    assert stop.value.code == 2
+    assert "no generator for cell 'pa_cored'" in capsys.readouterr().err
 
 
 # MAGIC RUNNER

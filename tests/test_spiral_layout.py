@@ -5,7 +5,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from phoutphase import design, params
+from phoutphase import cli, design, params
 from phoutphase.layout import extract, layers, spiral
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -15,7 +15,7 @@ THREE_TURNS = Path(__file__).parent / "cases" / "spiral_three_turns.toml"
 
 def build(tmp_path, design_path):
     out = tmp_path / "spiral_ld.gds"
-    assert spiral.main([str(design_path), "spiral_ld", str(out)]) == 0
+    assert cli.main(["layout", str(design_path), "spiral_ld", str(out)]) == 0
     layout = db.Layout()
     layout.read(str(out))
     return layout, layout.cell("spiral_ld")
@@ -91,19 +91,19 @@ def test_design_geometry_reaches_netlist(tmp_path):
 
 def test_missing_key_fails(tmp_path, capsys):
     path = with_spiral(tmp_path, "diameter_um", None)
-    assert spiral.main([str(path), "spiral_ld", str(tmp_path / "out.gds")]) == 1
+    assert cli.main(["layout", str(path), "spiral_ld", str(tmp_path / "out.gds")]) == 1
     assert "spiral_ld.diameter_um" in capsys.readouterr().err
     assert not (tmp_path / "out.gds").exists()
 
 
 def test_garbled_design_fails(tmp_path, capsys):
     path = with_spiral(tmp_path, "width_um", "= 6.0")
-    assert spiral.main([str(path), "spiral_ld", str(tmp_path / "out.gds")]) == 1
+    assert cli.main(["layout", str(path), "spiral_ld", str(tmp_path / "out.gds")]) == 1
     assert "not valid TOML" in capsys.readouterr().err
 
 
 def test_missing_design_fails(tmp_path, capsys):
-    assert spiral.main([str(tmp_path / "none.toml"), "spiral_ld", str(tmp_path / "out.gds")]) == 1
+    assert cli.main(["layout", str(tmp_path / "none.toml"), "spiral_ld", str(tmp_path / "out.gds")]) == 1
     assert "can't read" in capsys.readouterr().err
 
 
@@ -115,11 +115,11 @@ def test_diameter_at_pcell_minimum_is_drawn(tmp_path):
 
 def test_diameter_below_pcell_minimum_fails(tmp_path, capsys):
     path = with_spiral(tmp_path, "diameter_um", 58.0)
-    assert spiral.main([str(path), "spiral_ld", str(tmp_path / "out.gds")]) == 1
+    assert cli.main(["layout", str(path), "spiral_ld", str(tmp_path / "out.gds")]) == 1
     assert "drew d = 58.82 um for d = 58 um" in capsys.readouterr().err
 
 
 def test_without_kit_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.delenv("PDK_ROOT", raising=False)
-    assert spiral.main([str(COMMITTED), "spiral_ld", str(tmp_path / "out.gds")]) == 1
+    assert cli.main(["layout", str(COMMITTED), "spiral_ld", str(tmp_path / "out.gds")]) == 1
     assert "PDK_ROOT is not set" in capsys.readouterr().err

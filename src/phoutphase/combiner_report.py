@@ -8,7 +8,7 @@ import numpy as np
 
 from . import combiner, derive
 
-COMMAND = "python -m phoutphase.combiner_report doc/combiner.md"
+COMMAND = "phoutphase combiner-report doc/combiner.md"
 
 FREQUENCY = 30e9
 Z0 = 50.0
@@ -162,20 +162,18 @@ def render(text):
     return text
 
 
-def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1:
-        print("usage: python -m phoutphase.combiner_report doc/combiner.md", file=sys.stderr)
-        return 2
-    path = Path(argv[0])
+HELP = "write the combiner tables into doc/combiner.md"
+
+
+def add_arguments(parser):
+    parser.add_argument("doc", type=Path, help="the Markdown file with the marked blocks (doc/combiner.md)")
+
+
+def run(args):
     try:
-        text = path.read_text()
-        path.write_text(render(text))
+        text = args.doc.read_text()
+        args.doc.write_text(render(text))
     except (OSError, ValueError) as error:
-        print(f"phoutphase.combiner_report: {path}: {error}", file=sys.stderr)
+        print(f"phoutphase combiner-report: {args.doc}: {error}", file=sys.stderr)
         return 1
     return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

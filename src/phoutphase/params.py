@@ -27,27 +27,26 @@ def value(data, dotted, key):
 
 
 def render(data, source="design/pa_cell.toml"):
-    lines = [f"# Made by `python -m phoutphase.params {source} OUT` from {source}; do not edit."]
+    lines = [f"# Made by `phoutphase params {source} OUT` from {source}; do not edit."]
     for name, (dotted, key, suffix) in VARIABLES.items():
         lines.append(f"set {name} {value(data, dotted, key):g}{suffix}")
     return "\n".join(lines) + "\n"
 
 
-def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 2:
-        print("usage: python -m phoutphase.params DESIGN.toml OUT.tcl", file=sys.stderr)
-        return 2
+HELP = "render the design file as Tcl variables for xschem"
+
+
+def add_arguments(parser):
+    parser.add_argument("design", help="the design file (design/pa_cell.toml)")
+    parser.add_argument("out", type=Path, help="the Tcl file to write")
+
+
+def run(args):
     try:
-        data = design.load(argv[0])
+        data = design.load(args.design)
     except design.DesignError as error:
-        print(f"phoutphase.params: {error}", file=sys.stderr)
+        print(f"phoutphase params: {error}", file=sys.stderr)
         return 1
-    out = Path(argv[1])
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(render(data, argv[0]))
+    args.out.parent.mkdir(parents=True, exist_ok=True)
+    args.out.write_text(render(data, args.design))
     return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

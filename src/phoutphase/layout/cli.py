@@ -1,7 +1,7 @@
 import sys
 
 
-def run(program, errors, work):
+def report(program, errors, work):
     """Exit status of a layout command. WORK returns the line to print, and an error of ERRORS goes to stderr."""
     try:
         summary = work()

@@ -1,7 +1,5 @@
-import argparse
 import re
 import statistics
-import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -337,16 +335,19 @@ def extract(gds, cell, schematic, out, work_dir, command):
     return sum(device_caps[device.cell] for _, _, device in inductors) + sum(value for *_, value in wiring)
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m phoutphase.layout.extract",
-                                     description="Extract a cell that holds inductors, for signoff's pex.")
-    parser.add_argument("gds")
-    parser.add_argument("cell")
-    parser.add_argument("schematic")
-    parser.add_argument("out")
+HELP = "extract a cell that holds inductors, for signoff's pex"
+
+
+def add_arguments(parser):
+    parser.add_argument("gds", help="the layout")
+    parser.add_argument("cell", help="its top cell")
+    parser.add_argument("schematic", help="the schematic netlist, for port order and instance names")
+    parser.add_argument("out", help="the extracted netlist to write")
     parser.add_argument("--work-dir", help="Magic's files (default build/magic/extract_CELL)")
-    args = parser.parse_args(argv)
-    command = f"python -m phoutphase.layout.extract {args.gds} {args.cell} {args.schematic} {args.out}"
+
+
+def run(args):
+    command = f"phoutphase extract {args.gds} {args.cell} {args.schematic} {args.out}"
     work_dir = Path(args.work_dir or f"build/magic/extract_{args.cell}")
 
     def extract_cell():
@@ -354,8 +355,4 @@ def main(argv=None):
         total = extract(args.gds, args.cell, args.schematic, args.out, work_dir, command)
         return f"{args.out}: {args.cell}, {femto(total)} in all"
 
-    return cli.run("phoutphase.layout.extract", ExtractError, extract_cell)
-
-
-if __name__ == "__main__":
-    sys.exit(main())
+    return cli.report("phoutphase extract", ExtractError, extract_cell)

@@ -1,5 +1,3 @@
-import argparse
-import sys
 from dataclasses import dataclass, field
 
 import klayout.db as db
@@ -197,14 +195,17 @@ def check(path, cell_name):
     return result
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m phoutphase.layout.guard")
-    parser.add_argument("gds")
-    parser.add_argument("cell")
-    arguments = parser.parse_args(argv)
+HELP = "check that each transistor stack lies inside a closed substrate-tap ring tied to vss"
 
+
+def add_arguments(parser):
+    parser.add_argument("gds", help="the layout")
+    parser.add_argument("cell", help="its top cell")
+
+
+def run(args):
     try:
-        result = check(arguments.gds, arguments.cell)
+        result = check(args.gds, args.cell)
     except GuardError as error:
         print(f"guard ring: FAIL, {error}")
         return 1
@@ -217,7 +218,3 @@ def main(argv=None):
     found = f"stacks {result.stacks}, rings {len(result.rings)}, least ring width {least:.3f} um"
     print(f"guard ring: pass, {found}")
     return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

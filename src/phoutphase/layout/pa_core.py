@@ -1,4 +1,3 @@
-import sys
 import time
 from pathlib import Path
 
@@ -288,20 +287,12 @@ def write(design_path, out_path, work_dir=MAGIC_DIR):
     return top.dbbox()
 
 
-def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 2:
-        print("usage: python -m phoutphase.layout.pa_core DESIGN.toml OUT.gds", file=sys.stderr)
-        return 2
+def draw(design_path, out_path):
     start = time.monotonic()
 
     def draw_cell():
-        size = write(*argv)
-        return (f"{argv[1]}: {TOP} from Magic's {DEVICE} generator, {size.width():.2f} x {size.height():.2f} um, "
+        size = write(design_path, out_path)
+        return (f"{out_path}: {TOP} from Magic's {DEVICE} generator, {size.width():.2f} x {size.height():.2f} um, "
                 f"{time.monotonic() - start:.1f} s")
 
-    return cli.run("phoutphase.layout.pa_core", (design.DesignError, magic.MagicError, LayoutError), draw_cell)
-
-
-if __name__ == "__main__":
-    sys.exit(main())
+    return cli.report("phoutphase layout", (design.DesignError, magic.MagicError, LayoutError), draw_cell)

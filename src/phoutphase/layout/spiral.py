@@ -1,4 +1,3 @@
-import argparse
 import os
 import sys
 from dataclasses import dataclass
@@ -171,22 +170,11 @@ def build(shape, cell, out):
     return top.bbox()
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m phoutphase.layout.spiral",
-                                     description="Draw a spiral inductor cell from the design file.")
-    parser.add_argument("design")
-    parser.add_argument("cell")
-    parser.add_argument("out")
-    args = parser.parse_args(argv)
-
+def draw(design_path, cell, out):
     def draw_cell():
-        shape = geometry(design.load(args.design), args.cell)
-        bbox = build(shape, args.cell, args.out)
-        return (f"{args.out}: {args.cell}, {bbox.width() * DBU_UM:g} x {bbox.height() * DBU_UM:g} um, "
+        shape = geometry(design.load(design_path), cell)
+        bbox = build(shape, cell, out)
+        return (f"{out}: {cell}, {bbox.width() * DBU_UM:g} x {bbox.height() * DBU_UM:g} um, "
                 f"outer turn {shape.outer_um:g} um")
 
-    return cli.run("phoutphase.layout.spiral", (design.DesignError, SpiralError), draw_cell)
-
-
-if __name__ == "__main__":
-    sys.exit(main())
+    return cli.report("phoutphase layout", (design.DesignError, SpiralError), draw_cell)

@@ -11,8 +11,21 @@ All sizes live in `design/pa_cell.toml`. The layout generators read it directly,
 | `make design` | builds every layout and netlist from source, our own extraction of the cells that hold inductors, and runs `signoff run signoff/pa_cell.toml` |
 | `make test` | the tests (pytest) |
 | `make check-guard` | our own layout check: each transistor stack of `pa_core` lies inside a closed substrate-tap ring tied to `vss` |
+| `make ideal-switch` | the ideal-switch ngspice comparison with eqs. 11 and 12 |
+| `make combiner-report` | rewrites the tables of `doc/combiner.md` |
 
 Both `make design` and `make test` create `.venv` (Python 3.11) from `pyproject.toml` when it is missing and put it first on PATH. `.ci/run` installs what it needs and runs both, then prints `signoff/pending`.
+
+The Makefile calls the package's command line, `phoutphase`, which `.venv` installs. `phoutphase COMMAND --help` describes each command.
+
+| subcommand | what it does |
+| --- | --- |
+| `phoutphase layout DESIGN CELL OUT` | draws `pa_core` or a spiral cell from the design file as GDS |
+| `phoutphase params DESIGN OUT` | renders the design file as Tcl variables for the xschem netlists |
+| `phoutphase extract GDS CELL SCHEMATIC OUT` | our own extraction of a cell that holds inductors |
+| `phoutphase check-guard GDS CELL` | the guard-ring check |
+| `phoutphase ideal-switch` | the ideal-switch comparison; `--deck` and `--ratios` run it on another deck |
+| `phoutphase combiner-report DOC` | writes the combiner tables into DOC |
 
 ## Sign-off
 
