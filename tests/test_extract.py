@@ -1,8 +1,10 @@
+import re
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
+from phoutphase import cli
 from phoutphase.layout import extract, layers, spiral
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -14,13 +16,13 @@ SCHEMATIC = CASES / "spiral_ld_schematic.spice"
 def built(tmp_path_factory):
     folder = tmp_path_factory.mktemp("spiral_ld")
     gds = folder / "spiral_ld.gds"
-    assert spiral.main([str(ROOT / "design" / "pa_cell.toml"), "spiral_ld", str(gds)]) == 0
+    assert cli.main(["layout", str(ROOT / "design" / "pa_cell.toml"), "spiral_ld", str(gds)]) == 0
     return gds
 
 
 def run(tmp_path, gds, schematic=SCHEMATIC):
     out = tmp_path / "spiral_ld.spice"
-    code = extract.main([str(gds), "spiral_ld", str(schematic), str(out), "--work-dir", str(tmp_path / "magic")])
+    code = cli.main(["extract", str(gds), "spiral_ld", str(schematic), str(out), "--work-dir", str(tmp_path / "magic")])
     return code, out
 
 
@@ -49,6 +51,18 @@ def test_keeps_geometry_and_adds_capacitance(tmp_path, built):
     total = sum(extract.spice_value(words[3]) for words in capacitors)
     # About 4,900 um2 of TopMetal2 at some 3.2 aF/um2 to the substrate, and fringe
     assert 12e-15 < total < 30e-15
+
+
+def test_reported_total_is_the_sum_of_every_capacitor(tmp_path, built, capsys):
+    code, out = run(tmp_path, built)
+    assert code == 0
+    reported = re.search(r"([\d.]+)f in all", capsys.readouterr().out)
+    capacitors = [words for words in elements(out) if words[0].startswith("C")]
+    wiring = [words for words in capacitors if words[0].startswith("Cwire")]
+    spirals = [words for words in capacitors if not words[0].startswith("Cwire")]
+    assert wiring and spirals
+    by_hand = sum(extract.spice_value(words[3]) for words in capacitors)
+    assert float(reported.group(1)) == pytest.approx(by_hand * 1e15, rel=1e-5)
 
 
 def test_ports_follow_schematic_order(tmp_path, built):
@@ -114,7 +128,7 @@ def test_capacitance_not_positive_fails(value):
 
 
 def test_capacitance_just_positive_passes():
-    assert extract.capacitors(["C1 plus sub 1e-6f"], "case") == [("plus", "sub", pytest.approx(1e-21))]
+    assert extract.capacitors(["C1 plus sub 1e-6f"], "case") == [("plus", "sub", pytest.approx(1e-21, rel=1e-9, abs=0))]
 
 
 def test_garbled_capacitance_fails():
@@ -139,13 +153,13 @@ def test_device_of_two_nodes_fails():
 
 def test_device_capacitance_adds_up():
     total = extract.device_capacitance(["C0 a sub 10f", "C1 sub b 2.5f"], "sub", "spiral_ld_inductor2")
-    assert total == pytest.approx(12.5e-15)
+    assert total == pytest.approx(12.5e-15, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("text, value", [("9.65f", 9.65e-15), ("2.1u", 2.1e-6), ("1meg", 1e6), ("3", 3.0),
                                          ("1e-15", 1e-15)])
 def test_spice_value(text, value):
-    assert extract.spice_value(text) == pytest.approx(value)
+    assert extract.spice_value(text) == pytest.approx(value, rel=1e-9, abs=0)
 
 
 def test_unknown_scale_fails():

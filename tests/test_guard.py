@@ -7,10 +7,12 @@ import sys
 from contextlib import redirect_stdout
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
 from cases import guard as cases
 from cases.guard import Guard
+from phoutphase import cli
 from phoutphase.layout import guard, layers
 
 NARROW_WIDTH = round(guard.MIN_RING_WIDTH - cases.GRID, 3)
@@ -25,7 +27,7 @@ def run(tmp_path, guards, cell="pa_core", **options):
 def run_file(path, cell="pa_core"):
     output = io.StringIO()
     with redirect_stdout(output):
-        code = guard.main([str(path), cell])
+        code = cli.main(["check-guard", str(path), cell])
     return code, output.getvalue().splitlines()
 
 
@@ -76,6 +78,31 @@ def test_ring_around_one_device_of_a_stack_fails(tmp_path):
     code, lines = run_file(cases.write(layout, tmp_path / "pa_core.gds"))
     assert code == 1
     assert failures(lines) == [f"{guard.NO_RING} {cases.stack_center(0, gap)}"]
+
+
+def test_ring_that_touches_the_devices_passes(tmp_path):
+    # The ring's inner edge abuts both devices' Activ, as a butted source tap would.
+    layout = cases.build([None])
+    cases.ring(layout, layout.cell("pa_core"), (0.0, -1.0, 4.0, 6.0), Guard(), clearance=0.0)
+    code, lines = run_file(cases.write(layout, tmp_path / "pa_core.gds"))
+    assert code == 0, lines
+    assert lines == ["guard ring: pass, stacks 1, rings 1, least ring width 0.300 um"]
+
+
+def box_region(x1, y1, x2, y2):
+    return db.Region(db.Box(cases.um(x1), cases.um(y1), cases.um(x2), cases.um(y2)))
+
+
+@pytest.mark.parametrize("stack, inside", [
+    ((5.0, 5.0, 8.0, 8.0), True),
+    ((2.0, 2.0, 8.0, 8.0), False),     # corners in the hole's box, one corner over the tap block
+])
+def test_hole_box_alone_does_not_enclose(stack, inside):
+    # Ring 0..10 um with a tap block 1..4 um in its lower-left inner corner, so the hole is L-shaped.
+    taps = (box_region(0, 0, 10, 10) - box_region(1, 1, 9, 9)) + box_region(1, 1, 4, 4)
+    rings = guard.find_rings(taps.merged())
+    assert len(rings) == 1
+    assert guard.encloses(rings[0], box_region(*stack)) is inside
 
 
 # BROKEN RINGS
@@ -195,7 +222,7 @@ def test_module_exit_code(tmp_path, spec, expected):
     source = Path(guard.__file__).parents[2]
     environment = dict(os.environ, PYTHONPATH=os.pathsep.join([str(source), os.environ.get("PYTHONPATH", "")]))
     completed = subprocess.run(
-        [sys.executable, "-m", "phoutphase.layout.guard", str(path), "pa_core"],
+        [sys.executable, "-m", "phoutphase", "check-guard", str(path), "pa_core"],
         capture_output=True, text=True, env=environment, timeout=60,
     )
     assert completed.returncode == expected, completed.stdout + completed.stderr

@@ -27,8 +27,8 @@ def test_reads_named_columns(tmp_path):
     path = write_wrdata(tmp_path / "waves.txt", ["time", "v(out)", "i(vdd)"], [time, 2 * time, -time])
     waves = measure.read_wrdata(path)
     assert waves.names == ("time", "v(out)", "i(vdd)")
-    assert waves.time == pytest.approx(time, rel=1e-7)
-    assert waves["i(vdd)"] == pytest.approx(-time, rel=1e-7)
+    assert waves.time == pytest.approx(time, rel=1e-7, abs=0)
+    assert waves["i(vdd)"] == pytest.approx(-time, rel=1e-7, abs=0)
     with pytest.raises(MeasureError, match=r"no vector v\(in\)"):
         waves["v(in)"]
 
@@ -83,7 +83,7 @@ def test_time_must_increase(tmp_path):
 
 # TIME GRID
 def test_uniform_step():
-    assert measure.uniform_step(grid(3)) == pytest.approx(1e-12)
+    assert measure.uniform_step(grid(3)) == pytest.approx(1e-12, rel=1e-9, abs=0)
 
 
 def test_uneven_step_fails_at_its_sample():
@@ -96,7 +96,7 @@ def test_uneven_step_fails_at_its_sample():
 def test_resample_to_uniform_step():
     time = np.array([0.0, 0.3e-12, 1.0e-12, 2.5e-12, 4.0e-12])
     new_time, values = measure.resample(time, 2 * time / 1e-12, 1e-12)
-    assert new_time == pytest.approx([0.0, 1e-12, 2e-12, 3e-12, 4e-12])
+    assert new_time == pytest.approx([0.0, 1e-12, 2e-12, 3e-12, 4e-12], rel=1e-9, abs=1e-24)
     assert values == pytest.approx([0.0, 2.0, 4.0, 6.0, 8.0])
 
 
@@ -142,6 +142,18 @@ def test_record_must_hold_settling_and_cycles(cycles, settle, fails):
             measure.phasor(time, values, F0, cycles, settle)
     else:
         measure.phasor(time, values, F0, cycles, settle)
+
+
+@pytest.mark.parametrize("cycles, fails", [(15, False), (16, True)])
+def test_record_starting_late_is_measured_from_its_start(cycles, fails):
+    # 15 cycles that begin 5 ns into the run: the length is taken from the first sample, not from zero
+    time = grid(15, start=5e-9)
+    values = np.sin(2 * math.pi * F0 * time)
+    if fails:
+        with pytest.raises(MeasureError, match="long"):
+            measure.phasor(time, values, F0, cycles)
+    else:
+        assert abs(measure.phasor(time, values, F0, cycles)) == pytest.approx(1.0, rel=1e-6)
 
 
 def test_cycle_count_must_be_whole():
@@ -256,3 +268,16 @@ def test_backoff_to_zero_output():
 def test_sweep_angles_must_increase():
     with pytest.raises(MeasureError, match="must increase"):
         measure.backoff_point([0, 20, 10], watts([-8, 0, -4]), [0.0] * 3)
+
+
+def test_repeated_angle_fails():
+    with pytest.raises(MeasureError, match="must increase"):
+        measure.backoff_point([0, 10, 10, 20], watts([-8, -4, -3, 0]), [0.0] * 4)
+
+
+def test_walk_to_the_end_of_a_falling_sweep_without_crossing_fails():
+    # peak at the first angle, so the walk runs up to the last index
+    with pytest.raises(MeasureError, match="does not fall 6 dB"):
+        measure.backoff_point([0, 10, 20, 30], watts([0, -2, -4, -5.9]), [0.0] * 4)
+    angle, _ = measure.backoff_point([0, 10, 20, 30], watts([0, -2, -4, -6.0]), [0.0] * 4)
+    assert angle == pytest.approx(30.0)
