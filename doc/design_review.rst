@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The findings below come from two readings of the plan, both made before any circuit was simulated. The design review worked ordinary operation, limits and budgets, and a second reading held the plan against the specification. Each finding is kept here as a row with its failing case, its severity, the fix taken into the design, and the test or run that covers it. Where that test or run does not exist yet, the row says so and the item stays on ``signoff/pending``.
+The findings below come from two readings of the plan made before any circuit was simulated, from the feasibility simulations of the branch, from the review of the change to the rated drive, and from the review of the first cells and the combiner maths. Each finding is kept here as a row with its failing case, its severity, the fix taken into the design, and the test or run that covers it. Where that test or run does not exist yet, the row says so and the item stays on ``signoff/pending``.
 
 First review
 ------------
@@ -18,7 +18,7 @@ First review
    * - DR1
      - high
      - One common-source device swings its drain to about twice VDD. A 400 um device reached 1.92 V at ss, 1.08 V, 125 C and 2.45 V at ff, 1.32 V, -40 C, with gate-drain up to 2.8 V, against the model limit of 1.6 V and the 2.0 V breakdown of the process.
-     - Each branch is a stack of two ``sg13_lv_nmos`` with the upper gate on a capacitor (cell ``pa_core``). Row soa holds every gate-source, gate-drain and drain-source voltage to 1.6 V at full drive.
+     - Each branch is a stack of two ``sg13_lv_nmos`` with the upper gate on a capacitor (cell ``pa_core``). Row soa holds every gate-source, gate-drain and drain-source voltage to 1.6 V at 1 dB above the rated drive over the whole theta sweep.
      - Not yet: the stress bench and row soa do not exist (``pa_cell:spec:soa``).
    * - DR2
      - high
@@ -33,8 +33,8 @@ First review
    * - DR4
      - high
      - With the combiner capacitor given the inductor's sign the output goes as cos^2(theta) and vanishes at 90 deg, where Psat was taken, so the drive search crashes and the fault counts as not caught.
-     - Psat and full drive are taken at theta_max, the angle of greatest output, and de_6db at the first crossing from theta_max towards falling output.
-     - The ideal-switch comparison with both paths inductive in ``tests/test_ideal_switch.py``, which misses the correct curve by 69.9 points at 6 dB back-off. Not yet: the fault entry on de_6db (``release1:fault:combiner_capacitor_sign``).
+     - Psat is taken at theta_max, the angle of greatest output at the rated drive, and de_6db at the first crossing from theta_max towards falling output.
+     - ``test_lagging_path_given_inductor_sign_misses_backoff`` in ``tests/test_ideal_switch.py`` applies ``tests/faults/combiner_lag_inductive.patch`` to a copy of the ideal-switch deck, which then misses eq. 12 by 69.9 points at 6 dB back-off. Not yet: the fault entry on de_6db (``release1:fault:combiner_capacitor_sign``).
    * - DR5
      - high
      - Magic writes one transistor per finger, and an 80-finger branch made one outphasing run 11 s instead of 1.1 s.
@@ -67,8 +67,8 @@ First review
      - Not yet: the fault pre-runs and row steady (``release1:fault:unilateral_inductor_doubled``, ``pa_cell:spec:steady``).
    * - DR11
      - medium
-     - Repeating the full drive search for every mismatch sample and every de_6db fault took 52 to 78 minutes of CI on 2 cores.
-     - The phase and stress benches run at the design's drive from ``design/pa_cell.toml``, and sweeps are coarse and then bisected. The stress bench is to find its own corner's full drive instead (second review, case 1).
+     - Repeating a drive search for every mismatch sample and every de_6db fault took 52 to 78 minutes of CI on 2 cores.
+     - The phase and stress benches run at the design's drive from ``design/pa_cell.toml``, and sweeps are coarse and then bisected. The stress bench applies 1 dB above the rated drive at its own corner (F1, L1).
      - Not yet: the CI time of those benches is not recorded because they do not exist. The CI stage times of the present cells are in each closing note.
    * - DR12
      - medium
@@ -93,7 +93,7 @@ These cases were found by reading the plan and the specification. Each held for 
    * - R2-1
      - high
      - The stress bench takes full drive from one stored value. With a 0.35 V knee the drain swing at compression is 0.85 V at 1.2 V and 0.97 V at 1.32 V, so full drive at ff_hot is about 1.1 dB higher than the stored tt value and a gate-drain voltage read as 1.55 V is really about 1.64 V.
-     - The stress bench finds full drive at its own corner on the extracted netlist with the same code as the outphase bench, then sweeps theta at that drive.
+     - Every bench applies the rated drive, an available input power stated in ``design/pa_cell.toml`` and the same at every corner. The stress bench applies 1 dB above it at its own corner, so the gate amplitude is the one that the corner's input match gives and no stored tt amplitude is reused (F1, L1).
      - Not yet: the stress bench (``pa_cell:spec:soa``).
    * - R2-2
      - medium
@@ -110,3 +110,136 @@ These cases were found by reading the plan and the specification. Each held for 
      - No bench gives ``vdd`` a source impedance, so the supply bypass can be removed without any row failing. A 0.5 nH lead with 10 pF of bypass resonates at 2.25 GHz, close to the Lu-Cu resonance.
      - The ports table states the greatest supply inductance allowed. The S-parameter, outphase and stress benches run with it in series with ``vdd`` and without it, and report the worse figure.
      - Not yet: those benches (``release1:part:benches``).
+
+Feasibility simulations of the branch
+-------------------------------------
+
+Two simulations of the two-branch PA with ideal passives (Q 10) and the kit's transistor models, at tt, ss_hot, ff_hot and ff_cold, changed the plan before the sizing step. Their decks were not kept in the project, so these rows stand until the project's own branch study has run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 40 30 26
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - F1
+     - high
+     - Full drive by 3 dB gain compression at theta = 90 deg put the lower gate at 1.76 V amplitude (400 um devices) and its gate-drain voltage at 2.2 to 2.5 V, because at low drive the class-B branches are current sources whose outputs cancel at 90 deg.
+     - The design's drive is the rated drive, an available input power in the design file, the same at every corner, chosen by the sizing as the greatest that keeps every terminal within 1.6 V at 1 dB above it. The locked rows psat, de_peak and soa say so.
+     - The lock's words, copied by ``rsync -rl --exclude pending`` and held by ``signoff lock``. Not yet: the sizing's drive search and the stress bench (``release1:part:sizing``, ``pa_cell:spec:soa``).
+   * - F2
+     - high
+     - Within 1.6 V the drive is capped near 0.7 V. With 1200 um devices and Xc = RL, ss_hot gave Psat 12.1 dBm, peak drain efficiency 28.3 % and gain 10.3 dB, but the output changed only 3.8 dB over theta from 10 to 90 deg, so de_6db had no crossing. The drains' phase difference was 2 theta plus 5 to 80 deg.
+     - The sizing step starts with a branch study that stiffens the branch as a voltage source within 1.6 V and records each attempt with its run. A row out of reach after analysis and three recorded attempts stays pending with its best figure.
+     - Not yet: the branch study (``release1:part:sizing``).
+   * - F3
+     - medium
+     - The worst terminal voltage lies at theta of 10 to 30 deg, not at 90 deg, so a stress check at theta_max alone reads low.
+     - The stress bench sweeps the whole theta range.
+     - Not yet: the stress bench (``pa_cell:spec:soa``).
+
+Review of the change to the rated drive
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 40 30 26
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - L1
+     - high
+     - With the drive chosen as the greatest within 1.6 V, row soa passes by construction at the corner that chose it, while the lock still defined full drive by 3 dB compression, where F1 found 2.2 to 2.5 V.
+     - The lock now says rated drive. Row soa is judged at 1 dB above the rated drive at every corner on the extracted cell, so it fails wherever a corner, extraction or mismatch moves the stress.
+     - The lock's words (``signoff lock``). Not yet: the stress bench (``pa_cell:spec:soa``).
+   * - L2
+     - high
+     - A 12-point theta grid reads the stress peak near 19 deg 3.9 % low (0.06 V at 1.5 V), and a drive set at one corner meets a detuned input match at another (0.57 dB).
+     - The stress angle is refined in fine steps, and the rated drive is the least of every corner's allowed drive, with the 1 dB in hand.
+     - Not yet: the sizing's drive search and the stress bench.
+   * - L3
+     - medium
+     - A 12 GHz oscillation repeats within each five-cycle group, so row steady reads 0 %. A -30 dBc tone at 12.2 GHz reads 0.17 %.
+     - Row steady stays as locked, and a project goal holds the output periodic at the drive's period within 0.2 %.
+     - Not yet: the outphasing bench and its goal (``pa_cell:spec:steady``).
+   * - L4
+     - medium
+     - A slip in the conversion from dBm to source amplitude (sqrt(2 x 50 x P) for sqrt(8 x 50 x P)) runs every bench 6 dB under the rating while the benches agree with each other.
+     - A hand-worked test of the conversion (0 dBm from 50 ohm is 0.632 V open-circuit and 1.00 mW into a matched load). The stress measure gets peaks of both signs and a 1.61 V case.
+     - Not yet: the conversion and the stress measure are written with the branch study.
+   * - L5
+     - medium
+     - At 1200 um with 5 um fingers (240), one dropped finger is -0.42 %, inside signoff's 1 % width match, so the lvs fault entry escapes.
+     - A 'tool:' pending row for the lvs entry once the count passes 100, and a second fault entry that runs our own finger count. No finger width is changed to keep the count low.
+     - Not yet: ``pa_core`` has 80 fingers a device today, where ``finger_dropped`` is caught by lvs.
+
+Review of the first cells and the combiner maths
+------------------------------------------------
+
+A new user's run of the first cells and the combiner maths, and a random mutation draw over the project's own checks (one code token changed at a time, the whole suite run after each), found these. Each mutation below was applied again after the repair, and the named test failed on it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 40 30 26
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - U1
+     - medium
+     - The ideal-switch deck carried its wrong circuit as a product switch (``.param lag_inductive`` and an ``.if``), and the module ran it with ``inductive=True``.
+     - The deck and the module hold the correct combiner only. ``tests/faults/combiner_lag_inductive.patch`` plants the inductor's sign in a copy of the deck.
+     - ``test_product_deck_holds_the_correct_combiner_only`` and ``test_lagging_path_given_inductor_sign_misses_backoff`` in ``tests/test_ideal_switch.py``.
+   * - U2
+     - medium
+     - The installed ``phoutphase`` command pointed at a module that did not exist and ended in ModuleNotFoundError.
+     - ``src/phoutphase/cli.py`` with the subcommands combiner-report, ideal-switch, params, layout, extract and check-guard, which the Makefile calls.
+     - ``tests/test_cli.py`` runs the installed entry point, ``--help`` of every subcommand and the params subcommand.
+   * - U3
+     - medium
+     - ``simulate.run`` had no guard against a hung ngspice.
+     - A guard of 900 s ends the process group and fails the run, naming the deck and its folder. It bounds no analysis.
+     - ``test_runner_stops_a_hung_run`` runs a control loop that never ends under a 2 s guard.
+   * - U4
+     - low
+     - A sweep with a repeated angle was accepted (``np.diff(theta) <= 0`` to ``< 0`` survived).
+     - None needed in the product. The case was missing.
+     - ``test_repeated_angle_fails`` in ``tests/test_measure.py``.
+   * - U5
+     - low
+     - No record started after time zero (``time[-1] - time[0]`` to ``+`` survived).
+     - None needed in the product. The case was missing.
+     - ``test_record_starting_late_is_measured_from_its_start``, 15 cycles from 5 ns, asked for 15 and for 16.
+   * - U6
+     - low
+     - No back-off walk reached the end of the sweep without a crossing (``index + step < theta.size`` to ``<=`` survived).
+     - None needed in the product. The case was missing.
+     - ``test_walk_to_the_end_of_a_falling_sweep_without_crossing_fails``, with -5.9 dB and -6.0 dB at the last angle.
+   * - U7
+     - low
+     - No ring hole held the stack's corners in its box while part of the stack lay outside it (``and`` to ``or`` in ``encloses`` survived).
+     - None needed in the product. The case was missing.
+     - ``test_hole_box_alone_does_not_enclose`` in ``tests/test_guard.py``, an L-shaped hole.
+   * - U8
+     - low
+     - No tap touched a device (``(activ - nwell) - taps`` to ``+ taps`` survived).
+     - None needed in the product. The case was missing.
+     - ``test_ring_that_touches_the_devices_passes``, a ring whose inner edge abuts both devices' Activ.
+   * - U9
+     - low
+     - The extraction's total capacitance was never held against a sum (``inductors + wiring`` to ``-`` survived). A second weakness showed while writing the case: ``pytest.approx`` keeps an absolute tolerance of 1e-12 unless told otherwise, so a comparison of femtofarads or picoseconds passed whatever the value.
+     - The tests of capacitances, times and steps now set ``abs`` themselves.
+     - ``test_reported_total_is_the_sum_of_every_capacitor`` in ``tests/test_extract.py``.
+   * - U10
+     - low
+     - No test checked that the ideal-switch comparison reaches 90 deg (``range(1, ANGLES + 1)`` to ``ANGLES - 1`` survived).
+     - None needed in the product. The case was missing.
+     - ``test_sweep_reaches_ninety_degrees`` in ``tests/test_ideal_switch.py``.
