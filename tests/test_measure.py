@@ -281,3 +281,22 @@ def test_walk_to_the_end_of_a_falling_sweep_without_crossing_fails():
         measure.backoff_point([0, 10, 20, 30], watts([0, -2, -4, -5.9]), [0.0] * 4)
     angle, _ = measure.backoff_point([0, 10, 20, 30], watts([0, -2, -4, -6.0]), [0.0] * 4)
     assert angle == pytest.approx(30.0)
+
+
+# AVAILABLE POWER
+def test_zero_dbm_from_fifty_ohm_by_hand():
+    # 0 dBm from 50 ohm: sqrt(8 x 50 x 1 mW) = 0.6325 V open-circuit, half of it across a matched load
+    amplitude = measure.source_amplitude(0.0)
+    assert amplitude == pytest.approx(0.632456, rel=1e-5)
+    assert measure.sine_power(amplitude / 2, 50.0) == pytest.approx(1.00e-3, rel=1e-9, abs=0)
+
+
+def test_ten_dbm_is_sqrt_ten_times_the_amplitude():
+    assert measure.source_amplitude(10.0) / measure.source_amplitude(0.0) == pytest.approx(math.sqrt(10))
+    assert measure.source_amplitude(0.0, 25.0) == pytest.approx(0.447214, rel=1e-5)
+
+
+@pytest.mark.parametrize("dbm, ohm", [(float("nan"), 50.0), (float("inf"), 50.0), (0.0, 0.0), (0.0, -50.0)])
+def test_conversion_of_garbled_power_fails(dbm, ohm):
+    with pytest.raises(MeasureError, match="can't be converted"):
+        measure.source_amplitude(dbm, ohm)

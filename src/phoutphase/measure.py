@@ -142,6 +142,16 @@ def sine_power(amplitude, resistance):
     return abs(amplitude) ** 2 / (2 * resistance)
 
 
+def source_amplitude(available_dbm, resistance=50.0):
+    """Open-circuit peak amplitude of a sine source of resistance R that offers available_dbm to a matched load.
+
+    A matched load takes half the open-circuit voltage, so P = (V/2)^2 / (2 R) and V = sqrt(8 R P).
+    """
+    if not (math.isfinite(available_dbm) and resistance > 0):
+        raise MeasureError(f"available power {available_dbm!r} dBm into {resistance!r} ohm can't be converted")
+    return math.sqrt(8 * resistance * 1e-3 * 10 ** (available_dbm / 10))
+
+
 def efficiency(output_power, supply_power):
     if not supply_power > 0:
         raise MeasureError(f"supply power {supply_power:.6g} W is not positive")
