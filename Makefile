@@ -10,11 +10,12 @@ export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
 DESIGN := design/pa_cell.toml
+SPEC := spec/pa10g.toml
 CELLS := pa_core spiral_ld
 LAYOUT_SOURCES := $(wildcard src/phoutphase/layout/*.py) src/phoutphase/design.py
 NETLIST_SOURCES := src/phoutphase/params.py src/phoutphase/design.py xschem/xschemrc
 
-.PHONY: design test venv layout netlist extract signoff check-guard ideal-switch combiner-report clean
+.PHONY: design test venv layout netlist extract signoff check-guard check-fingers ideal-switch combiner-report devices size clean
 
 design: signoff
 
@@ -57,6 +58,17 @@ build/extracted/spiral_ld.spice: build/gds/spiral_ld.gds build/netlist/spiral_ld
 # CHECKS
 check-guard: build/gds/pa_core.gds | venv
 	phoutphase check-guard $< pa_core
+
+check-fingers: build/gds/pa_core.gds | venv
+	phoutphase check-fingers $< pa_core $(DESIGN)
+
+# DEVICE DATA AT THE LOCKED CORNERS
+devices: | venv
+	phoutphase characterise --out build/devices
+
+# SIZING, AFTER make devices
+size: | venv
+	phoutphase size $(SPEC) --devices build/devices --out $(DESIGN)
 
 # COMBINER MATHS
 ideal-switch: | venv

@@ -300,3 +300,171 @@ def test_ten_dbm_is_sqrt_ten_times_the_amplitude():
 def test_conversion_of_garbled_power_fails(dbm, ohm):
     with pytest.raises(MeasureError, match="can't be converted"):
         measure.source_amplitude(dbm, ohm)
+
+
+# OUTPUT AND SUPPLY POWER
+def test_fundamental_power_leaves_out_offset_and_harmonics():
+    time = grid(20)
+    omega = 2 * math.pi * F0
+    voltage = 0.3 + 1.0 * np.cos(omega * time + 0.4) + 0.5 * np.cos(2 * omega * time)
+    # 1 V peak into 50 ohm: 1 / 100 W
+    assert measure.fundamental_power(time, voltage, F0, 5, 50.0) == pytest.approx(0.01, rel=1e-6)
+    assert measure.fundamental_power(time, voltage, F0, 5, 25.0) == pytest.approx(0.02, rel=1e-6)
+
+
+def test_fundamental_power_needs_a_load():
+    with pytest.raises(MeasureError, match="not positive"):
+        measure.fundamental_power(grid(10), np.zeros(1001), F0, 5, 0.0)
+
+
+def test_fundamental_flow_of_phase_shifted_sines():
+    time = grid(20)
+    omega = 2 * math.pi * F0
+    voltage = 2.0 * np.cos(omega * time) + 0.4 * np.cos(2 * omega * time)
+    current = 0.05 * np.cos(omega * time - math.radians(40)) - 0.1 * np.cos(2 * omega * time)
+    # 2.0 x 0.05 x cos(40 deg) / 2; the second harmonic carries -0.02 W that the mean takes in
+    assert measure.fundamental_flow(time, voltage, current, F0, 5) == pytest.approx(0.0383022, rel=1e-5)
+    assert measure.average_power(time, voltage, current, F0, 5) == pytest.approx(0.0383022 - 0.02, rel=1e-4)
+
+
+def test_supply_power_from_source_current():
+    time = grid(20)
+    # ngspice's i(vdd) flows into the positive node, so a source that delivers 30 mA reads -30 mA
+    current = -0.03 * (1 + 0.5 * np.sin(2 * math.pi * F0 * time))
+    assert measure.supply_power(time, 1.2, current, F0, 5) == pytest.approx(0.036, rel=1e-9, abs=0)
+    with pytest.raises(MeasureError, match="not a positive power"):
+        measure.supply_power(time, 1.2, -current, F0, 5)
+
+
+# DRAIN PHASE
+@pytest.mark.parametrize("lead_deg, lag_deg, theta_deg, expected", [
+    (100.0, 0.0, 45.0, 10.0),
+    (0.0, 100.0, -45.0, -10.0),
+    (170.0, -170.0, 0.0, -20.0),        # 340 deg wraps to -20
+    (-170.0, 170.0, 0.0, 20.0),
+    (30.0, -30.0, 30.0, 0.0),
+    (0.0, 0.0, 91.0, 178.0),            # -182 wraps to +178
+    (0.0, 0.0, 89.0, -178.0),
+])
+def test_phase_error_against_twice_theta(lead_deg, lag_deg, theta_deg, expected):
+    lead = 1.3 * np.exp(1j * math.radians(lead_deg))
+    lag = 0.7 * np.exp(1j * math.radians(lag_deg))
+    assert measure.phase_error(lead, lag, theta_deg) == pytest.approx(expected, abs=1e-9)
+
+
+@pytest.mark.parametrize("lead, lag, theta", [(0j, 1 + 0j, 30.0), (1 + 0j, 0j, 30.0), (1j, 1j, float("nan"))])
+def test_phase_error_of_garbled_input_fails(lead, lag, theta):
+    with pytest.raises(MeasureError):
+        measure.phase_error(lead, lag, theta)
+
+
+# TERMINAL STRESS
+def stack(time, gate_source=0.5, gate_drain=0.0, drain_source=0.0):
+    """A device whose pairs peak at the given sizes, each at its own phase."""
+    omega = 2 * math.pi * F0
+    source = np.zeros_like(time)
+    gate = gate_source * np.cos(omega * time)
+    drain = gate - gate_drain * np.cos(omega * time + 2.0)
+    return drain, gate, source
+
+
+@pytest.mark.parametrize("peak, passes", [(1.60, True), (1.61, False), (-1.60, True), (-1.61, False)])
+def test_stress_just_past_the_model_limit(peak, passes):
+    time = grid(20)
+    omega = 2 * math.pi * F0
+    gate = peak * np.sin(omega * time) ** 8
+    worst = measure.worst_stress(measure.terminal_stress(time, {"m1": (0.0, gate, 0.0)}, F0, 10))
+    assert worst.voltage == pytest.approx(peak, abs=1e-9)
+    assert measure.within(worst.voltage, 1.6) is passes
+
+
+def test_stress_keeps_the_sign_of_a_negative_peak():
+    time = grid(20)
+    omega = 2 * math.pi * F0
+    drain = 1.2 + 0.5 * np.cos(omega * time)
+    gate = 0.45 + 1.3 * np.cos(omega * time + math.pi)
+    stresses = {item.pair: item for item in measure.terminal_stress(time, {"m1": (drain, gate, 0.0)}, F0, 10)}
+    # g-d = -0.75 - 1.8 cos(omega t) peaks at -2.55 V where cos = 1, at whole periods
+    assert stresses["gd"].voltage == pytest.approx(-2.55, abs=1e-9)
+    assert (stresses["gd"].time * F0) % 1 == pytest.approx(0.0, abs=1e-6)
+    assert stresses["ds"].voltage == pytest.approx(1.7, abs=1e-9)
+    assert stresses["gs"].voltage == pytest.approx(1.75, abs=1e-9)
+
+
+def test_stress_reports_the_time_of_its_peak():
+    time = grid(20)
+    gate = np.zeros_like(time)
+    gate[1700] = -1.61
+    worst = measure.worst_stress(measure.terminal_stress(time, {"m1": (0.0, gate, 0.0)}, F0, 10))
+    assert (worst.device, worst.pair, worst.voltage) == ("m1", "gs", -1.61)
+    assert worst.time == pytest.approx(1.7e-9, rel=1e-9, abs=0)
+
+
+def test_stress_looks_at_the_last_cycles_only():
+    time = grid(20)
+    gate = np.full_like(time, 0.5)
+    gate[500] = 3.0                     # cycle 5, before the last ten
+    stresses = measure.terminal_stress(time, {"m1": (0.0, gate, 0.0)}, F0, 10)
+    assert measure.worst_stress(stresses).voltage == pytest.approx(0.5)
+    assert measure.worst_stress(measure.terminal_stress(time, {"m1": (0.0, gate, 0.0)}, F0, 16)).voltage == 3.0
+
+
+@pytest.mark.parametrize("first, second", [(1.2, 1.5), (1.5, 1.2), (-1.5, 1.2), (1.2, -1.5)])
+def test_worst_device_in_either_order(first, second):
+    time = grid(20)
+    ones = np.ones_like(time)
+    devices = {"upper": (first * ones, 0.0, 0.0), "lower": (second * ones, 0.0, 0.0)}
+    worst = measure.worst_stress(measure.terminal_stress(time, devices, F0, 10))
+    assert worst.voltage in (-1.5, 1.5)
+    assert worst.device == ("upper" if abs(first) > abs(second) else "lower")
+    assert worst.pair in ("gd", "ds")
+
+
+@pytest.mark.parametrize("gate_drain, drain_source, pair", [(1.4, 1.3, "gd"), (1.3, 1.4, "ds")])
+def test_worst_pair_in_either_order(gate_drain, drain_source, pair):
+    time = grid(20)
+    ones = np.ones_like(time)
+    # gate at gate_drain + drain_source over the drain, drain at drain_source over the source
+    drain = drain_source * ones
+    gate = -gate_drain * ones + drain
+    worst = measure.worst_stress(measure.terminal_stress(time, {"m1": (drain, gate, 0.0)}, F0, 10))
+    if pair == "gd":
+        assert (worst.pair, worst.voltage) == ("gd", pytest.approx(-1.4))
+    else:
+        assert (worst.pair, worst.voltage) == ("ds", pytest.approx(1.4))
+
+
+def test_equal_stresses_give_the_first():
+    stresses = [measure.Stress("a", "gs", 1.5, 0.0), measure.Stress("b", "ds", -1.5, 0.0)]
+    assert measure.worst_stress(stresses).device == "a"
+    assert measure.worst_stress(stresses[::-1]).device == "b"
+
+
+def test_no_stress_fails():
+    with pytest.raises(MeasureError, match="no terminal voltages"):
+        measure.worst_stress([])
+    with pytest.raises(MeasureError, match="no devices"):
+        measure.terminal_stress(grid(20), {}, F0, 10)
+
+
+@pytest.mark.parametrize("terminals, message", [
+    ((0.0, 0.0), "2 terminals"),
+    ((0.0, np.zeros(7), 0.0), "does not fit"),
+    ((0.0, "gate", 0.0), "does not fit"),
+])
+def test_garbled_device_fails(terminals, message):
+    with pytest.raises(MeasureError, match=message):
+        measure.terminal_stress(grid(20), {"m1": terminals}, F0, 10)
+
+
+def test_stress_that_is_not_finite_fails():
+    time = grid(20)
+    gate = np.zeros_like(time)
+    gate[1500] = np.nan
+    with pytest.raises(MeasureError, match="gs voltage is not finite"):
+        measure.terminal_stress(time, {"m1": (0.0, gate, 0.0)}, F0, 10)
+
+
+def test_stress_record_too_short_fails():
+    with pytest.raises(MeasureError, match="long"):
+        measure.terminal_stress(grid(8), {"m1": (0.0, np.zeros(801), 0.0)}, F0, 10)

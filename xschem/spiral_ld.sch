@@ -9,10 +9,10 @@ N 0 -60 0 -30 {lab=plus}
 N 0 30 0 60 {lab=minus}
 N 30 30 80 30 {lab=sub}
 C {sg13g2_pr/inductor.sym} 0 0 0 0 {name=L1
-w=tcleval($spiral_ld_w)
-s=tcleval($spiral_ld_s)
-d=tcleval($spiral_ld_d)
-nr_r=tcleval($spiral_ld_nr)
+w=tcleval($spiral_ld_width)
+s=tcleval($spiral_ld_space)
+d=tcleval($spiral_ld_diameter)
+nr_r=tcleval($spiral_ld_turns)
 m=1
 device=inductor
 spiceprefix=X

@@ -3,8 +3,8 @@
 import argparse
 import sys
 
-from . import combiner_report, ideal_switch, params
-from .layout import extract, guard, pa_core, spiral
+from . import branch, combiner_report, devices, ideal_switch, params, sizing
+from .layout import extract, fingers, guard, pa_core, spiral
 
 SPIRAL_PREFIX = "spiral_"
 
@@ -37,9 +37,13 @@ COMMANDS = {
     "combiner-report": (combiner_report.HELP, combiner_report.add_arguments, combiner_report.run),
     "ideal-switch": (ideal_switch.HELP, ideal_switch.add_arguments, ideal_switch.run),
     "params": (params.HELP, params.add_arguments, params.run),
+    "size": (sizing.HELP, sizing.add_arguments, sizing.run),
+    "branch-study": (branch.HELP, branch.add_arguments, branch.run),
+    "characterise": (devices.HELP, devices.add_arguments, devices.run),
     "layout": (LAYOUT_HELP, add_layout_arguments, run_layout),
     "extract": (extract.HELP, extract.add_arguments, extract.run),
     "check-guard": (guard.HELP, guard.add_arguments, guard.run),
+    "check-fingers": (fingers.HELP, fingers.add_arguments, fingers.run),
 }
 
 

@@ -11,52 +11,107 @@ class DesignError(ValueError):
     pass
 
 
-# KEYS AND THEIR KINDS
-SCHEMA = {
-    "pa_core": {"l_um": "length"},
-    "pa_core.lower": {"w_um": "length", "finger_w_um": "length", "nf": "count"},
-    "pa_core.upper": {"w_um": "length", "finger_w_um": "length", "nf": "count"},
-    "spiral_ld": {"width_um": "length", "space_um": "length", "diameter_um": "length", "turns": "count"},
+# UNIT SUFFIXES
+# A key's last word names its unit. A key without one is a count.
+# suffix -> (kind, SPICE suffix of the rendered value)
+UNITS = {
+    "um": ("length", "u"),
+    "h": ("value", ""),
+    "nh": ("value", "n"),
+    "ph": ("value", "p"),
+    "f": ("value", ""),
+    "pf": ("value", "p"),
+    "ff": ("value", "f"),
+    "ohm": ("value", ""),
+    "kohm": ("value", "k"),
+    "v": ("value", ""),
+    "hz": ("value", ""),
+    "s": ("value", ""),
+    "dbm": ("level", ""),
 }
 
 
-def _table(data, dotted):
-    node = data
-    for part in dotted.split("."):
-        if not isinstance(node, dict) or part not in node:
-            raise DesignError(f"missing table [{dotted}]")
-        node = node[part]
-    if not isinstance(node, dict):
-        raise DesignError(f"[{dotted}] is not a table")
-    return node
+def split_unit(key):
+    """(name, unit) of a key, unit None for a count."""
+    name, _, suffix = key.rpartition("_")
+    if name and suffix in UNITS:
+        return name, suffix
+    return key, None
 
 
-def _check(dotted, key, kind, value):
-    name = f"{dotted}.{key}"
+def kind(key):
+    unit = split_unit(key)[1]
+    return UNITS[unit][0] if unit else "count"
+
+
+def spice_suffix(key):
+    unit = split_unit(key)[1]
+    return UNITS[unit][1] if unit else ""
+
+
+# KEY CHECKS
+def _check(name, key, value):
+    what = kind(key)
     if isinstance(value, bool) or not isinstance(value, (int, float)):
         raise DesignError(f"{name} must be a number, not {value!r}")
-    if not math.isfinite(value) or value <= 0:
-        raise DesignError(f"{name} must be positive and finite, not {value!r}")
-    if kind == "count" and not isinstance(value, int):
-        raise DesignError(f"{name} must be a whole number, not {value!r}")
-    if kind == "length" and abs(value / GRID_UM - round(value / GRID_UM)) > 1e-6:
+    if not math.isfinite(value):
+        raise DesignError(f"{name} must be finite, not {value!r}")
+    if what == "level":
+        return
+    if value <= 0:
+        raise DesignError(f"{name} must be positive, not {value!r}")
+    if what == "count" and not isinstance(value, int):
+        raise DesignError(f"{name} must be a whole number, not {value!r} "
+                          f"(a key without a unit suffix is a count)")
+    if what == "length" and abs(value / GRID_UM - round(value / GRID_UM)) > 1e-6:
         raise DesignError(f"{name} = {value} is off the {GRID_UM} um grid")
 
 
-def check(data):
-    for dotted, keys in SCHEMA.items():
-        table = _table(data, dotted)
-        for key, kind in keys.items():
-            if key not in table:
-                raise DesignError(f"missing key {dotted}.{key}")
-            _check(dotted, key, kind, table[key])
+def entries(data, prefix=""):
+    """(dotted table, key, value) of every value in the file, in file order."""
+    for key, value in data.items():
+        if isinstance(value, dict):
+            yield from entries(value, f"{prefix}{key}.")
+        else:
+            yield prefix.rstrip("."), key, value
 
-    for side in ("lower", "upper"):
-        device = data["pa_core"][side]
-        if not math.isclose(device["finger_w_um"] * device["nf"], device["w_um"], rel_tol=1e-9, abs_tol=1e-9):
-            raise DesignError(f"pa_core.{side}.w_um = {device['w_um']} is not finger_w_um x nf "
-                              f"= {device['finger_w_um'] * device['nf']:g}")
+
+def _check_fingers(dotted, table):
+    # A table that holds a transistor's width, finger width and finger count must agree with itself.
+    if not all(key in table for key in ("w_um", "finger_w_um", "nf")):
+        return
+    drawn = table["finger_w_um"] * table["nf"]
+    if not math.isclose(drawn, table["w_um"], rel_tol=1e-9, abs_tol=1e-9):
+        raise DesignError(f"{dotted}.w_um = {table['w_um']} is not finger_w_um x nf = {drawn:g}")
+
+
+def _tables(data, prefix=""):
+    for key, value in data.items():
+        if isinstance(value, dict):
+            dotted = f"{prefix}{key}"
+            yield dotted, value
+            yield from _tables(value, f"{dotted}.")
+
+
+def check(data):
+    for dotted, key, value in entries(data):
+        _check(f"{dotted}.{key}" if dotted else key, key, value)
+    for dotted, table in _tables(data):
+        _check_fingers(dotted, table)
     return data
+
+
+def get(data, dotted):
+    """The value at a dotted key path, naming the first table or key that is missing."""
+    *tables, key = dotted.split(".")
+    node = data
+    for depth, part in enumerate(tables, start=1):
+        node = node.get(part) if isinstance(node, dict) else None
+        if not isinstance(node, dict):
+            raise DesignError(f"missing table [{'.'.join(tables[:depth])}]")
+    if key not in node:
+        raise DesignError(f"missing key {dotted}")
+    return node[key]
 
 
 def load(path="design/pa_cell.toml"):

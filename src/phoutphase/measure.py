@@ -236,3 +236,85 @@ def backoff_point(theta, power, eta, backoff_db=6.0):
         index = far
     raise MeasureError(f"output does not fall {backoff_db:g} dB below its peak at {theta[top]:.6g} "
                        f"within the sweep")
+
+
+# OUTPUT, SUPPLY AND PHASE
+def fundamental_power(time, voltage, f0, cycles, resistance, settle=0.0):
+    """Power of the fundamental of voltage across a resistance."""
+    if not resistance > 0:
+        raise MeasureError(f"load resistance {resistance!r} ohm is not positive")
+    return sine_power(phasor(time, voltage, f0, cycles, settle), resistance)
+
+
+def fundamental_flow(time, voltage, current, f0, cycles, settle=0.0):
+    """Real power at f0 carried by voltage and current, 0.5 Re(V I*); harmonics are left out."""
+    voltage_phasor = phasor(time, voltage, f0, cycles, settle)
+    current_phasor = phasor(time, current, f0, cycles, settle)
+    return float(0.5 * (voltage_phasor * np.conj(current_phasor)).real)
+
+
+def supply_power(time, voltage, source_current, f0, cycles, settle=0.0):
+    """Mean power delivered by a DC source, source_current being ngspice's i(v), which flows into its positive node."""
+    power = -average_power(time, voltage, source_current, f0, cycles, settle)
+    if not power > 0:
+        raise MeasureError(f"the supply delivers {power:.6g} W, not a positive power")
+    return power
+
+
+def wrap_degrees(angle):
+    return float((angle + 180.0) % 360.0 - 180.0)
+
+
+def phase_error(lead, lag, theta_deg):
+    """Phase of lead against lag less 2 theta, in degrees within +/-180."""
+    if lead == 0 or lag == 0:
+        raise MeasureError("a drain phasor is zero, so it has no phase")
+    if not math.isfinite(theta_deg):
+        raise MeasureError(f"angle {theta_deg!r} is not finite")
+    return wrap_degrees(math.degrees(np.angle(lead / lag)) - 2 * theta_deg)
+
+
+# TERMINAL STRESS
+PAIRS = (("gs", 1, 2), ("gd", 1, 0), ("ds", 0, 2))     # indices into (drain, gate, source)
+
+
+@dataclass(frozen=True)
+class Stress:
+    device: str
+    pair: str               # gs, gd or ds
+    voltage: float          # V, with its sign
+    time: float             # s
+
+
+def terminal_stress(time, devices, f0, cycles, settle=0.0):
+    """Greatest v(g)-v(s), v(g)-v(d) and v(d)-v(s) in size of each device over the last cycles.
+
+    devices maps a name to its (drain, gate, source) voltages, where a grounded terminal may be 0.
+    """
+    if not devices:
+        raise MeasureError("no devices to check")
+    start, stop = cycle_window(time, f0, cycles, settle)
+    time = np.asarray(time, dtype=float)
+    stresses = []
+    for name, terminals in devices.items():
+        if len(terminals) != 3:
+            raise MeasureError(f"device {name} has {len(terminals)} terminals, not drain, gate and source")
+        try:
+            voltages = [np.broadcast_to(np.asarray(value, dtype=float), time.shape) for value in terminals]
+        except (ValueError, TypeError):
+            raise MeasureError(f"device {name}: a terminal voltage does not fit the time axis") from None
+        for pair, plus, minus in PAIRS:
+            difference = (voltages[plus] - voltages[minus])[start:stop]
+            if not np.all(np.isfinite(difference)):
+                raise MeasureError(f"device {name}: {pair} voltage is not finite")
+            index = int(np.argmax(np.abs(difference)))
+            stresses.append(Stress(name, pair, float(difference[index]), float(time[start + index])))
+    return tuple(stresses)
+
+
+def worst_stress(stresses):
+    """The stress greatest in size, the first one where two are equal."""
+    stresses = list(stresses)
+    if not stresses:
+        raise MeasureError("no terminal voltages to pick from")
+    return max(stresses, key=lambda stress: abs(stress.voltage))

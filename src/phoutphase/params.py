@@ -5,31 +5,22 @@ from pathlib import Path
 
 from . import design
 
-# xschem variable -> (table, key, SPICE suffix)
-VARIABLES = {
-    "pa_core_l": ("pa_core", "l_um", "u"),
-    "pa_core_lower_w": ("pa_core.lower", "w_um", "u"),
-    "pa_core_lower_nf": ("pa_core.lower", "nf", ""),
-    "pa_core_upper_w": ("pa_core.upper", "w_um", "u"),
-    "pa_core_upper_nf": ("pa_core.upper", "nf", ""),
-    "spiral_ld_w": ("spiral_ld", "width_um", "u"),
-    "spiral_ld_s": ("spiral_ld", "space_um", "u"),
-    "spiral_ld_d": ("spiral_ld", "diameter_um", "u"),
-    "spiral_ld_nr": ("spiral_ld", "turns", ""),
-}
 
-
-def value(data, dotted, key):
-    node = data
-    for part in dotted.split("."):
-        node = node[part]
-    return node[key]
+def variables(data):
+    """(Tcl name, SPICE value) of every key, named from its table path and key less the unit suffix."""
+    names = {}
+    for dotted, key, value in design.entries(data):
+        name = "_".join(part for part in (dotted.replace(".", "_"), design.split_unit(key)[0]) if part)
+        where = f"{dotted}.{key}" if dotted else key
+        if name in names:
+            raise design.DesignError(f"{where} and {names[name]} both render as Tcl variable {name}")
+        names[name] = where
+        yield name, f"{value:.10g}{design.spice_suffix(key)}"
 
 
 def render(data, source="design/pa_cell.toml"):
     lines = [f"# Made by `phoutphase params {source} OUT` from {source}; do not edit."]
-    for name, (dotted, key, suffix) in VARIABLES.items():
-        lines.append(f"set {name} {value(data, dotted, key):g}{suffix}")
+    lines += [f"set {name} {value}" for name, value in variables(data)]
     return "\n".join(lines) + "\n"
 
 
@@ -43,10 +34,10 @@ def add_arguments(parser):
 
 def run(args):
     try:
-        data = design.load(args.design)
+        text = render(design.load(args.design), args.design)
     except design.DesignError as error:
         print(f"phoutphase params: {error}", file=sys.stderr)
         return 1
     args.out.parent.mkdir(parents=True, exist_ok=True)
-    args.out.write_text(render(data, args.design))
+    args.out.write_text(text)
     return 0

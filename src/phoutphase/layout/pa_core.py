@@ -10,6 +10,8 @@ from phoutphase.layout.layers import (ACTIV, CONT, METAL1, METAL2, METAL3, METAL
 
 TOP = "pa_core"
 DEVICE = "sg13_lv_nmos"
+KEYS = ("pa_core.l_um", "pa_core.lower.finger_w_um", "pa_core.lower.nf", "pa_core.upper.finger_w_um",
+        "pa_core.upper.nf")
 MAGIC_DIR = Path("build/magic")
 
 # CUTS: size, space, enclosure below and above (nm)
@@ -203,6 +205,8 @@ def draw_guard_ring(top, inner, vss_bus):
 
 # CELL
 def build(data, work_dir=MAGIC_DIR):
+    for key in KEYS:
+        design.get(data, key)
     length = data["pa_core"]["l_um"]
     lower = data["pa_core"]["lower"]
     upper = data["pa_core"]["upper"]

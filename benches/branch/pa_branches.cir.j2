@@ -1,0 +1,87 @@
+{{ title }}
+* Rendered by `{{ command }}` from {{ point.source }} at corner {{ corner.name }}
+
+{{ corner.model_lines() }}
+
+* SUPPLY AND GATE BIAS
+vdd vdd 0 {{ corner.vdd }}
+vbias_upper bias_upper 0 {{ point.bias.gate_upper_v }}
+{% if point.drive.mode == "source" %}
+vbias_lower bias_lower 0 {{ point.bias.gate_lower_v }}
+{% endif %}
+{% for branch in branches %}
+
+* {{ branch.name | upper }} BRANCH
+{% if analysis == "ac" %}
+{% if branch.name == probe %}
+iprobe 0 gate_{{ branch.name }} dc 0 ac 1
+{% else %}
+* The other gate is held at AC ground, as a stiff drive would hold it.
+vhold_{{ branch.name }} gate_{{ branch.name }} 0 {{ point.bias.gate_lower_v }}
+{% endif %}
+{% elif point.drive.mode == "gate" %}
+vin_{{ branch.name }} in_{{ branch.name }} 0 sin({{ point.bias.gate_lower_v }} {{ drive }} {{ f0 }} 0 0 {{ branch.phase_deg }})
+rin_{{ branch.name }} in_{{ branch.name }} gate_{{ branch.name }} {{ point.drive.series_ohm }}
+{% else %}
+vin_{{ branch.name }} in_{{ branch.name }} 0 sin(0 {{ drive }} {{ f0 }} 0 0 {{ branch.phase_deg }})
+rsource_{{ branch.name }} in_{{ branch.name }} source_{{ branch.name }} {{ point.drive.source_ohm }}
+cseries_{{ branch.name }} source_{{ branch.name }} gate_{{ branch.name }} {{ branch.match.series_f }}
+lshunt_{{ branch.name }} gate_{{ branch.name }} shunt_{{ branch.name }}_a {{ branch.match.shunt_h }}
+rshunt_{{ branch.name }} shunt_{{ branch.name }}_a shunt_{{ branch.name }}_b {{ loss(branch.match.shunt_h) }}
+cblock_{{ branch.name }} shunt_{{ branch.name }}_b 0 {{ point.drive.block_f }}
+{% endif %}
+{% if point.drive.mode == "source" %}
+rbias_{{ branch.name }} bias_lower gate_{{ branch.name }} {{ point.drive.bias_ohm }}
+{% endif %}
+xlower_{{ branch.name }} mid_{{ branch.name }} gate_{{ branch.name }} 0 0 sg13_lv_nmos w={{ point.device.w_um }}u l={{ point.device.l_um }}u ng={{ point.device.ng }}
+xupper_{{ branch.name }} drain_{{ branch.name }} upper_{{ branch.name }} mid_{{ branch.name }} 0 sg13_lv_nmos w={{ point.device.w_um }}u l={{ point.device.l_um }}u ng={{ point.device.ng }}
+rupper_{{ branch.name }} bias_upper upper_{{ branch.name }} {{ point.bias.gate_upper_ohm }}
+cupper_{{ branch.name }} upper_{{ branch.name }} 0 {{ point.bias.gate_upper_f }}
+ltank_{{ branch.name }} vdd tank_{{ branch.name }} {{ branch.tank_h }}
+rtank_{{ branch.name }} tank_{{ branch.name }} drain_{{ branch.name }} {{ loss(branch.tank_h) }}
+lunil_{{ branch.name }} gate_{{ branch.name }} unil_{{ branch.name }}_a {{ point.unilateral.l_h }}
+runil_{{ branch.name }} unil_{{ branch.name }}_a unil_{{ branch.name }}_b {{ loss(point.unilateral.l_h) }}
+cunil_{{ branch.name }} unil_{{ branch.name }}_b mid_{{ branch.name }} {{ point.unilateral.c_f }}
+{% endfor %}
+
+* COMBINER AND LOAD
+lcomb drain_lead comb {{ point.combiner.lc_h }}
+rcomb comb out {{ loss(point.combiner.lc_h) }}
+ccomb drain_lag out {{ point.combiner.cc_f }}
+cblock out load {{ point.combiner.block_f }}
+rload load 0 {{ point.combiner.load_ohm }}
+{% if analysis == "ac" %}
+
+.ac lin 1 {{ f0 }} {{ f0 }}
+
+.control
+set num_threads=1
+run
+write {{ output }} v(gate_{{ probe }})
+.endc
+{% else %}
+
+.options method=gear
+.tran {{ step }} {{ stop }} {{ start }} {{ step }}
+
+.control
+set num_threads=1
+run
+{% if crosscheck %}
+* meas runs on the simulator's own time points, because on the linearized plot ngspice
+* returned averages up to 1.5 % off.
+meas tran supply_current avg i(vdd) from={{ crosscheck.from }} to={{ stop }}
+{% endif %}
+linearize
+set wr_singlescale
+set wr_vecnames
+wrdata {{ output }} {{ vectors | join(" ") }}
+{% if crosscheck %}
+fourier {{ f0 }} v(load) v(drain_lead) v(drain_lag) v(gate_lead) i(vin_lead)
+let stress = abs({{ crosscheck.stress }})
+print vecmax(stress)
+{% endif %}
+.endc
+{% endif %}
+
+.end

@@ -1,0 +1,853 @@
+"""Sizing of the power path from the design intent, the locked table and the device data of every corner.
+
+Equation numbers are those of "A 30-GHz CMOS SOI Outphasing Power Amplifier With Current Mode Combining for
+High Backoff Efficiency and Constant Envelope Operation".
+"""
+
+import json
+import math
+import re
+import sys
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+from scipy import optimize
+
+from . import combiner, corners, design, measure
+
+SPEC = "spec/pa10g.toml"
+DEVICES = "build/devices"
+OUT = "design/pa_cell.toml"
+BACKOFF_DB = 6.0
+HALF_PI = math.pi / 2
+
+
+class SizingError(ValueError):
+    pass
+
+
+# COMBINER AND LOAD LINE
+def saturated_power_w(swing_v, rl_ohm, xc_ohm):
+    """Output of the pair at theta = 90 deg, 2 V^2 RL / Xc^2.
+
+    Eq. 11a of "A 30-GHz CMOS SOI Outphasing Power Amplifier With Current Mode Combining for High
+    Backoff Efficiency and Constant Envelope Operation" (Section III), twice one branch's P_RF.
+    """
+    return 2 * float(combiner.current_mode_power(HALF_PI, swing_v, rl_ohm, xc_ohm)[0])
+
+
+def greatest_xc_ohm(swing_v, rl_ohm, power_w):
+    """The largest Xc at which the pair still delivers power_w, eq. 11a solved for Xc (Section III)."""
+    return swing_v * math.sqrt(2 * rl_ohm / power_w)
+
+
+def load_resistance_ohm(rl_ohm, xc_ohm, theta_rad=HALF_PI):
+    """1 / Re(Y_k), the real load of either branch, Xc^2 / (2 RL sin^2 theta).
+
+    Eq. 10 (Section III) in the form that combiner.current_mode_admittance codes, RL / Xc^2 where
+    the printed equation has Xc^2 / RL.
+    """
+    leading, _ = combiner.current_mode_admittance(theta_rad, rl_ohm, xc_ohm)
+    return 1 / float(leading.real)
+
+
+def branch_susceptance_s(rl_ohm, xc_ohm, theta_rad=HALF_PI):
+    """B of eq. 10 (Section III), 1/Xc - sin(2 theta) RL / Xc^2.
+
+    The leading branch sees G - jB and the lagging one G + jB.
+    """
+    leading, _ = combiner.current_mode_admittance(theta_rad, rl_ohm, xc_ohm)
+    return -float(leading.imag)
+
+
+def output_power_w(theta_rad, swing_v, rl_ohm, xc_ohm, inductor_q):
+    """Output of the pair with the series resistance Xc / Q of Lc, derived here.
+
+    With branch voltages V e^(+/- j theta), Z1 = Xc/Q + j Xc and Z2 = -j Xc, the output node gives
+    V_out (1/Z1 + 1/Z2 + 1/RL) = V e^(j theta) / Z1 + V e^(-j theta) / Z2. With Q infinite this is
+    eq. 8 (Section III), and the power is 2 V^2 RL sin^2(theta) / Xc^2.
+    """
+    leading = complex(xc_ohm / inductor_q, xc_ohm)
+    lagging = complex(0.0, -xc_ohm)
+    drive = swing_v * np.exp(1j * theta_rad) / leading + swing_v * np.exp(-1j * theta_rad) / lagging
+    out = drive / (1 / leading + 1 / lagging + 1 / rl_ohm)
+    return abs(out) ** 2 / (2 * rl_ohm)
+
+
+def backoff_angle_rad(backoff_db):
+    """Theta at which the ideal output is backoff_db below full power. The output goes as sin^2 theta (eq. 8)."""
+    return math.asin(10 ** (-backoff_db / 20))
+
+
+def peak_efficiency(rl_ohm, xc_ohm):
+    """Greatest drain efficiency of eq. 12 (Section III) over 0 < theta <= 90 deg, and its angle."""
+    grid = np.linspace(HALF_PI / 720, HALF_PI, 720)
+    values = combiner.current_mode_efficiency(grid, rl_ohm, xc_ohm)
+    best = int(np.argmax(values))
+    low, high = grid[max(best - 1, 0)], grid[min(best + 1, grid.size - 1)]
+    found = optimize.minimize_scalar(lambda theta: -float(combiner.current_mode_efficiency(theta, rl_ohm, xc_ohm)),
+                                     bounds=(low, high), method="bounded", options={"xatol": 1e-9})
+    if -found.fun < values[best]:
+        return float(values[best]), float(grid[best])
+    return float(-found.fun), float(found.x)
+
+
+# BRANCH DEVICES
+def peak_current_a(swing_v, load_ohm):
+    """Crest of a class-B drain current whose fundamental V / R is half its crest, derived here.
+
+    The tank takes up the branch's susceptance (eq. 10), so the device carries only the real part.
+    """
+    return 2 * swing_v / load_ohm
+
+
+def device_width_um(peak_current_a, ron_stack_ohm_um, knee_v):
+    """Width of each device of the stack whose on-resistance drops knee_v at the current's crest, derived here.
+
+    The stack of two equal devices has ron_stack / W, with ron_stack the sum of both devices' ron x W.
+    """
+    return ron_stack_ohm_um * peak_current_a / knee_v
+
+
+def finger_count(width_um, finger_w_um):
+    """The least even number of whole fingers that gives at least width_um.
+
+    An even count puts sources at both outer diffusions, so the drain keeps the smaller share of
+    diffusion capacitance, as in the unit device that the data was taken on.
+    """
+    return 2 * math.ceil(width_um / finger_w_um / 2 - 1e-9)
+
+
+def drain_swing_v(vdd_v, ron_stack_ohm_um, width_um, load_ohm):
+    """Drain swing of a branch whose knee is its crest current times the stack's resistance, derived here.
+
+    V = vdd - Ipk Rs with Ipk = 2 V / R gives V = vdd / (1 + 2 Rs / R).
+    """
+    return vdd_v / (1 + 2 * ron_stack_ohm_um / width_um / load_ohm)
+
+
+def stack_stress_v(vdd_v, swing_v):
+    """Each device's share of the drain's crest vdd + V, with half the swing on the middle node, derived here."""
+    return (vdd_v + swing_v) / 2
+
+
+# UPPER GATE
+def upper_gate_capacitance_f(cgs_f, gm_s, load_ohm):
+    """Capacitor from the upper gate to ground that puts half the drain swing on the middle node, derived here.
+
+    With the gate on C2 the impedance into the upper source is (1/gm)(1 + Cgs/C2). Setting it to
+    R/2 gives C2 = Cgs / (gm R/2 - 1), which has no positive solution for gm R/2 <= 1.
+    """
+    division = gm_s * load_ohm / 2
+    if division <= 1:
+        raise SizingError(f"gm R/2 is {division:.3f}, not above 1, so no capacitor puts half the drain swing "
+                          f"on the middle node")
+    return cgs_f / (division - 1)
+
+
+def bias_resistance_ohm(capacitance_f, omega_rad_s, ratio):
+    """Bias resistor of the upper gate, ratio times the reactance of its capacitor, so it hardly loads it."""
+    return ratio / (omega_rad_s * capacitance_f)
+
+
+# DRAIN TANKS AND SERIES CAPACITORS
+def tank_inductance_h(omega_rad_s, drain_f, load_susceptance_s):
+    """Ld that makes the drain node real, 1/(omega Ld) = omega Cdrain + B_load, derived here.
+
+    B_load is the susceptance of the branch's load, -B for the leading branch and +B for the
+    lagging one (eq. 10, Section III).
+    """
+    total = omega_rad_s * drain_f + load_susceptance_s
+    if total <= 0:
+        raise SizingError(f"the drain capacitance ({omega_rad_s * drain_f * 1e3:.2f} mS) is too small to take up "
+                          f"the load's susceptance ({load_susceptance_s * 1e3:.2f} mS) with an inductor")
+    return 1 / (omega_rad_s * total)
+
+
+def series_capacitance_f(omega_rad_s, reactance_ohm):
+    """Capacitor of the given reactance."""
+    return 1 / (omega_rad_s * reactance_ohm)
+
+
+def tank_with_bypass_h(tank_h, bypass_f, omega_rad_s):
+    """Ld in series with its VDD bypass Cb that keeps the tank's reactance, derived here.
+
+    omega Ld - 1/(omega Cb) = omega L_tank, so Ld = L_tank + 1/(omega^2 Cb).
+    """
+    return tank_h + 1 / (omega_rad_s ** 2 * bypass_f)
+
+
+def unilateral_network(omega_rad_s, cgd_f, resonance_hz):
+    """Lu and Cu in series from the lower gate to the middle node that resonate Cgd at f0, derived here.
+
+    omega Lu - 1/(omega Cu) = 1/(omega Cgd) at f0, and Lu Cu = 1/omega_s^2 at the stated series
+    resonance, give Lu = 1 / (omega^2 Cgd (1 - (omega_s/omega)^2)) and Cu = 1/(omega_s^2 Lu).
+    """
+    series = 2 * math.pi * resonance_hz
+    if series >= omega_rad_s:
+        raise SizingError(f"the Lu-Cu resonance at {resonance_hz / 1e9:g} GHz must lie below f0 "
+                          f"({omega_rad_s / 2 / math.pi / 1e9:g} GHz)")
+    inductance = 1 / (omega_rad_s ** 2 * cgd_f * (1 - (series / omega_rad_s) ** 2))
+    return inductance, 1 / (series ** 2 * inductance)
+
+
+# DRIVE
+def available_power_w(gate_v, omega_rad_s, cgs_f, inductor_q):
+    """Available power that puts gate_v on the lower gate, derived here.
+
+    The input match resonates Cgs with an inductor of the stated Q. Its loss, a parallel
+    conductance omega Cgs / Q, is taken as the only load on the source.
+    """
+    return gate_v ** 2 * omega_rad_s * cgs_f / inductor_q / 2
+
+
+# KIT PASSIVES
+MODELS = Path("libs.tech/ngspice/models")
+PCELLS = Path("libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech_mod.json")
+SI = {"m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+NUMBER = r"([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)"
+
+
+@dataclass(frozen=True)
+class Kit:
+    cmim_area_f_per_um2: float        # cap_carea of cap_typ
+    cmim_perimeter_f_per_um: float    # CJSW of cmim_core
+    cmim_min_um: float                # the PCell's least side
+    cmim_max_f: float                 # the PCell's largest capacitor
+    rppd_sheet_ohm: float             # rsh_rppd of res_typ
+    rppd_end_ohm_um: float            # rzspec, each end
+    rppd_width_offset_um: float       # weff offset of the subcircuit plus xw of the model
+    rppd_min_um: float                # the PCell's least width and length
+
+
+def _read(path):
+    try:
+        return path.read_text()
+    except OSError as error:
+        raise SizingError(f"can't read {path}: {error.strerror}") from None
+
+
+def _block(text, start, end, path):
+    found = re.search(rf"^{start}\b(.*?)^{end}\b", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not found:
+        raise SizingError(f"{path} has no block {start}")
+    return found.group(1)
+
+
+def _number(text, pattern, what, path):
+    found = re.search(pattern + r"\s*" + NUMBER, text, re.IGNORECASE)
+    if not found:
+        raise SizingError(f"{path} gives no {what}")
+    return float(found.group(1))
+
+
+def _si(text, what, path):
+    found = re.fullmatch(NUMBER + r"([munpf]?)", str(text).strip())
+    if not found:
+        raise SizingError(f"{path}: {what} = {text!r} is not a number")
+    return float(found.group(1)) * SI.get(found.group(2), 1.0)
+
+
+def kit_passives():
+    root = corners.kit_root()
+    models = root / MODELS
+
+    path = models / "cornerCAP.lib"
+    typical = _block(_read(path), r"\.LIB cap_typ", r"\.ENDL", path)
+    area = _number(typical, r"\.param\s+cap_carea\s*=", "cap_carea", path)
+    path = models / "capacitors_mod.lib"
+    card = re.search(r"\.model\s+cmim_core\s+C\s*\(([^)]*)\)", _read(path), re.IGNORECASE)
+    if not card:
+        raise SizingError(f"{path} has no model cmim_core")
+    perimeter = _number(card.group(1), r"\bCJSW\s*=", "CJSW of cmim_core", path)
+
+    path = models / "cornerRES.lib"
+    sheet = _number(_block(_read(path), r"\.LIB res_typ", r"\.ENDL", path), r"\brsh_rppd\s*=", "rsh_rppd", path)
+    path = models / "resistors_mod.lib"
+    text = _read(path)
+    subcircuit = _block(text, r"\.subckt rppd", r"\.ends", path)
+    end = _number(subcircuit, r"\brzspec\s*=", "rzspec of rppd", path)
+    offset = _number(subcircuit, r"\bweff\s*=\s*w\s*\+", "weff offset of rppd", path)
+    card = re.search(r"\.model\s+res_rppd\s+r3_cmc(.*?)(?:^\s*$|\.ends)", text,
+                     re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if not card:
+        raise SizingError(f"{path} has no model res_rppd")
+    extra = _number(card.group(1), r"\bxw\s*=", "xw of res_rppd", path)
+
+    path = root / PCELLS
+    try:
+        pcells = json.loads(_read(path))["pcells"]
+    except (ValueError, KeyError, TypeError):
+        raise SizingError(f"{path} holds no pcells table") from None
+    limits = {}
+    for key in ("cmim_minLW", "cmim_maxC", "rppd_minL", "rppd_minW"):
+        if key not in pcells:
+            raise SizingError(f"{path} gives no {key}")
+        limits[key] = _si(pcells[key], key, path)
+
+    # The subcircuit widens w by 6 nm and the r3_cmc card adds its own xw (um) on top, so both count.
+    return Kit(cmim_area_f_per_um2=area, cmim_perimeter_f_per_um=perimeter,
+               cmim_min_um=limits["cmim_minLW"] * 1e6, cmim_max_f=limits["cmim_maxC"],
+               rppd_sheet_ohm=sheet, rppd_end_ohm_um=end * 1e6, rppd_width_offset_um=offset * 1e6 + extra,
+               rppd_min_um=max(limits["rppd_minL"], limits["rppd_minW"]) * 1e6)
+
+
+def on_grid_um(value_um):
+    steps = round(value_um / design.GRID_UM)
+    return steps * round(design.GRID_UM * 1000) / 1000
+
+
+def cmim_capacitance_f(w_um, l_um, kit):
+    return kit.cmim_area_f_per_um2 * w_um * l_um + kit.cmim_perimeter_f_per_um * 2 * (w_um + l_um)
+
+
+def cmim_size(capacitance_f, kit):
+    """Square cap_cmim plates, as many as the PCell's largest capacitor needs: (side_um, count, drawn_f)."""
+    count = math.ceil(capacitance_f / kit.cmim_max_f - 1e-9)
+    each = capacitance_f / count
+    area, perimeter = kit.cmim_area_f_per_um2, kit.cmim_perimeter_f_per_um
+    side = (-4 * perimeter + math.sqrt(16 * perimeter ** 2 + 4 * area * each)) / (2 * area)
+    side = on_grid_um(side)
+    if side < kit.cmim_min_um:
+        raise SizingError(f"a {capacitance_f * 1e15:.3g} fF cap_cmim needs sides of {side:g} um, "
+                          f"below the kit's {kit.cmim_min_um:g} um")
+    return side, count, count * cmim_capacitance_f(side, side, kit)
+
+
+def rppd_resistance_ohm(w_um, l_um, kit):
+    return kit.rppd_sheet_ohm * l_um / (w_um + kit.rppd_width_offset_um) + 2 * kit.rppd_end_ohm_um / w_um
+
+
+def rppd_size(resistance_ohm, w_um, kit):
+    """Length of an rppd of width w_um: (l_um, drawn_ohm)."""
+    body = resistance_ohm - 2 * kit.rppd_end_ohm_um / w_um
+    length = on_grid_um(body * (w_um + kit.rppd_width_offset_um) / kit.rppd_sheet_ohm)
+    if w_um < kit.rppd_min_um or length < kit.rppd_min_um:
+        raise SizingError(f"a {resistance_ohm:.4g} ohm rppd {w_um:g} um wide is {length:g} um long, "
+                          f"below the kit's {kit.rppd_min_um:g} um")
+    return length, rppd_resistance_ohm(w_um, length, kit)
+
+
+# SPECIFICATION
+# table -> key -> kind; every key is required except those in OPTIONAL
+SPEC_KEYS = {
+    "": {"limits": "path"},
+    "operation": {"f0_hz": "positive", "rl_ohm": "positive", "nominal_corner": "word"},
+    "margin": {"psat_db": "not negative", "stress_v": "not negative"},
+    "passive": {"inductor_q": "positive", "spiral_outer_max_um": "positive", "block_reactance_ratio": "positive",
+                "bypass_reactance_ratio": "positive", "bias_reactance_ratio": "positive",
+                "bias_tau_max_s": "positive", "bias_width_um": "length"},
+    "point": {"xc_over_rl": "positive", "knee_v": "positive", "lower_gate_v": "positive",
+              "upper_gate_v": "positive", "l_um": "length", "finger_w_um": "length", "tank_theta_deg": "angle",
+              "unilateral_resonance_hz": "positive", "rated_drive_dbm": "number"},
+    "spiral_ld": {"width_um": "length", "space_um": "length", "diameter_um": "length", "turns": "count"},
+}
+OPTIONAL = {"point.rated_drive_dbm"}
+ROWS = {"psat": "min", "de_peak": "min", "de_6db": "min", "soa": "max"}
+
+
+def _spec_value(name, kind, value):
+    def garbled(what):
+        return SizingError(f"spec key {name} must be {what}, not {value!r}")
+
+    if kind in ("path", "word"):
+        if not isinstance(value, str) or not value.strip():
+            raise garbled("a word" if kind == "word" else "a path")
+        return value
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise garbled("a finite number")
+    if kind == "count" and (not isinstance(value, int) or value < 1):
+        raise garbled("a whole number above 0")
+    if kind == "not negative" and value < 0:
+        raise garbled("a number not below 0")
+    if kind in ("positive", "length") and value <= 0:
+        raise garbled("a positive number")
+    if kind == "length" and abs(value / design.GRID_UM - round(value / design.GRID_UM)) > 1e-6:
+        raise garbled(f"a length on the {design.GRID_UM} um grid")
+    if kind == "angle" and not 0 < value <= 90:
+        raise garbled("an angle above 0 and at most 90 deg")
+    return value if kind == "count" else float(value)
+
+
+def load_spec(path=SPEC):
+    path = Path(path)
+    try:
+        data = tomllib.loads(_read(path))
+    except tomllib.TOMLDecodeError as error:
+        raise SizingError(f"{path} is not valid TOML: {error}") from None
+    spec = {}
+    for table, keys in SPEC_KEYS.items():
+        node = data if not table else data.get(table)
+        if not isinstance(node, dict):
+            raise SizingError(f"{path} has no table [{table}]")
+        for key, kind in keys.items():
+            name = f"{table}.{key}" if table else key
+            if key not in node:
+                if name in OPTIONAL:
+                    continue
+                raise SizingError(f"{path} has no key {name}")
+            spec[name] = _spec_value(name, kind, node[key])
+    return spec
+
+
+def targets(limits_path):
+    """The bounds of the rows the sizing answers to, read by row name from the locked table."""
+    path = Path(limits_path)
+    try:
+        data = tomllib.loads(_read(path))
+    except tomllib.TOMLDecodeError as error:
+        raise SizingError(f"{path} is not valid TOML: {error}") from None
+    rows = {row.get("name"): row for row in data.get("spec", []) if isinstance(row, dict)}
+    found = {}
+    for name, bound in ROWS.items():
+        value = rows.get(name, {}).get(bound)
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise SizingError(f"{path} has no row {name} with a numeric {bound}")
+        found[name] = float(value)
+    return found
+
+
+# DEVICE DATA
+DEVICE_KEYS = ("vth_v", "bias_v", "vds_bias_v", "cgs_f_per_um", "cgd_f_per_um", "cds_f_per_um", "cgd_op_f_per_um",
+               "gm_s_per_um", "ron_ohm_um", "isat_a_per_um", "frequency_hz")
+
+
+@dataclass(frozen=True)
+class Device:
+    corner: corners.Corner
+    cgs_f_per_um: float
+    cgd_f_per_um: float
+    cds_f_per_um: float
+    gm_s_per_um: float
+    ron_ohm_um: float
+
+
+def load_device(path, corner, l_um, finger_w_um):
+    path = Path(path)
+    try:
+        data = json.loads(_read(path))
+    except ValueError as error:
+        raise SizingError(f"{path} is not valid JSON: {error}") from None
+    if not isinstance(data, dict):
+        raise SizingError(f"{path} holds no JSON object")
+
+    for key in DEVICE_KEYS:
+        value = data.get(key)
+        if key not in data:
+            raise SizingError(f"{path} has no key {key}")
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise SizingError(f"{path}: {key} must be a positive number, not {value!r}")
+
+    # Data of another corner or another unit device would size the wrong circuit without a sign.
+    recorded = data.get("corner")
+    if not isinstance(recorded, dict):
+        raise SizingError(f"{path} has no table corner")
+    expected = {"name": corner.name, "process": corner.process, "vdd": corner.vdd, "temp": corner.temp,
+                "res": corner.res, "cap": corner.cap}
+    for key, value in expected.items():
+        if recorded.get(key) != value:
+            raise SizingError(f"{path}: corner.{key} is {recorded.get(key)!r}, the locked corner has {value!r}")
+    unit = data.get("unit")
+    if not isinstance(unit, dict):
+        raise SizingError(f"{path} has no table unit")
+    for key, value in (("l_um", l_um), ("finger_w_um", finger_w_um)):
+        if not isinstance(unit.get(key), (int, float)) or not math.isclose(unit[key], value, rel_tol=1e-9):
+            raise SizingError(f"{path}: unit.{key} is {unit.get(key)!r}, the design point has {value:g}")
+
+    return Device(corner=corner, **{key: float(data[key]) for key in ("cgs_f_per_um", "cgd_f_per_um", "cds_f_per_um",
+                                                                      "gm_s_per_um", "ron_ohm_um")})
+
+
+def load_devices(folder, locked, l_um, finger_w_um):
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise SizingError(f"no device data folder {folder}; run phoutphase characterise first")
+    return {corner.name: load_device(folder / f"{corner.name}.json", corner, l_um, finger_w_um)
+            for corner in locked}
+
+
+# SIZING
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    vdd_v: float
+    swing_v: float
+    lossless_w: float
+    psat_w: float
+    peak_a: float
+    stress_v: float
+
+
+@dataclass(frozen=True)
+class Capacitor:
+    side_um: float
+    count: int
+    drawn_f: float
+
+
+@dataclass(frozen=True)
+class Sizing:
+    spec: dict
+    targets: dict
+    xc_ohm: float
+    load_ohm: float
+    width_corner: str
+    width_needed_um: float
+    fingers: int
+    width_um: float
+    corners: dict
+    worst: str
+    upper_corner: str
+    upper_f: float
+    upper_cap: Capacitor
+    bias_ohm: float
+    bias_l_um: float
+    bias_drawn_ohm: float
+    drain_f: float
+    tank_lead_h: float
+    tank_lag_h: float
+    bypass: Capacitor
+    lead_h: float
+    lag_h: float
+    unilateral_h: float
+    unilateral_f: float
+    unilateral_cap: Capacitor
+    combiner_h: float
+    combiner_f: float
+    combiner_cap: Capacitor
+    block_f: float
+    block_cap: Capacitor
+    gate_v: float
+    available_dbm: float
+    greatest_xc_ohm: float
+    efficiency_backoff: float
+    efficiency_peak: float
+    efficiency_peak_deg: float
+    spiral_outer_um: float
+
+
+def _worst(values, pick):
+    """Name of the greatest (pick = max) or least value; the first in corner order on a tie."""
+    best = pick(values.values())
+    return next(name for name, value in values.items() if value == best)
+
+
+def size(spec, rows, devices, kit):
+    f0 = spec["operation.f0_hz"]
+    omega = 2 * math.pi * f0
+    rl = spec["operation.rl_ohm"]
+    q = spec["passive.inductor_q"]
+    knee = spec["point.knee_v"]
+    theta_tank = math.radians(spec["point.tank_theta_deg"])
+    if spec["operation.nominal_corner"] not in devices:
+        raise SizingError(f"spec key operation.nominal_corner names {spec['operation.nominal_corner']!r}, "
+                          f"which is not a locked corner ({', '.join(devices)})")
+    nominal = devices[spec["operation.nominal_corner"]]
+
+    # LOAD LINE
+    xc = spec["point.xc_over_rl"] * rl
+    load = load_resistance_ohm(rl, xc)
+
+    # DEVICE WIDTH
+    lowest = min(device.corner.vdd for device in devices.values())
+    if knee >= lowest:
+        raise SizingError(f"spec key point.knee_v ({knee:g} V) leaves no swing below the lowest vdd ({lowest:g} V)")
+    needed = {}
+    for name, device in devices.items():
+        peak = peak_current_a(device.corner.vdd - knee, load)
+        needed[name] = device_width_um(peak, 2 * device.ron_ohm_um, knee)
+    width_corner = _worst(needed, max)
+    fingers = finger_count(needed[width_corner], spec["point.finger_w_um"])
+    width = on_grid_um(fingers * spec["point.finger_w_um"])
+
+    # EVERY CORNER
+    per_corner = {}
+    for name, device in devices.items():
+        swing = drain_swing_v(device.corner.vdd, 2 * device.ron_ohm_um, width, load)
+        per_corner[name] = Corner(name=name, vdd_v=device.corner.vdd, swing_v=swing,
+                                  lossless_w=saturated_power_w(swing, rl, xc),
+                                  psat_w=output_power_w(HALF_PI, swing, rl, xc, q),
+                                  peak_a=peak_current_a(swing, load),
+                                  stress_v=stack_stress_v(device.corner.vdd, swing))
+    worst = _worst({name: item.psat_w for name, item in per_corner.items()}, min)
+
+    needed_dbm = rows["psat"] + spec["margin.psat_db"]
+    reached_dbm = measure.dbm(per_corner[worst].psat_w)
+    if reached_dbm < needed_dbm:
+        raise SizingError(f"Psat at {worst} reaches {reached_dbm:.2f} dBm after the loss of Lc at Q {q:g}, "
+                          f"below {needed_dbm:g} dBm (row psat {rows['psat']:g} dBm and "
+                          f"{spec['margin.psat_db']:g} dB margin)")
+    stressed = _worst({name: item.stress_v for name, item in per_corner.items()}, max)
+    allowed = rows["soa"] - spec["margin.stress_v"]
+    if per_corner[stressed].stress_v > allowed:
+        raise SizingError(f"each device of the stack takes {per_corner[stressed].stress_v:.3f} V at {stressed}, "
+                          f"above {allowed:g} V (row soa {rows['soa']:g} V less {spec['margin.stress_v']:g} V margin)")
+
+    # IDEAL EFFICIENCY
+    backoff = float(combiner.current_mode_efficiency(backoff_angle_rad(BACKOFF_DB), rl, xc))
+    peak_eta, peak_theta = peak_efficiency(rl, xc)
+    for row, value in (("de_6db", backoff), ("de_peak", peak_eta)):
+        if 100 * value < rows[row]:
+            raise SizingError(f"eq. 12 gives at best {100 * value:.1f} % for row {row} at Xc/RL "
+                              f"{spec['point.xc_over_rl']:g}, below {rows[row]:g} %")
+
+    # UPPER GATE
+    upper = {}
+    for name, device in devices.items():
+        try:
+            upper[name] = upper_gate_capacitance_f(device.cgs_f_per_um * width, device.gm_s_per_um * width, load)
+        except SizingError as error:
+            raise SizingError(f"upper gate at {name}: {error}") from None
+    upper_corner = _worst(upper, max)
+    upper_cap = Capacitor(*cmim_size(upper[upper_corner], kit))
+    bias = bias_resistance_ohm(upper_cap.drawn_f, omega, spec["passive.bias_reactance_ratio"])
+    bias_l, bias_drawn = rppd_size(bias, spec["passive.bias_width_um"], kit)
+    if bias_drawn * upper_cap.drawn_f > spec["passive.bias_tau_max_s"]:
+        raise SizingError(f"the upper gate's bias time constant is {bias_drawn * upper_cap.drawn_f * 1e9:.2f} ns, "
+                          f"above {spec['passive.bias_tau_max_s'] * 1e9:g} ns")
+
+    # DRAIN TANKS
+    susceptance = branch_susceptance_s(rl, xc, theta_tank)
+    drain = (nominal.cds_f_per_um + nominal.cgd_f_per_um) * width
+    try:
+        tank_lead = tank_inductance_h(omega, drain, -susceptance)
+        tank_lag = tank_inductance_h(omega, drain, susceptance)
+    except SizingError as error:
+        raise SizingError(f"leading drain tank: {error}") from None
+    bypass = Capacitor(*cmim_size(series_capacitance_f(omega, spec["passive.bypass_reactance_ratio"] * rl), kit))
+
+    # UNILATERALISATION
+    unilateral_h, unilateral_f = unilateral_network(omega, nominal.cgd_f_per_um * width,
+                                                    spec["point.unilateral_resonance_hz"])
+
+    # COMBINER AND OUTPUT BLOCK
+    combiner_h, combiner_f = (float(value) for value in combiner.series_elements(xc, f0))
+    block_f = series_capacitance_f(omega, spec["passive.block_reactance_ratio"] * rl)
+
+    # DRIVE
+    gate_v = devices[width_corner].corner.vdd - spec["point.lower_gate_v"]
+    available = available_power_w(gate_v, omega, nominal.cgs_f_per_um * width, q)
+
+    # SPIRAL
+    outer = (spec["spiral_ld.diameter_um"] + 2 * spec["spiral_ld.turns"] * spec["spiral_ld.width_um"]
+             + 2 * (spec["spiral_ld.turns"] - 1) * spec["spiral_ld.space_um"])
+    if outer > spec["passive.spiral_outer_max_um"]:
+        raise SizingError(f"spiral_ld is {outer:g} um across, above {spec['passive.spiral_outer_max_um']:g} um")
+
+    return Sizing(spec=spec, targets=rows, xc_ohm=xc, load_ohm=load, width_corner=width_corner,
+                  width_needed_um=needed[width_corner], fingers=fingers, width_um=width, corners=per_corner,
+                  worst=worst, upper_corner=upper_corner, upper_f=upper[upper_corner], upper_cap=upper_cap,
+                  bias_ohm=bias, bias_l_um=bias_l, bias_drawn_ohm=bias_drawn, drain_f=drain,
+                  tank_lead_h=tank_lead, tank_lag_h=tank_lag, bypass=bypass,
+                  lead_h=tank_with_bypass_h(tank_lead, bypass.drawn_f, omega),
+                  lag_h=tank_with_bypass_h(tank_lag, bypass.drawn_f, omega),
+                  unilateral_h=unilateral_h, unilateral_f=unilateral_f,
+                  unilateral_cap=Capacitor(*cmim_size(unilateral_f, kit)),
+                  combiner_h=combiner_h, combiner_f=combiner_f, combiner_cap=Capacitor(*cmim_size(combiner_f, kit)),
+                  block_f=block_f, block_cap=Capacitor(*cmim_size(block_f, kit)),
+                  gate_v=gate_v, available_dbm=measure.dbm(available),
+                  greatest_xc_ohm=greatest_xc_ohm(per_corner[worst].swing_v, rl, 1e-3 * 10 ** (needed_dbm / 10)),
+                  efficiency_backoff=backoff, efficiency_peak=peak_eta, efficiency_peak_deg=math.degrees(peak_theta),
+                  spiral_outer_um=outer)
+
+
+# DESIGN FILE
+def _significant(value, digits=4):
+    text = f"{value:.{digits}g}"
+    return text if any(mark in text for mark in ".e") else text + ".0"
+
+
+def _length(value_um):
+    return repr(on_grid_um(value_um))
+
+
+def _capacitor(capacitor):
+    return [("w_um", _length(capacitor.side_um), ""), ("l_um", _length(capacitor.side_um), ""),
+            ("m", str(capacitor.count), ""), ("c_pf", _significant(capacitor.drawn_f * 1e12), "of the drawn plates")]
+
+
+def _device(result, gate_v):
+    return [("w_um", _length(result.width_um), ""), ("finger_w_um", _length(result.spec["point.finger_w_um"]), ""),
+            ("nf", str(result.fingers), ""), ("bias_v", _significant(gate_v), "")]
+
+
+def tables(result):
+    """(heading or None, table, comment, [(key, text, comment)]) of the design file, in file order."""
+    spec = result.spec
+    drive = [("gate_amplitude_v", _significant(result.gate_v, 3), f"predicted, lower gate crest at vdd of "
+                                                                   f"{result.width_corner}"),
+             ("available_dbm", f"{result.available_dbm:.2f}", "predicted, per branch")]
+    if "point.rated_drive_dbm" in spec:
+        drive.append(("rated_dbm", f"{spec['point.rated_drive_dbm']:.2f}", "the branch study's rated drive"))
+    return [
+        ("STACK OF ONE BRANCH", "pa_core", "", [("l_um", _length(spec["point.l_um"]), "sg13_lv_nmos, both devices")]),
+        (None, "pa_core.lower", "common-source input", _device(result, spec["point.lower_gate_v"])),
+        (None, "pa_core.upper", "gate on upper_gate", _device(result, spec["point.upper_gate_v"])),
+        ("UPPER GATE", "upper_gate.cap", "cap_cmim to ground", _capacitor(result.upper_cap)),
+        (None, "upper_gate.res", "rppd from the bias", [
+            ("w_um", _length(spec["passive.bias_width_um"]), ""), ("l_um", _length(result.bias_l_um), ""),
+            ("r_ohm", _significant(result.bias_drawn_ohm), "of the drawn body")]),
+        ("DRAIN TANKS FROM VDD", "tank.lead", "leading branch", [("l_nh", _significant(result.lead_h * 1e9), "")]),
+        (None, "tank.lag", "lagging branch", [("l_nh", _significant(result.lag_h * 1e9), "")]),
+        (None, "tank.bypass", "cap_cmim at the VDD end of each tank", _capacitor(result.bypass)),
+        ("UNILATERALISATION, LOWER GATE TO MIDDLE NODE", "unilateral", "Lu",
+         [("l_nh", _significant(result.unilateral_h * 1e9), "")]),
+        (None, "unilateral.cap", "Cu, cap_cmim", _capacitor(result.unilateral_cap)),
+        ("COMBINER", "combiner.lead", "Lc, leading drain to output",
+         [("l_nh", _significant(result.combiner_h * 1e9), "")]),
+        (None, "combiner.lag", "Cc, cap_cmim from lagging drain to output", _capacitor(result.combiner_cap)),
+        (None, "combiner.block", "cap_cmim, output to RL", _capacitor(result.block_cap)),
+        ("DRIVE", "drive", "", drive),
+        ("FIRST-CUT DRAIN SPIRAL, NOT YET SIZED FROM LD", "spiral_ld", "", [
+            ("width_um", _length(spec["spiral_ld.width_um"]), ""),
+            ("space_um", _length(spec["spiral_ld.space_um"]), ""),
+            ("diameter_um", _length(spec["spiral_ld.diameter_um"]), "inner diameter, as the kit's inductor takes it"),
+            ("turns", str(spec["spiral_ld.turns"]), "")]),
+    ]
+
+
+def _line(text, comment, column=28):
+    return f"{text:<{column - 1}} # {comment}" if comment else text
+
+
+def render(result, spec_path=SPEC):
+    lines = [f"# Made by `phoutphase size {spec_path}` from the device data of the locked corners; do not edit."]
+    for heading, table, comment, keys in tables(result):
+        lines.append("")
+        if heading:
+            lines += [f"# {heading}"]
+        lines.append(_line(f"[{table}]", comment))
+        lines += [_line(f"{key} = {text}", note) for key, text, note in keys]
+    text = "\n".join(lines) + "\n"
+    design.check(tomllib.loads(text))
+    return text
+
+
+# BRANCH STUDY
+def study_figures(path):
+    """psat_dbm, de_peak_pct, de_6db_pct and stress_v of each corner of a branch-study JSON, None where absent."""
+    path = Path(path)
+    try:
+        data = json.loads(_read(path))
+    except ValueError as error:
+        raise SizingError(f"{path} is not valid JSON: {error}") from None
+    entries = data.get("corners") if isinstance(data, dict) else None
+    if not isinstance(entries, list) or not entries:
+        raise SizingError(f"{path} has no list corners")
+    figures = {}
+    for number, entry in enumerate(entries, start=1):
+        if not isinstance(entry, dict) or not isinstance(entry.get("corner"), str):
+            raise SizingError(f"{path}: corner {number} has no name")
+        found = {}
+        for key in ("psat_dbm", "de_peak_pct", "de_6db_pct"):
+            if key not in entry:
+                raise SizingError(f"{path}: corner {entry['corner']} has no key {key}")
+            found[key] = entry[key]
+        stress = entry.get("stress")
+        found["stress_v"] = stress.get("voltage_v") if isinstance(stress, dict) else None
+        for key, value in found.items():
+            if value is None and key in ("de_6db_pct", "stress_v"):
+                continue
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise SizingError(f"{path}: corner {entry['corner']}: {key} must be a number, not {value!r}")
+        if found["stress_v"] is not None:
+            found["stress_v"] = abs(found["stress_v"])
+        figures[entry["corner"]] = found
+    return figures
+
+
+# REPORT
+def report(result, out, study=None, study_path=None):
+    nominal = result.spec["operation.nominal_corner"]
+    worst = result.worst
+    shown = [nominal] if nominal == worst else [nominal, worst]
+    lines = [f"{out}: {result.fingers} fingers of {result.spec['point.finger_w_um']:g} um a device "
+             f"({result.width_um:g} um, {result.width_needed_um:.1f} um needed at {result.width_corner}), "
+             f"Xc {result.xc_ohm:g} ohm, branch load {result.load_ohm:.1f} ohm"]
+
+    rows = [("Lc / Cc", f"{result.combiner_h * 1e9:.3f} nH / {result.combiner_f * 1e12:.3f} pF"),
+            ("drain capacitance", f"{result.drain_f * 1e12:.3f} pF at {nominal}"),
+            ("Ld leading / lagging", f"{result.lead_h * 1e9:.3f} / {result.lag_h * 1e9:.3f} nH"),
+            ("tank bypass", f"{result.bypass.drawn_f * 1e12:.2f} pF"),
+            ("Lu / Cu", f"{result.unilateral_h * 1e9:.3f} nH / {result.unilateral_cap.drawn_f * 1e12:.2f} pF"),
+            ("upper gate C2 / rppd", f"{result.upper_cap.drawn_f * 1e12:.3f} pF (set by {result.upper_corner}) / "
+                                     f"{result.bias_drawn_ohm:.0f} ohm"),
+            ("output DC block", f"{result.block_cap.drawn_f * 1e12:.2f} pF"),
+            ("drive", f"{result.gate_v:.3f} V at the lower gate, {result.available_dbm:.2f} dBm available"),
+            ("greatest Xc for Psat", f"{result.greatest_xc_ohm:.1f} ohm at {worst}"),
+            ("eq. 12 efficiency", f"{100 * result.efficiency_backoff:.1f} % at 6 dB back-off, "
+                                  f"{100 * result.efficiency_peak:.1f} % at best "
+                                  f"({result.efficiency_peak_deg:.1f} deg)"),
+            ("spiral_ld outer size", f"{result.spiral_outer_um:g} um")]
+    lines += [""] + [f"  {name:<24} {value}" for name, value in rows]
+
+    header = ["figure"] + [f"{name} {kind}" for name in shown for kind in ("predicted", "simulated")]
+    simulated = {name: (study or {}).get(name) for name in shown}
+    table = []
+
+    def row(label, predicted, key, form):
+        cells = [label]
+        for name in shown:
+            cells.append("not predicted" if predicted is None else format(predicted(name), form))
+            figures = simulated[name]
+            if key is None:
+                cells.append("not in the study" if figures else "not simulated")
+            elif figures is None:
+                cells.append("not simulated")
+            elif figures[key] is None:
+                cells.append("no crossing" if key == "de_6db_pct" else "not recorded")
+            else:
+                cells.append(format(figures[key], form))
+        table.append(cells)
+
+    row("Psat without loss (dBm)", lambda name: measure.dbm(result.corners[name].lossless_w), None, ".2f")
+    row("Psat (dBm)", lambda name: measure.dbm(result.corners[name].psat_w), "psat_dbm", ".2f")
+    row("drain efficiency at 6 dB (%)", lambda name: 100 * result.efficiency_backoff, "de_6db_pct", ".1f")
+    row("peak drain efficiency (%)", lambda name: 100 * result.efficiency_peak, "de_peak_pct", ".1f")
+    row("peak drain current (mA)", lambda name: 1e3 * result.corners[name].peak_a, None, ".1f")
+    row("drain swing (V)", lambda name: result.corners[name].swing_v, None, ".3f")
+    row("device share of drain crest (V)", lambda name: result.corners[name].stress_v, None, ".3f")
+    row("worst terminal voltage (V)", None, "stress_v", ".3f")
+    widths = [max(len(line[column]) for line in [header] + table) for column in range(len(header))]
+    lines.append("")
+    if study:
+        lines.append(f"  simulated figures from {study_path}")
+    for cells in [header] + table:
+        lines.append("  " + "  ".join(cell.ljust(width) for cell, width in zip(cells, widths)).rstrip())
+    return "\n".join(lines)
+
+
+# COMMAND LINE
+HELP = "size the power path from the design intent and the device data, and write the design file"
+
+
+def add_arguments(parser):
+    parser.add_argument("spec", nargs="?", default=SPEC, help=f"the design intent ({SPEC})")
+    parser.add_argument("--devices", default=DEVICES, help=f"folder of CORNER.json device data ({DEVICES})")
+    parser.add_argument("--out", default=OUT, help=f"the design file to write ({OUT})")
+    parser.add_argument("--study", help="a branch-study JSON whose figures are printed beside the predictions")
+
+
+def build(spec_path, devices_path):
+    spec = load_spec(spec_path)
+    rows = targets(spec["limits"])
+    locked = corners.load(spec["limits"])
+    devices = load_devices(devices_path, locked, spec["point.l_um"], spec["point.finger_w_um"])
+    return size(spec, rows, devices, kit_passives())
+
+
+def run(args):
+    try:
+        result = build(args.spec, args.devices)
+        text = render(result, args.spec)
+        study = study_figures(args.study) if args.study else None
+    except (SizingError, corners.CornerError, design.DesignError, measure.MeasureError) as error:
+        print(f"phoutphase size: {error}", file=sys.stderr)
+        return 1
+    out = Path(args.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    print(report(result, out, study, args.study))
+    return 0

@@ -1,0 +1,41 @@
+limits = "signoff/pa_cell.limits.toml"
+
+# OPERATION
+[operation]
+f0_hz = 5.8e9
+rl_ohm = 50.0
+nominal_corner = "tt"           # reactive elements are sized from its device data
+
+# MARGINS
+[margin]
+psat_db = 1.0                   # predicted Psat at the worst corner over row psat
+stress_v = 0.1                  # each device's share of the drain peak below row soa
+
+# PASSIVES
+[passive]
+inductor_q = 10.0               # every spiral, until the spiral model exists
+spiral_outer_max_um = 150.0
+block_reactance_ratio = 0.02    # output DC block, reactance over RL
+bypass_reactance_ratio = 0.02   # VDD bypass of each drain tank, reactance over RL
+bias_reactance_ratio = 20.0     # upper-gate rppd over the reactance of its capacitor
+bias_tau_max_s = 5e-9
+bias_width_um = 1.0
+
+# DESIGN POINT OF THE BRANCH STUDY
+[point]
+xc_over_rl = 1.4
+knee_v = 0.065                  # stack at the crest of the drain current, stiff against its 49 ohm load
+lower_gate_v = 0.45
+upper_gate_v = 1.1
+l_um = 0.13
+finger_w_um = 5.0
+tank_theta_deg = 90.0           # each branch's load is real at this angle
+unilateral_resonance_hz = 1.45e9  # a quarter of f0, as at 10 GHz
+
+# FIRST-CUT DRAIN SPIRAL
+# Drawn as before until the spiral model relates its shape to Ld.
+[spiral_ld]
+width_um = 6.0
+space_um = 2.1
+diameter_um = 110.0
+turns = 2

@@ -1,0 +1,591 @@
+import json
+import math
+import shutil
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from phoutphase import cli, corners, design, simulate, sizing
+from phoutphase.sizing import SizingError
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).parent / "cases"
+DEVICES = CASES / "devices"
+SPEC = "spec/pa10g.toml"
+OMEGA = 2 * math.pi * 10e9
+
+
+@pytest.fixture(autouse=True)
+def at_root(monkeypatch):
+    monkeypatch.chdir(ROOT)
+
+
+@pytest.fixture(scope="module")
+def kit():
+    return sizing.kit_passives()
+
+
+def sized(spec_path=SPEC, devices_path=DEVICES):
+    return sizing.build(spec_path, devices_path)
+
+
+def edited_spec(tmp_path, old, new, source=SPEC):
+    text = (ROOT / source).read_text()
+    assert old in text
+    path = tmp_path / "spec.toml"
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+def device_copy(tmp_path, change=None):
+    folder = tmp_path / "devices"
+    shutil.copytree(DEVICES, folder)
+    for name, edit in (change or {}).items():
+        path = folder / f"{name}.json"
+        data = json.loads(path.read_text())
+        edit(data)
+        path.write_text(json.dumps(data))
+    return folder
+
+
+# COMBINER AND LOAD LINE
+def test_saturated_power():
+    # 2 x 1^2 x 50 / 70^2
+    assert sizing.saturated_power_w(1.0, 50.0, 70.0) == pytest.approx(0.0204082, rel=1e-5, abs=0)
+
+
+def test_greatest_xc():
+    assert sizing.greatest_xc_ohm(1.0, 50.0, 0.0204082) == pytest.approx(70.0, rel=1e-5, abs=0)
+    assert sizing.greatest_xc_ohm(0.5, 50.0, 0.0204082) == pytest.approx(35.0, rel=1e-5, abs=0)
+
+
+def test_load_resistance():
+    assert sizing.load_resistance_ohm(50.0, 70.0) == pytest.approx(49.0, rel=1e-9, abs=0)
+    # 4900 / (2 x 50 x sin^2 30 deg)
+    assert sizing.load_resistance_ohm(50.0, 70.0, math.radians(30)) == pytest.approx(196.0, rel=1e-9, abs=0)
+
+
+def test_branch_susceptance():
+    assert sizing.branch_susceptance_s(50.0, 70.0) == pytest.approx(1 / 70, rel=1e-9, abs=0)
+    # 1/70 - 50/4900 at 45 deg
+    assert sizing.branch_susceptance_s(50.0, 70.0, math.radians(45)) == pytest.approx(0.00408163, rel=1e-5, abs=0)
+
+
+def test_output_power_with_lossy_inductor():
+    # By hand: the output node gives V_out = 1.3293 V for V = 1 V, Xc 70, Lc's R 7 ohm and RL 50
+    assert sizing.output_power_w(math.pi / 2, 1.0, 50.0, 70.0, 10.0) == pytest.approx(1.3293 ** 2 / 100, rel=1e-3,
+                                                                                     abs=0)
+    # Without loss it is eq. 11a of both branches, here at theta = 30 deg: 2 x 50 x 0.25 / 4900
+    assert sizing.output_power_w(math.radians(30), 1.0, 50.0, 70.0, 1e12) == pytest.approx(0.00510204, rel=1e-6,
+                                                                                          abs=0)
+
+
+def test_backoff_angle():
+    assert math.degrees(sizing.backoff_angle_rad(6.0)) == pytest.approx(30.0783, abs=1e-3)
+    assert math.degrees(sizing.backoff_angle_rad(0.0)) == pytest.approx(90.0, abs=1e-9)
+
+
+def test_peak_efficiency():
+    # Below Xc/RL = 1 eq. 12 peaks at pi/4 where sin(2 theta) = Xc/RL, at 26.57 deg for Xc/RL = 0.8
+    eta, theta = sizing.peak_efficiency(50.0, 40.0)
+    assert eta == pytest.approx(math.pi / 4, rel=1e-6, abs=0)
+    assert math.sin(2 * theta) == pytest.approx(0.8, abs=1e-4)
+    # Xc/RL = 1.4 at 90 deg: (pi/2) / |2 - 1.4j| = 0.6435, which the peak must exceed
+    eta, _ = sizing.peak_efficiency(50.0, 70.0)
+    assert eta > 0.6435
+
+
+# BRANCH DEVICES
+def test_peak_current():
+    assert sizing.peak_current_a(1.0, 49.0) == pytest.approx(2 / 49, rel=1e-9, abs=0)
+
+
+def test_device_width():
+    assert sizing.device_width_um(0.04, 1872.0, 0.065) == pytest.approx(1152.0, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("width, fingers", [(1193.4, 240), (1200.0, 240), (1200.01, 242), (1190.0, 238),
+                                            (1190.01, 240), (5.0, 2)])
+def test_fingers_are_even_and_whole(width, fingers):
+    assert sizing.finger_count(width, 5.0) == fingers
+
+
+def test_drain_swing():
+    # 1.08 / (1 + 2 x (1872.4 / 1200) / 49)
+    assert sizing.drain_swing_v(1.08, 1872.4, 1200.0, 49.0) == pytest.approx(1.015337, rel=1e-6, abs=0)
+
+
+def test_stack_stress():
+    assert sizing.stack_stress_v(1.32, 1.276) == pytest.approx(1.298, rel=1e-9, abs=0)
+
+
+# UPPER GATE
+def test_upper_gate_capacitance():
+    # gm R/2 = 0.12 x 49 / 2 = 2.94, so C2 = 0.8 pF / 1.94
+    assert sizing.upper_gate_capacitance_f(0.8e-12, 0.12, 49.0) * 1e12 == pytest.approx(0.412371, rel=1e-5)
+
+
+def test_upper_gate_capacitance_just_above_one():
+    # gm R/2 = 1.01
+    assert sizing.upper_gate_capacitance_f(0.8e-12, 0.0404, 50.0) * 1e12 == pytest.approx(80.0, rel=1e-6)
+
+
+def test_upper_gate_capacitance_at_one_stops():
+    with pytest.raises(SizingError, match=r"gm R/2 is 1\.000, not above 1"):
+        sizing.upper_gate_capacitance_f(0.8e-12, 0.04, 50.0)
+
+
+def test_bias_resistance():
+    # 20 / (2 pi 10 GHz x 0.4 pF)
+    assert sizing.bias_resistance_ohm(0.4e-12, OMEGA, 20.0) == pytest.approx(795.775, rel=1e-5, abs=0)
+
+
+# DRAIN TANKS AND SERIES CAPACITORS
+def test_tank_inductance():
+    # omega Cd = 43.982 mS, less and plus 1/70 S
+    assert sizing.tank_inductance_h(OMEGA, 0.7e-12, -1 / 70) * 1e9 == pytest.approx(0.535937, rel=1e-5)
+    assert sizing.tank_inductance_h(OMEGA, 0.7e-12, 1 / 70) * 1e9 == pytest.approx(0.273144, rel=1e-5)
+
+
+def test_tank_inductance_stops_without_room():
+    # omega Cd = 14.137 mS against 1/70 = 14.286 mS
+    with pytest.raises(SizingError, match="too small to take up"):
+        sizing.tank_inductance_h(OMEGA, 0.225e-12, -1 / 70)
+    assert sizing.tank_inductance_h(OMEGA, 0.23e-12, -1 / 70) > 0
+
+
+def test_series_capacitance():
+    assert sizing.series_capacitance_f(OMEGA, 1.0) * 1e12 == pytest.approx(15.9155, rel=1e-5)
+
+
+def test_tank_with_bypass():
+    # 0.5 nH + 1 / (omega^2 x 15.9155 pF) = 0.5 nH + 15.9155 pH
+    assert sizing.tank_with_bypass_h(0.5e-9, 15.9155e-12, OMEGA) * 1e12 == pytest.approx(515.9155, rel=1e-6)
+
+
+def test_unilateral_network():
+    # Lu = 1 / (omega^2 x 0.48 pF x (1 - 1/16)), Cu = 16 x 0.48 pF x 15/16 = 7.2 pF
+    inductance, capacitance = sizing.unilateral_network(OMEGA, 0.48e-12, 2.5e9)
+    assert inductance * 1e9 == pytest.approx(0.562896, rel=1e-5)
+    assert capacitance * 1e12 == pytest.approx(7.2, rel=1e-9)
+    residue = OMEGA * inductance - 1 / (OMEGA * capacitance)
+    assert residue == pytest.approx(1 / (OMEGA * 0.48e-12), rel=1e-9, abs=0)
+
+
+def test_unilateral_resonance_at_f0_stops():
+    with pytest.raises(SizingError, match="must lie below f0"):
+        sizing.unilateral_network(OMEGA, 0.48e-12, 10e9)
+
+
+# DRIVE
+def test_available_power():
+    # 0.63^2 / 2 x (omega x 0.885 pF) / 10
+    assert sizing.available_power_w(0.63, OMEGA, 0.885e-12, 10.0) * 1e3 == pytest.approx(1.10352, rel=1e-4)
+
+
+# KIT PASSIVES
+def test_kit_values(kit):
+    assert kit.cmim_area_f_per_um2 * 1e15 == pytest.approx(1.5, rel=1e-9)
+    assert kit.cmim_perimeter_f_per_um * 1e18 == pytest.approx(40.0, rel=1e-9)
+    assert kit.cmim_min_um == pytest.approx(1.14, rel=1e-9)
+    assert kit.cmim_max_f * 1e12 == pytest.approx(8.0, rel=1e-9)
+    assert kit.rppd_sheet_ohm == pytest.approx(260.0, rel=1e-9)
+    assert kit.rppd_end_ohm_um == pytest.approx(35.0, rel=1e-9)
+    assert kit.rppd_width_offset_um == pytest.approx(0.012, rel=1e-9)
+
+
+def test_kit_without_root_fails(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(corners.CornerError, match="PDK_ROOT is not set"):
+        sizing.kit_passives()
+
+
+def fake_kit(tmp_path, cap_text):
+    models = tmp_path / "ihp-sg13g2" / sizing.MODELS
+    models.mkdir(parents=True)
+    (models / "cornerCAP.lib").write_text(cap_text)
+    return tmp_path
+
+
+def test_kit_without_models_fails(tmp_path, monkeypatch):
+    root = tmp_path / "ihp-sg13g2"
+    root.mkdir()
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(SizingError, match=r"can't read .*cornerCAP\.lib"):
+        sizing.kit_passives()
+
+
+@pytest.mark.parametrize("text, message", [
+    (".LIB cap_bcs\n.param cap_carea = 1.35E-15\n.ENDL cap_bcs\n", "has no block"),
+    (".LIB cap_typ\n.param cap_cpara = 1.0\n.ENDL cap_typ\n", "gives no cap_carea"),
+])
+def test_garbled_kit_model_fails(tmp_path, monkeypatch, text, message):
+    monkeypatch.setenv("PDK_ROOT", str(fake_kit(tmp_path, text)))
+    with pytest.raises(SizingError, match=message):
+        sizing.kit_passives()
+
+
+def test_cmim_by_hand(kit):
+    # 20 um square: 1.5 fF/um2 x 400 um2 + 0.04 fF/um x 80 um
+    assert sizing.cmim_capacitance_f(20.0, 20.0, kit) * 1e15 == pytest.approx(603.2, rel=1e-9)
+    side, count, drawn = sizing.cmim_size(603.2e-15, kit)
+    assert (side, count) == (20.0, 1)
+    assert drawn * 1e15 == pytest.approx(603.2, rel=1e-9)
+
+
+@pytest.mark.parametrize("capacitance, count", [(7.99e-12, 1), (8.0e-12, 1), (8.01e-12, 2), (16.01e-12, 3)])
+def test_cmim_splits_above_the_pcell_limit(kit, capacitance, count):
+    side, found, drawn = sizing.cmim_size(capacitance, kit)
+    assert found == count
+    assert drawn == pytest.approx(capacitance, rel=2e-4, abs=0)
+
+
+def test_cmim_below_the_least_side_stops(kit):
+    with pytest.raises(SizingError, match="below the kit's 1.14 um"):
+        sizing.cmim_size(1e-15, kit)
+
+
+def test_rppd_by_hand(kit):
+    # 260 x 2.5 / (1 + 0.012) + 2 x 35 / 1
+    assert sizing.rppd_resistance_ohm(1.0, 2.5, kit) == pytest.approx(712.292, rel=1e-5, abs=0)
+    length, drawn = sizing.rppd_size(712.292, 1.0, kit)
+    assert length == 2.5
+    assert drawn == pytest.approx(712.292, rel=1e-5, abs=0)
+
+
+def test_rppd_shorter_than_the_kit_allows_stops(kit):
+    # 0.5 um long is about 198 ohm at 1 um wide
+    assert sizing.rppd_size(200.0, 1.0, kit)[0] >= 0.5
+    with pytest.raises(SizingError, match="below the kit's 0.5 um"):
+        sizing.rppd_size(190.0, 1.0, kit)
+
+
+def test_passives_against_ngspice(tmp_path, kit):
+    result = sized()
+    cap = result.upper_cap
+    deck = "\n".join([
+        "sized passives against the kit models",
+        ".lib cornerRES.lib res_typ",
+        ".lib cornerCAP.lib cap_typ",
+        "v1 a 0 dc 1",
+        f"xr1 a 0 0 rppd w={result.spec['passive.bias_width_um']:g}u l={result.bias_l_um:g}u b=0 m=1",
+        "v2 c 0 dc 0 ac 1",
+        f"xc1 c 0 cap_cmim w={result.bypass.side_um:g}u l={result.bypass.side_um:g}u m={result.bypass.count}",
+        "v3 d 0 dc 0 ac 1",
+        f"xc2 d 0 cap_cmim w={cap.side_um:g}u l={cap.side_um:g}u m={cap.count}",
+        ".control",
+        "set num_threads=1",
+        "op",
+        "let resistance = -1/i(v1)",
+        'echo "$&resistance" > resistance.txt',
+        "ac lin 1 1e9 1e9",
+        "let bypass = -imag(i(v2))/(2*pi*1e9)",
+        "let upper = -imag(i(v3))/(2*pi*1e9)",
+        'echo "$&bypass $&upper" > capacitance.txt',
+        ".endc",
+        ".end",
+    ]) + "\n"
+    files = simulate.run(deck, tmp_path, ["resistance.txt", "capacitance.txt"],
+                         files={".spiceinit": corners.spiceinit()})
+    resistance = float(files["resistance.txt"].read_text().split()[0])
+    bypass, upper = (float(value) for value in files["capacitance.txt"].read_text().split())
+    # found within 0.02 % for the resistor and 0.001 % for the capacitors
+    assert resistance == pytest.approx(result.bias_drawn_ohm, rel=0.002, abs=0)
+    assert bypass == pytest.approx(result.bypass.drawn_f, rel=0.002, abs=0)
+    assert upper == pytest.approx(result.upper_cap.drawn_f, rel=0.002, abs=0)
+
+
+# DESIGN POINT
+def test_committed_design_is_generated():
+    result = sized()
+    assert sizing.render(result, SPEC) == (ROOT / "design" / "pa_cell.toml").read_text()
+
+
+def test_design_point_lands_near_the_branch_study():
+    result = sized()
+    assert result.fingers == 240
+    assert result.xc_ohm == pytest.approx(70.0, rel=1e-9)
+    for value, study, tolerance in ((result.combiner_h, 1.114e-9, 0.01), (result.combiner_f, 0.227e-12, 0.01),
+                                    (result.lag_h, 0.283e-9, 0.1), (result.lead_h, 0.577e-9, 0.15),
+                                    (result.unilateral_h, 0.574e-9, 0.1), (result.unilateral_f, 6e-12, 0.3),
+                                    (result.upper_cap.drawn_f, 0.6e-12, 0.5), (result.block_f, 20e-12, 0.3)):
+        assert value == pytest.approx(study, rel=tolerance, abs=0)
+
+
+def test_generated_design_loads_and_renders():
+    data = tomllib.loads(sizing.render(sized(), SPEC))
+    design.check(data)
+    assert design.get(data, "pa_core.lower.w_um") == 1200.0
+    assert design.get(data, "pa_core.upper.nf") == 240
+
+
+def test_rated_drive_reaches_the_design(tmp_path):
+    spec = edited_spec(tmp_path, 'unilateral_resonance_hz = 2.5e9\n',
+                       'unilateral_resonance_hz = 2.5e9\nrated_drive_dbm = -1.5\n')
+    data = tomllib.loads(sizing.render(sized(spec), str(spec)))
+    assert data["drive"]["rated_dbm"] == -1.5
+    assert "rated_dbm" not in tomllib.loads(sizing.render(sized(), SPEC))["drive"]
+
+
+# OTHER FREQUENCY
+def scaled_devices(tmp_path, factor, frequency):
+    def scale(data):
+        for key in ("cgs_f_per_um", "cgd_f_per_um", "cds_f_per_um", "cgd_op_f_per_um"):
+            data[key] *= factor
+        data["frequency_hz"] = frequency
+    return device_copy(tmp_path, {name: scale for name in ("tt", "ss_hot", "ss_hot_cap_low", "ss_cold",
+                                                            "ff_cold", "ff_hot")})
+
+
+def test_other_frequency_sizes():
+    result = sized("tests/cases/pa5g8.toml")
+    nominal = sized()
+    ratio = 10 / 5.8
+    assert result.fingers == nominal.fingers
+    assert result.combiner_h == pytest.approx(nominal.combiner_h * ratio, rel=1e-9, abs=0)
+    assert result.combiner_f == pytest.approx(nominal.combiner_f * ratio, rel=1e-9, abs=0)
+    assert result.block_f == pytest.approx(nominal.block_f * ratio, rel=1e-9, abs=0)
+
+
+def grid_tolerance(first, second):
+    """Relative spread that rounding both plates to the grid allows."""
+    return 2 * design.GRID_UM / min(first.side_um, second.side_um)
+
+
+def test_every_element_scales_as_one_over_f(tmp_path):
+    # Device capacitances scaled with 1/f keep every reactance, so every L and C must scale as 1/f
+    ratio = 10 / 5.8
+    nominal = sized()
+    moved = sized("tests/cases/pa5g8.toml", scaled_devices(tmp_path, ratio, 5.8e9))
+    assert moved.width_um == nominal.width_um
+    for name in ("lead_h", "lag_h", "unilateral_h", "combiner_h", "unilateral_f", "combiner_f", "block_f",
+                 "upper_f", "tank_lead_h", "tank_lag_h"):
+        assert getattr(moved, name) == pytest.approx(getattr(nominal, name) * ratio, rel=1e-4, abs=0), name
+    for name in ("upper_cap", "bypass", "unilateral_cap", "combiner_cap", "block_cap"):
+        first, second = getattr(nominal, name), getattr(moved, name)
+        assert second.drawn_f == pytest.approx(first.drawn_f * ratio, rel=grid_tolerance(first, second), abs=0), name
+    assert moved.bias_drawn_ohm == pytest.approx(nominal.bias_drawn_ohm, rel=0.002, abs=0)
+    assert moved.gate_v == pytest.approx(nominal.gate_v, rel=1e-9)
+    assert moved.available_dbm == pytest.approx(nominal.available_dbm, abs=1e-6)
+
+
+# LIMITS
+def test_psat_just_out_of_reach(tmp_path):
+    reached = 10 * math.log10(sized().corners["ss_hot"].psat_w / 1e-3)
+    margin = reached - 8.0
+    passing = edited_spec(tmp_path, "psat_db = 1.0", f"psat_db = {margin - 0.005:.4f}")
+    assert sized(passing).worst == "ss_hot"
+    failing = edited_spec(tmp_path, "psat_db = 1.0", f"psat_db = {margin + 0.005:.4f}")
+    with pytest.raises(SizingError, match=rf"Psat at ss_hot reaches {reached:.2f} dBm"):
+        sized(failing)
+
+
+def test_gm_at_one_stops_naming_the_corner(tmp_path):
+    # gm R/2 = gm_per_um x 1200 um x 49 ohm / 2
+    def weak(factor):
+        def edit(data):
+            data["gm_s_per_um"] = factor * 2 / (1200 * 49.0)
+        return edit
+    with pytest.raises(SizingError, match=r"upper gate at ss_cold: gm R/2 is 0\.999"):
+        sized(devices_path=device_copy(tmp_path / "below", {"ss_cold": weak(0.999)}))
+    result = sized(devices_path=device_copy(tmp_path / "above", {"ss_cold": weak(2.5)}))
+    assert result.upper_corner == "ss_cold"
+
+
+def test_stress_just_past_the_margin(tmp_path):
+    share = sized().corners["ff_cold"].stress_v
+    passing = edited_spec(tmp_path, "stress_v = 0.1", f"stress_v = {1.6 - share - 0.001:.4f}")
+    assert sized(passing)
+    failing = edited_spec(tmp_path, "stress_v = 0.1", f"stress_v = {1.6 - share + 0.001:.4f}")
+    with pytest.raises(SizingError, match=r"takes 1\.29\d V at ff_cold"):
+        sized(failing)
+
+
+@pytest.mark.parametrize("row, bound, passes", [("de_6db", 53.8, True), ("de_6db", 54.0, False),
+                                                ("de_peak", 74.2, True), ("de_peak", 74.4, False)])
+def test_efficiency_row_just_out_of_reach(tmp_path, row, bound, passes):
+    # Eq. 12 at Xc/RL = 1.4 gives 53.9 % at 6 dB back-off and 74.3 % at best
+    text = (ROOT / "signoff" / "pa_cell.limits.toml").read_text()
+    old = {"de_6db": "min = 18\n", "de_peak": "min = 25\n"}[row]
+    assert text.count(old) == 1
+    limits = tmp_path / "limits.toml"
+    limits.write_text(text.replace(old, f"min = {bound}\n"))
+    spec = edited_spec(tmp_path, 'limits = "signoff/pa_cell.limits.toml"', f'limits = "{limits}"')
+    if passes:
+        assert sized(spec)
+    else:
+        with pytest.raises(SizingError, match=f"for row {row} at Xc/RL 1.4"):
+            sized(spec)
+
+
+def test_knee_at_the_lowest_supply_stops(tmp_path):
+    with pytest.raises(SizingError, match=r"leaves no swing below the lowest vdd \(1\.08 V\)"):
+        sized(edited_spec(tmp_path, "knee_v = 0.065", "knee_v = 1.08"))
+    assert sized(edited_spec(tmp_path, "knee_v = 0.065", "knee_v = 0.1")).fingers < 240
+
+
+def test_spiral_over_the_greatest_outer_size(tmp_path):
+    with pytest.raises(SizingError, match="spiral_ld is 138.2 um across, above 138 um"):
+        sized(edited_spec(tmp_path, "spiral_outer_max_um = 150.0", "spiral_outer_max_um = 138.0"))
+
+
+# WORST CORNERS, BOTH ORDERS
+@pytest.mark.parametrize("first, second", [("ss_hot", "ss_cold"), ("ss_cold", "ss_hot")])
+def test_width_follows_the_highest_resistance(tmp_path, first, second):
+    def ron(value):
+        def edit(data):
+            data["ron_ohm_um"] = value
+        return edit
+    folder = device_copy(tmp_path, {first: ron(1000.0), second: ron(990.0), "ss_hot_cap_low": ron(900.0)})
+    result = sized(devices_path=folder)
+    assert result.width_corner == first
+    assert result.worst == first
+
+
+@pytest.mark.parametrize("first, second", [("tt", "ff_hot"), ("ff_hot", "tt")])
+def test_upper_capacitor_follows_the_largest_need(tmp_path, first, second):
+    def gm(value):
+        def edit(data):
+            data["gm_s_per_um"] = value
+        return edit
+    slow = {name: gm(2e-4) for name in ("ss_hot", "ss_hot_cap_low", "ss_cold", "ff_cold")}
+    folder = device_copy(tmp_path, {**slow, first: gm(0.9e-4), second: gm(0.95e-4)})
+    assert sized(devices_path=folder).upper_corner == first
+
+
+@pytest.mark.parametrize("values, pick, expected", [
+    ({"a": 1.0, "b": 2.0}, max, "b"), ({"a": 2.0, "b": 1.0}, max, "a"),
+    ({"a": 1.0, "b": 2.0}, min, "a"), ({"a": 2.0, "b": 1.0}, min, "b"),
+    ({"a": 1.0, "b": 1.0}, max, "a"),
+])
+def test_worst_of_corners(values, pick, expected):
+    assert sizing._worst(values, pick) == expected
+
+
+# SPECIFICATION ERRORS
+@pytest.mark.parametrize("old, new, message", [
+    ("knee_v = 0.065 ", "", "has no key point.knee_v"),
+    ("[margin]", "[margins]", r"has no table \[margin\]"),
+    ('limits = "signoff/pa_cell.limits.toml"', "", "has no key limits"),
+    ("knee_v = 0.065", 'knee_v = "low"', "spec key point.knee_v must be a finite number"),
+    ("knee_v = 0.065", "knee_v = -0.065", "spec key point.knee_v must be a positive number"),
+    ("finger_w_um = 5.0", "finger_w_um = 5.002", "spec key point.finger_w_um must be a length on the"),
+    ("tank_theta_deg = 90.0", "tank_theta_deg = 0.0", "spec key point.tank_theta_deg must be an angle"),
+    ("turns = 2", "turns = 2.5", "spec key spiral_ld.turns must be a whole number"),
+    ("psat_db = 1.0", "psat_db = -1.0", "spec key margin.psat_db must be a number not below 0"),
+    ('nominal_corner = "tt"', "nominal_corner = 1", "spec key operation.nominal_corner must be a word"),
+    ("f0_hz = 10e9", "f0_hz = nan", "spec key operation.f0_hz must be a finite number"),
+    ("f0_hz = 10e9", "f0_hz = ", "is not valid TOML"),
+])
+def test_bad_spec_is_named(tmp_path, old, new, message):
+    with pytest.raises(SizingError, match=message):
+        sizing.load_spec(edited_spec(tmp_path, old, new))
+
+
+def test_unknown_nominal_corner_stops(tmp_path):
+    with pytest.raises(SizingError, match="'nokit_hot', which is not a locked corner"):
+        sized(edited_spec(tmp_path, 'nominal_corner = "tt"', 'nominal_corner = "nokit_hot"'))
+
+
+def test_missing_spec_fails(tmp_path):
+    with pytest.raises(SizingError, match="can't read"):
+        sizing.load_spec(tmp_path / "none.toml")
+
+
+def test_limits_without_a_row_fail(tmp_path):
+    text = (ROOT / "signoff" / "pa_cell.limits.toml").read_text().replace('name = "soa"', 'name = "soa_old"')
+    limits = tmp_path / "limits.toml"
+    limits.write_text(text)
+    with pytest.raises(SizingError, match="has no row soa with a numeric max"):
+        sizing.targets(limits)
+
+
+# DEVICE DATA ERRORS
+def test_missing_device_file_fails(tmp_path):
+    folder = device_copy(tmp_path)
+    (folder / "ff_hot.json").unlink()
+    with pytest.raises(SizingError, match=r"ff_hot\.json: No such file"):
+        sized(devices_path=folder)
+
+
+def test_missing_device_folder_fails(tmp_path):
+    with pytest.raises(SizingError, match="run phoutphase characterise first"):
+        sized(devices_path=tmp_path / "none")
+
+
+def test_garbled_device_file_fails(tmp_path):
+    folder = device_copy(tmp_path)
+    (folder / "tt.json").write_text('{"ron_ohm_um": ')
+    with pytest.raises(SizingError, match=r"tt\.json is not valid JSON"):
+        sized(devices_path=folder)
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda data: data.pop("cgd_f_per_um"), "has no key cgd_f_per_um"),
+    (lambda data: data.update(ron_ohm_um="low"), "ron_ohm_um must be a positive number"),
+    (lambda data: data.update(gm_s_per_um=0.0), "gm_s_per_um must be a positive number"),
+    (lambda data: data["corner"].update(vdd=1.2), r"corner\.vdd is 1\.2, the locked corner has 1\.08"),
+    (lambda data: data["unit"].update(finger_w_um=2.0), r"unit\.finger_w_um is 2\.0, the design point has 5"),
+])
+def test_bad_device_data_is_named(tmp_path, edit, message):
+    with pytest.raises(SizingError, match=message):
+        sized(devices_path=device_copy(tmp_path, {"ss_hot": edit}))
+
+
+# BRANCH STUDY
+STUDY = {"made_by": "phoutphase branch-study", "corners": [
+    {"corner": "tt", "psat_dbm": 11.4, "de_peak_pct": 26.3, "de_6db_pct": 8.7, "stress": {"voltage_v": -1.52}},
+    {"corner": "ss_hot", "psat_dbm": 10.6, "de_peak_pct": 25.5, "de_6db_pct": None, "stress": {"voltage_v": 1.41}},
+]}
+
+
+def test_study_figures(tmp_path):
+    path = tmp_path / "study.json"
+    path.write_text(json.dumps(STUDY))
+    figures = sizing.study_figures(path)
+    assert figures["tt"] == {"psat_dbm": 11.4, "de_peak_pct": 26.3, "de_6db_pct": 8.7, "stress_v": 1.52}
+    assert figures["ss_hot"]["de_6db_pct"] is None
+
+
+@pytest.mark.parametrize("text, message", [
+    ('{"corners": [', "is not valid JSON"),
+    ('{"corners": []}', "has no list corners"),
+    ('{"corners": [{"corner": "tt", "psat_dbm": 11.4, "de_peak_pct": 26.3}]}', "corner tt has no key de_6db_pct"),
+    ('{"corners": [{"corner": "tt", "psat_dbm": null, "de_peak_pct": 26.3, "de_6db_pct": 8.7}]}',
+     "psat_dbm must be a number"),
+    ('{"corners": [{"corner": "tt", "psat_dbm": 11.4, "de_peak_pct": 26.3, "de_6db_pct": 8.7, '
+     '"stress": {"voltage_v": "high"}}]}', "stress_v must be a number"),
+])
+def test_bad_study_fails(tmp_path, text, message):
+    path = tmp_path / "study.json"
+    path.write_text(text)
+    with pytest.raises(SizingError, match=message):
+        sizing.study_figures(path)
+
+
+# COMMAND
+def test_command_writes_the_design(tmp_path, capsys):
+    out = tmp_path / "pa_cell.toml"
+    study = tmp_path / "study.json"
+    study.write_text(json.dumps(STUDY))
+    assert cli.main(["size", SPEC, "--devices", str(DEVICES), "--out", str(out), "--study", str(study)]) == 0
+    assert out.read_text().splitlines()[0].startswith("# Made by `phoutphase size spec/pa10g.toml`")
+    printed = capsys.readouterr().out
+    assert "240 fingers of 5 um a device" in printed
+    lines = {line.split("  ")[1].strip(): line for line in printed.splitlines() if line.startswith("  ")}
+    assert "11.40" in lines["Psat (dBm)"]
+    assert "no crossing" in lines["drain efficiency at 6 dB (%)"]
+
+
+def test_command_without_study_says_not_simulated(tmp_path, capsys):
+    assert cli.main(["size", "--devices", str(DEVICES), "--out", str(tmp_path / "pa_cell.toml")]) == 0
+    assert "not simulated" in capsys.readouterr().out
+
+
+def test_command_fails_without_writing(tmp_path, capsys):
+    out = tmp_path / "pa_cell.toml"
+    spec = edited_spec(tmp_path, "knee_v = 0.065 ", "")
+    assert cli.main(["size", str(spec), "--devices", str(DEVICES), "--out", str(out)]) == 1
+    assert "phoutphase size:" in capsys.readouterr().err
+    assert not out.exists()
