@@ -20,15 +20,19 @@ iprobe 0 gate_{{ branch.name }} dc 0 ac 1
 vhold_{{ branch.name }} gate_{{ branch.name }} 0 {{ point.bias.gate_lower_v }}
 {% endif %}
 {% elif point.drive.mode == "gate" %}
-vin_{{ branch.name }} in_{{ branch.name }} 0 sin({{ point.bias.gate_lower_v }} {{ drive }} {{ f0 }} 0 0 {{ branch.phase_deg }})
+vin_{{ branch.name }} in_{{ branch.name }} {{ "h3_" ~ branch.name if point.drive.harmonic3_ratio else "0" }} sin({{ point.bias.gate_lower_v }} {{ drive }} {{ f0 }} 0 0 {{ branch.phase_deg }})
 rin_{{ branch.name }} in_{{ branch.name }} gate_{{ branch.name }} {{ point.drive.series_ohm }}
 {% else %}
-vin_{{ branch.name }} in_{{ branch.name }} 0 sin(0 {{ drive }} {{ f0 }} 0 0 {{ branch.phase_deg }})
+vin_{{ branch.name }} in_{{ branch.name }} {{ "h3_" ~ branch.name if point.drive.harmonic3_ratio else "0" }} sin(0 {{ drive }} {{ f0 }} 0 0 {{ branch.phase_deg }})
 rsource_{{ branch.name }} in_{{ branch.name }} source_{{ branch.name }} {{ point.drive.source_ohm }}
 cseries_{{ branch.name }} source_{{ branch.name }} gate_{{ branch.name }} {{ branch.match.series_f }}
-lshunt_{{ branch.name }} gate_{{ branch.name }} shunt_{{ branch.name }}_a {{ branch.match.shunt_h }}
-rshunt_{{ branch.name }} shunt_{{ branch.name }}_a shunt_{{ branch.name }}_b {{ loss(branch.match.shunt_h) }}
-cblock_{{ branch.name }} shunt_{{ branch.name }}_b 0 {{ point.drive.block_f }}
+lmatch_{{ branch.name }} gate_{{ branch.name }} match_{{ branch.name }}_a {{ branch.match.shunt_h }}
+rmatch_{{ branch.name }} match_{{ branch.name }}_a match_{{ branch.name }}_b {{ loss(branch.match.shunt_h) }}
+cblock_{{ branch.name }} match_{{ branch.name }}_b 0 {{ point.drive.block_f }}
+{% endif %}
+{% if analysis != "ac" and point.drive.harmonic3_ratio %}
+* The driver's third harmonic, in series with its fundamental.
+vin3_{{ branch.name }} h3_{{ branch.name }} 0 sin(0 {{ harmonic3 }} {{ f3 }} 0 0 {{ branch.harmonic3_deg }})
 {% endif %}
 {% if point.drive.mode == "source" %}
 rbias_{{ branch.name }} bias_lower gate_{{ branch.name }} {{ point.drive.bias_ohm }}
@@ -37,17 +41,30 @@ xlower_{{ branch.name }} mid_{{ branch.name }} gate_{{ branch.name }} 0 0 sg13_l
 xupper_{{ branch.name }} drain_{{ branch.name }} upper_{{ branch.name }} mid_{{ branch.name }} 0 sg13_lv_nmos w={{ point.device.w_um }}u l={{ point.device.l_um }}u ng={{ point.device.ng }}
 rupper_{{ branch.name }} bias_upper upper_{{ branch.name }} {{ point.bias.gate_upper_ohm }}
 cupper_{{ branch.name }} upper_{{ branch.name }} 0 {{ point.bias.gate_upper_f }}
+{% if point.drain_trap %}
+* Third-harmonic trap between the stack and its load
+ltrap_{{ branch.name }} drain_{{ branch.name }} trap_{{ branch.name }} {{ point.drain_trap[0] }}
+rtrap_{{ branch.name }} trap_{{ branch.name }} {{ branch.node }} {{ loss(point.drain_trap[0]) }}
+ctrap_{{ branch.name }} drain_{{ branch.name }} {{ branch.node }} {{ point.drain_trap[1] }}
+{% endif %}
 ltank_{{ branch.name }} vdd tank_{{ branch.name }} {{ branch.tank_h }}
-rtank_{{ branch.name }} tank_{{ branch.name }} drain_{{ branch.name }} {{ loss(branch.tank_h) }}
+rtank_{{ branch.name }} tank_{{ branch.name }} {{ branch.node }} {{ loss(branch.tank_h) }}
+{% if branch.shunt and branch.shunt[0] == "c" %}
+cshunt_{{ branch.name }} {{ branch.node }} 0 {{ branch.shunt[1] }}
+{% elif branch.shunt %}
+lshunt_{{ branch.name }} {{ branch.node }} shunt_{{ branch.name }}_a {{ branch.shunt[1] }}
+rshunt_{{ branch.name }} shunt_{{ branch.name }}_a shunt_{{ branch.name }}_b {{ loss(branch.shunt[1]) }}
+cshunt_{{ branch.name }} shunt_{{ branch.name }}_b 0 {{ point.shunt_block_f }}
+{% endif %}
 lunil_{{ branch.name }} gate_{{ branch.name }} unil_{{ branch.name }}_a {{ point.unilateral.l_h }}
 runil_{{ branch.name }} unil_{{ branch.name }}_a unil_{{ branch.name }}_b {{ loss(point.unilateral.l_h) }}
 cunil_{{ branch.name }} unil_{{ branch.name }}_b mid_{{ branch.name }} {{ point.unilateral.c_f }}
 {% endfor %}
 
 * COMBINER AND LOAD
-lcomb drain_lead comb {{ point.combiner.lc_h }}
+lcomb {{ branches[0].node }} comb {{ point.combiner.lc_h }}
 rcomb comb out {{ loss(point.combiner.lc_h) }}
-ccomb drain_lag out {{ point.combiner.cc_f }}
+ccomb {{ branches[1].node }} out {{ point.combiner.cc_f }}
 cblock out load {{ point.combiner.block_f }}
 rload load 0 {{ point.combiner.load_ohm }}
 {% if analysis == "ac" %}

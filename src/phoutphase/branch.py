@@ -110,6 +110,8 @@ class Drive:
     bias_ohm: float = 0.0
     block_f: float = 0.0
     match: tuple = ()             # (branch, Match) pairs
+    harmonic3_ratio: float = 0.0  # third-harmonic amplitude over the fundamental's, both from one source
+    harmonic3_deg: float = 0.0    # its phase against three times the fundamental's; 0 flattens the crest
 
     def value(self, offset_db):
         if self.mode == "gate":
@@ -122,7 +124,8 @@ class Drive:
         return measure.source_amplitude(self.value(offset_db), self.source_ohm)
 
     def available_power(self, offset_db):
-        return 1e-3 * 10 ** (self.value(offset_db) / 10)
+        """Available at f0 and, with a third harmonic, at 3 f0 as well."""
+        return 1e-3 * 10 ** (self.value(offset_db) / 10) * (1 + self.harmonic3_ratio ** 2)
 
     def describe(self, offset_db):
         if self.mode == "gate":
@@ -144,6 +147,9 @@ class Point:
     f0: float                     # Hz
     step: float                   # s
     cycles: int
+    drain_trap: tuple | None = None   # (L in H, C in F), parallel, between each drain and its tank and combiner
+    shunt: dict = field(default_factory=dict)    # branch -> (kind, value), "c" in F or "l" in H, drain to ground
+    shunt_block_f: float = 0.0    # in series with a shunt inductor
 
     def loss(self, inductance):
         return 2 * math.pi * self.f0 * inductance / self.inductor_q
@@ -179,12 +185,19 @@ def _drive(table):
     mode = table.get("mode")
     if mode not in MODES:
         raise PointError(f"[drive] mode must be one of {', '.join(MODES)}, not {mode!r}")
+    harmonic = {"harmonic3_ratio": 0.0, "harmonic3_deg": 0.0}
+    given = [key for key in harmonic if key in table]
+    if given:
+        harmonic = _numbers({key: table.get(key) for key in harmonic}, "drive", tuple(harmonic), positive=())
+        if harmonic["harmonic3_ratio"] < 0:
+            raise PointError(f"[drive] harmonic3_ratio must not be negative, not {harmonic['harmonic3_ratio']:g}")
+    extra = tuple(harmonic)
     if mode == "gate":
-        values = _numbers(table, "drive", ("amplitude_v", "series_ohm"), skip=("mode",))
-        return Drive(mode, values["amplitude_v"], series_ohm=values["series_ohm"])
+        values = _numbers(table, "drive", ("amplitude_v", "series_ohm"), skip=("mode",) + extra)
+        return Drive(mode, values["amplitude_v"], series_ohm=values["series_ohm"], **harmonic)
 
     values = _numbers(table, "drive", ("available_dbm", "source_ohm", "bias_kohm", "block_pf"),
-                      positive=("source_ohm", "bias_kohm", "block_pf"), skip=("mode", "match"))
+                      positive=("source_ohm", "bias_kohm", "block_pf"), skip=("mode", "match") + extra)
     match = ()
     if "match" in table:
         keys = [f"{branch}_{part}" for branch in BRANCHES for part in ("series_pf", "shunt_nh")]
@@ -192,10 +205,30 @@ def _drive(table):
         match = tuple((branch, Match(given[f"{branch}_series_pf"] * 1e-12, given[f"{branch}_shunt_nh"] * 1e-9))
                       for branch in BRANCHES)
     return Drive(mode, values["available_dbm"], source_ohm=values["source_ohm"], bias_ohm=values["bias_kohm"] * 1e3,
-                 block_f=values["block_pf"] * 1e-12, match=match)
+                 block_f=values["block_pf"] * 1e-12, match=match, **harmonic)
 
 
-TABLES = ("device", "bias", "tank", "unilateral", "combiner", "passives", "drive", "simulation")
+TABLES = ("device", "bias", "tank", "unilateral", "combiner", "passives", "drive", "simulation", "drain_trap",
+          "shunt")
+SHUNT_KEYS = {f"{branch}_{unit}": (branch, kind) for branch in BRANCHES for unit, kind in (("pf", "c"), ("nh", "l"))}
+
+
+def _shunt(table):
+    if table is None:
+        return {}, 0.0
+    if not isinstance(table, dict):
+        raise PointError("[shunt] is not a table")
+    keys = [key for key in SHUNT_KEYS if key in table]
+    values = _numbers(table, "shunt", tuple(keys) + ("block_pf",))
+    shunt = {}
+    for key in keys:
+        branch, kind = SHUNT_KEYS[key]
+        if branch in shunt:
+            raise PointError(f"[shunt] gives the {branch} branch both a capacitor and an inductor")
+        shunt[branch] = (kind, values[key] * (1e-12 if kind == "c" else 1e-9))
+    if not shunt:
+        raise PointError("[shunt] names no element")
+    return shunt, values["block_pf"] * 1e-12
 
 
 def load_point(path):
@@ -223,6 +256,11 @@ def load_point(path):
         if simulation["cycles"] != int(simulation["cycles"]) or simulation["cycles"] < SAVED_CYCLES:
             raise PointError(f"[simulation] cycles must be a whole number of at least {SAVED_CYCLES}")
         drive = _drive(data.get("drive"))
+        trap = None
+        if "drain_trap" in data:
+            values = _numbers(data["drain_trap"], "drain_trap", ("l_nh", "c_pf"))
+            trap = (values["l_nh"] * 1e-9, values["c_pf"] * 1e-12)
+        shunt, shunt_block = _shunt(data.get("shunt"))
     except PointError as error:
         raise PointError(f"{path}: {error}") from None
 
@@ -239,13 +277,28 @@ def load_point(path):
         unilateral=Unilateral(unilateral["l_nh"] * 1e-9, unilateral["c_pf"] * 1e-12),
         combiner=Combiner(combiner["lc_nh"] * 1e-9, combiner["cc_pf"] * 1e-12, combiner["block_pf"] * 1e-12,
                           combiner["load_ohm"]),
-        inductor_q=passives["inductor_q"], drive=drive, f0=f0, step=step, cycles=int(simulation["cycles"]))
+        inductor_q=passives["inductor_q"], drive=drive, f0=f0, step=step, cycles=int(simulation["cycles"]),
+        drain_trap=trap, shunt=shunt, shunt_block_f=shunt_block)
 
 
 # DECK
 def _environment():
     return jinja2.Environment(loader=jinja2.FileSystemLoader(BENCH), undefined=jinja2.StrictUndefined,
                               trim_blocks=True, lstrip_blocks=True, keep_trailing_newline=True)
+
+
+def inductors(point):
+    """Name and inductance of every inductor of the tran deck, each with its loss resistor."""
+    found = [("lcomb", point.combiner.lc_h)]
+    for branch in BRANCHES:
+        found += [(f"ltank_{branch}", point.tank[branch]), (f"lunil_{branch}", point.unilateral.l_h)]
+        if point.drain_trap:
+            found.append((f"ltrap_{branch}", point.drain_trap[0]))
+        if point.shunt.get(branch, ("c",))[0] == "l":
+            found.append((f"lshunt_{branch}", point.shunt[branch][1]))
+        if point.drive.mode == "source" and point.match(branch) is not None:
+            found.append((f"lmatch_{branch}", point.match(branch).shunt_h))
+    return found
 
 
 def vectors(point):
@@ -255,6 +308,7 @@ def vectors(point):
         names += [f"v(in_{branch})", f"i(vin_{branch})"]
         if point.drive.mode == "source":
             names.append(f"v(source_{branch})")
+    names += [f"i({name})" for name, _ in inductors(point)]
     return names
 
 
@@ -265,7 +319,9 @@ def render(point, corner, theta_deg=90.0, offset_db=0.0, analysis="tran", probe=
         raise StudyError(f"{point.name}: the input match is not sized")
     phases = {"lead": theta_deg, "lag": -theta_deg}
     branches = [{"name": branch, "phase_deg": f"{phases[branch]:.10g}", "tank_h": point.tank[branch],
-                 "match": point.match(branch)} for branch in BRANCHES]
+                 "match": point.match(branch), "shunt": point.shunt.get(branch),
+                 "harmonic3_deg": f"{3 * phases[branch] + point.drive.harmonic3_deg:.10g}",
+                 "node": f"node_{branch}" if point.drain_trap else f"drain_{branch}"} for branch in BRANCHES]
     period = 1 / point.f0
     stop = point.cycles * period
     title = (f"phoutphase branch bench, {point.name} at {corner.name}: theta {theta_deg:.4f} deg, "
@@ -275,6 +331,8 @@ def render(point, corner, theta_deg=90.0, offset_db=0.0, analysis="tran", probe=
     return template.render(
         title=title, command=COMMAND, point=point, corner=corner, analysis=analysis, probe=probe,
         branches=branches, drive=f"{point.drive.amplitude(offset_db):.10g}", f0=f"{point.f0:.10g}",
+        harmonic3=f"{point.drive.harmonic3_ratio * point.drive.amplitude(offset_db):.10g}",
+        f3=f"{3 * point.f0:.10g}",
         loss=lambda inductance: f"{point.loss(inductance):.10g}",
         step=f"{point.step:.10g}", stop=f"{stop:.10g}", start=f"{stop - SAVED_CYCLES * period:.10g}",
         crosscheck=crosscheck, output=AC_RAW if analysis == "ac" else WAVES, vectors=vectors(point))
@@ -294,6 +352,7 @@ class Sample:
     drain_lag: complex
     stresses: tuple
     seconds: float
+    inductor_losses: tuple = ()   # (name, W) of every inductor's series resistor
 
     @property
     def efficiency(self):
@@ -337,7 +396,10 @@ def measure_sample(waves, point, corner, theta_deg, offset_db, seconds=0.0):
     return Sample(theta_deg, offset_db, output_power, supply_power, input_power, delivered, delivered_mean,
                   complex(measure.phasor(time_s, waves["v(drain_lead)"], f0, POWER_CYCLES)),
                   complex(measure.phasor(time_s, waves["v(drain_lag)"], f0, POWER_CYCLES)),
-                  measure.terminal_stress(time_s, devices, f0, STRESS_CYCLES), seconds)
+                  measure.terminal_stress(time_s, devices, f0, STRESS_CYCLES), seconds,
+                  tuple((name, point.loss(inductance) * measure.average_power(
+                      time_s, waves[f"i({name})"], waves[f"i({name})"], f0, POWER_CYCLES))
+                      for name, inductance in inductors(point)))
 
 
 def _tag(value):
@@ -754,6 +816,36 @@ def study(point, chosen, build="build/branch", workers=MAX_WORKERS, rated=False,
 
 
 # REPORT
+LOSS_GROUPS = (("tanks", "ltank_"), ("unilateral", "lunil_"), ("combiner", "lcomb"), ("traps", "ltrap_"),
+               ("shunts", "lshunt_"), ("match", "lmatch_"))
+
+
+def power_balance(sample):
+    """Where the supply and drive power go, in W: each inductor group, the output, and the rest.
+
+    The rest is the devices' dissipation with the harmonics into the load and the bias resistors; it is taken as
+    what the supply and the drive deliver less the output and the inductor losses.
+    """
+    losses = dict(sample.inductor_losses)
+    balance = {name: sum(value for key, value in losses.items() if key.startswith(prefix))
+               for name, prefix in LOSS_GROUPS if any(key.startswith(prefix) for key in losses)}
+    balance["output"] = sample.output_power
+    balance["devices and the rest"] = (sample.supply_power + sample.delivered_mean_power - sample.output_power
+                                       - sum(losses.values()))
+    return balance
+
+
+def nearest(sweep, theta_deg):
+    return min(sweep.ordered(), key=lambda sample: abs(sample.theta_deg - theta_deg))
+
+
+def _balance_text(sample):
+    balance = power_balance(sample)
+    parts = ", ".join(f"{name} {1e3 * value:.2f}" for name, value in balance.items())
+    return (f"at {sample.theta_deg:.2f} deg, supply {1e3 * sample.supply_power:.2f} and drive "
+            f"{1e3 * sample.delivered_mean_power:.2f} mW go to: {parts} mW")
+
+
 def _stress_text(stress, theta_deg):
     return f"{stress.voltage:+.3f} V at {theta_deg:.2f} deg"
 
@@ -814,6 +906,9 @@ def print_report(result, limits, stream=None):
              f"{verdict(gain['gain_db'], limits['gain'])}")
         phases = ", ".join(f"{error:+.1f} at {theta:g}" for theta, error in item.phase)
         line(f"  drain phase - 2 theta (deg at deg): {phases}")
+        line(f"  power at theta_max {_balance_text(item.theta_max)}")
+        if item.backoff is not None:
+            line(f"  power near 6 dB back-off {_balance_text(nearest(item.sweep, item.backoff[0]))}")
         worst = item.stress.worst
         line(f"  worst terminal at {drive.describe(item.offset_db + HEADROOM_DB)}: {worst.device} {worst.pair} "
              f"{_stress_text(worst, item.stress.theta_deg)}   {verdict(abs(worst.voltage), limits['soa'])}")
@@ -834,6 +929,7 @@ def _sample_record(sample):
             "input_dbm": measure.dbm(sample.input_power), "delivered_dbm": measure.dbm(sample.delivered_power),
             "delivered_mean_dbm": measure.dbm(sample.delivered_mean_power),
             "phase_error_deg": sample.phase_error_deg,
+            "balance_w": power_balance(sample),
             "worst": {"device": worst.device, "pair": worst.pair, "voltage_v": worst.voltage, "time_s": worst.time},
             "run_s": sample.seconds}
 
