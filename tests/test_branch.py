@@ -110,6 +110,90 @@ def test_source_drive_amplitude_from_available_power():
     assert gate.amplitude(1.0) == pytest.approx(0.561009, rel=1e-6)
 
 
+HOOKS = """
+[drain_trap]
+l_nh = 0.2
+c_pf = 0.47
+
+[shunt]
+lead_pf = 0.4
+lag_nh = 0.8
+block_pf = 20.0
+"""
+
+
+def with_hooks(tmp_path, text=HOOKS, drive="amplitude_v = 0.50\nharmonic3_ratio = 0.2\nharmonic3_deg = 0.0"):
+    path = tmp_path / "hooks.toml"
+    path.write_text(GATE_POINT.read_text().replace("amplitude_v = 0.50", drive) + text)
+    return path
+
+
+def test_trap_shunt_and_harmonic_load_in_si_units(tmp_path):
+    point = branch.load_point(with_hooks(tmp_path))
+    assert point.drain_trap[0] * 1e9 == pytest.approx(0.2, rel=1e-12)
+    assert point.drain_trap[1] * 1e12 == pytest.approx(0.47, rel=1e-12)
+    assert point.shunt["lead"][0] == "c" and point.shunt["lead"][1] * 1e12 == pytest.approx(0.4, rel=1e-12)
+    assert point.shunt["lag"][0] == "l" and point.shunt["lag"][1] * 1e9 == pytest.approx(0.8, rel=1e-12)
+    assert point.shunt_block_f * 1e12 == pytest.approx(20.0, rel=1e-12)
+    assert (point.drive.harmonic3_ratio, point.drive.harmonic3_deg) == (0.2, 0.0)
+    # the third harmonic adds 0.2^2 = 4 % to the available power
+    plain = branch.load_point(SOURCE_POINT).drive
+    assert branch.replace(plain, harmonic3_ratio=0.2).available_power(0.0) == pytest.approx(
+        1.04 * plain.available_power(0.0), rel=1e-12)
+
+
+@pytest.mark.parametrize("text, drive, message", [
+    (HOOKS.replace("lag_nh = 0.8", "lag_nh = 0.8\nlag_pf = 0.3"), None, "both a capacitor and an inductor"),
+    ("\n[shunt]\nblock_pf = 20.0\n", None, "names no element"),
+    (HOOKS.replace("block_pf = 20.0\n", ""), None, r"\[shunt\] has no key block_pf"),
+    (HOOKS.replace("c_pf = 0.47", "c_pf = 0.0"), None, "c_pf must be positive"),
+    (HOOKS.replace("lead_pf = 0.4", "middle_pf = 0.4"), None, "unknown key middle_pf"),
+    (HOOKS, "amplitude_v = 0.50\nharmonic3_ratio = -0.1\nharmonic3_deg = 0.0", "must not be negative"),
+    (HOOKS, "amplitude_v = 0.50\nharmonic3_ratio = 0.2", "no key harmonic3_deg"),
+])
+def test_garbled_hooks_fail(tmp_path, text, drive, message):
+    path = with_hooks(tmp_path, text, drive) if drive else with_hooks(tmp_path, text)
+    with pytest.raises(PointError, match=message):
+        branch.load_point(path)
+
+
+def test_deck_places_trap_shunts_and_harmonic(tmp_path):
+    point = branch.load_point(with_hooks(tmp_path))
+    lines = branch.render(point, TT, theta_deg=30.0).splitlines()
+    # trap between the stack's drain and the node of its tank, shunt and combiner path
+    assert "ltrap_lead drain_lead trap_lead 2e-10" in lines
+    assert "ctrap_lead drain_lead node_lead 4.7e-13" in lines
+    assert "rtank_lead tank_lead node_lead 3.625397922" in lines
+    assert "lcomb node_lead comb 1.114e-09" in lines
+    assert "ccomb node_lag out 2.27e-13" in lines
+    assert "cshunt_lead node_lead 0 4e-13" in lines
+    assert "lshunt_lag node_lag shunt_lag_a 8e-10" in lines
+    assert "cshunt_lag shunt_lag_b 0 2e-11" in lines
+    # third harmonic at 3 x 30 deg, a fifth of 0.5 V, under the fundamental source
+    assert "vin_lead in_lead h3_lead sin(0.45 0.5 1e+10 0 0 30)" in lines
+    assert "vin3_lead h3_lead 0 sin(0 0.1 3e+10 0 0 90)" in lines
+    assert "vin3_lag h3_lag 0 sin(0 0.1 3e+10 0 0 -90)" in lines
+    names = [name for name, _ in branch.inductors(point)]
+    assert {"ltrap_lead", "ltrap_lag", "lshunt_lag"} <= set(names) and "lshunt_lead" not in names
+
+
+def balance_sample(losses):
+    return branch.Sample(30.0, 0.0, 0.004, 0.040, 0.002, 0.002, 0.0015, 1 + 0j, 1 + 0j, (), 0.0, losses)
+
+
+def test_power_balance_by_hand():
+    sample = balance_sample((("ltank_lead", 0.003), ("ltank_lag", 0.001), ("lunil_lead", 0.0005),
+                             ("lcomb", 0.0012)))
+    balance = branch.power_balance(sample)
+    assert balance["tanks"] == pytest.approx(0.004, rel=1e-12)
+    assert balance["unilateral"] == pytest.approx(0.0005, rel=1e-12)
+    assert balance["combiner"] == pytest.approx(0.0012, rel=1e-12)
+    assert "traps" not in balance and "shunts" not in balance
+    # 40 mW supply and 1.5 mW drive less 4 mW out and 5.7 mW in the inductors
+    assert balance["devices and the rest"] == pytest.approx(0.0318, rel=1e-12)
+    assert sum(balance.values()) == pytest.approx(0.0415, rel=1e-12)
+
+
 # DECK
 def test_deck_holds_the_bench():
     point = branch.load_point(GATE_POINT)
@@ -412,6 +496,13 @@ def test_drain_phase_against_ngspice_fourier(crosscheck):
     lag = fourier(log, "v(drain_lag)")[1]
     assert sample.phase_error_deg == pytest.approx(measure.wrap_degrees(lead - lag - 60.0), abs=0.5)
     assert abs(sample.drain_lead) == pytest.approx(fourier(log, "v(drain_lead)")[0], rel=0.01)
+
+
+def test_tank_loss_against_ngspice_average(crosscheck):
+    # R i^2 from the current alone against ngspice's mean of the drop across the resistor times the current
+    _, _, sample, log = crosscheck
+    average = float(re.search(r"tank_loss_avg\s*=\s*(\S+)", log).group(1))
+    assert dict(sample.inductor_losses)["ltank_lead"] == pytest.approx(average, rel=0.01)
 
 
 def test_gate_power_against_ngspice_fourier(crosscheck):

@@ -43,18 +43,18 @@ rupper_{{ branch.name }} bias_upper upper_{{ branch.name }} {{ point.bias.gate_u
 cupper_{{ branch.name }} upper_{{ branch.name }} 0 {{ point.bias.gate_upper_f }}
 {% if point.drain_trap %}
 * Third-harmonic trap between the stack and its load
-ltrap_{{ branch.name }} drain_{{ branch.name }} trap_{{ branch.name }} {{ point.drain_trap[0] }}
+ltrap_{{ branch.name }} drain_{{ branch.name }} trap_{{ branch.name }} {{ point.drain_trap[0] | number }}
 rtrap_{{ branch.name }} trap_{{ branch.name }} {{ branch.node }} {{ loss(point.drain_trap[0]) }}
-ctrap_{{ branch.name }} drain_{{ branch.name }} {{ branch.node }} {{ point.drain_trap[1] }}
+ctrap_{{ branch.name }} drain_{{ branch.name }} {{ branch.node }} {{ point.drain_trap[1] | number }}
 {% endif %}
 ltank_{{ branch.name }} vdd tank_{{ branch.name }} {{ branch.tank_h }}
 rtank_{{ branch.name }} tank_{{ branch.name }} {{ branch.node }} {{ loss(branch.tank_h) }}
 {% if branch.shunt and branch.shunt[0] == "c" %}
-cshunt_{{ branch.name }} {{ branch.node }} 0 {{ branch.shunt[1] }}
+cshunt_{{ branch.name }} {{ branch.node }} 0 {{ branch.shunt[1] | number }}
 {% elif branch.shunt %}
-lshunt_{{ branch.name }} {{ branch.node }} shunt_{{ branch.name }}_a {{ branch.shunt[1] }}
+lshunt_{{ branch.name }} {{ branch.node }} shunt_{{ branch.name }}_a {{ branch.shunt[1] | number }}
 rshunt_{{ branch.name }} shunt_{{ branch.name }}_a shunt_{{ branch.name }}_b {{ loss(branch.shunt[1]) }}
-cshunt_{{ branch.name }} shunt_{{ branch.name }}_b 0 {{ point.shunt_block_f }}
+cshunt_{{ branch.name }} shunt_{{ branch.name }}_b 0 {{ point.shunt_block_f | number }}
 {% endif %}
 lunil_{{ branch.name }} gate_{{ branch.name }} unil_{{ branch.name }}_a {{ point.unilateral.l_h }}
 runil_{{ branch.name }} unil_{{ branch.name }}_a unil_{{ branch.name }}_b {{ loss(point.unilateral.l_h) }}
@@ -88,6 +88,8 @@ run
 * meas runs on the simulator's own time points, because on the linearized plot ngspice
 * returned averages up to 1.5 % off.
 meas tran supply_current avg i(vdd) from={{ crosscheck.from }} to={{ stop }}
+let tank_loss = (v(tank_lead) - v(drain_lead)) * i(ltank_lead)
+meas tran tank_loss_avg avg tank_loss from={{ crosscheck.from }} to={{ stop }}
 {% endif %}
 linearize
 set wr_singlescale

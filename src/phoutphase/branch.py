@@ -188,7 +188,7 @@ def _drive(table):
     harmonic = {"harmonic3_ratio": 0.0, "harmonic3_deg": 0.0}
     given = [key for key in harmonic if key in table]
     if given:
-        harmonic = _numbers({key: table.get(key) for key in harmonic}, "drive", tuple(harmonic), positive=())
+        harmonic = _numbers({key: table[key] for key in given}, "drive", tuple(harmonic), positive=())
         if harmonic["harmonic3_ratio"] < 0:
             raise PointError(f"[drive] harmonic3_ratio must not be negative, not {harmonic['harmonic3_ratio']:g}")
     extra = tuple(harmonic)
@@ -283,8 +283,10 @@ def load_point(path):
 
 # DECK
 def _environment():
-    return jinja2.Environment(loader=jinja2.FileSystemLoader(BENCH), undefined=jinja2.StrictUndefined,
-                              trim_blocks=True, lstrip_blocks=True, keep_trailing_newline=True)
+    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(BENCH), undefined=jinja2.StrictUndefined,
+                                     trim_blocks=True, lstrip_blocks=True, keep_trailing_newline=True)
+    environment.filters["number"] = lambda value: f"{value:.10g}"
+    return environment
 
 
 def inductors(point):
