@@ -49,7 +49,7 @@ First review
      - medium
      - A shunt spiral from gate to ground pulls the gate bias to 0 V, and a series capacitor alone can't match 25 - j140 ohm. Operating-point capacitances read low (Cgd 120 fF against 170 fF from ``.ac``).
      - The shunt arm is the trap, with Ct in series, and the series arm is a ``cap_cmim``. Devices are characterised from ``.ac`` Y-parameters.
-     - Not yet: the sizing test of the input match against simulated S11 and the characterisation test (``release1:part:sizing``).
+     - ``phoutphase characterise`` takes Cgs, Cgd and Cds from ``.ac`` Y-parameters at f0 (``doc/devices.md``). ``test_cgd_against_gate_charge_under_drain_ramp`` holds Cgd against the gate charge of a drain ramp (0.01 % apart at tt) and ``test_operating_point_cgd_leaves_out_overlap`` shows the operating point's intrinsic Cgd without overlap. The review's 120 fF against 170 fF was not reproduced: a 400 um device gives 161 fF from ``.ac`` and 161 fF from the intrinsic and overlap parts of the operating point together, against 0.3 fF for the intrinsic part alone. Not yet: the input match against simulated S11 (``release1:part:sizing``, the input networks).
    * - DR8
      - medium
      - Under a layout fault only nets labelled in the top cell can be probed, so a bench that reads drain nodes voids every run.
@@ -129,17 +129,17 @@ Two simulations of the two-branch PA with ideal passives (Q 10) and the kit's tr
      - high
      - Full drive by 3 dB gain compression at theta = 90 deg put the lower gate at 1.76 V amplitude (400 um devices) and its gate-drain voltage at 2.2 to 2.5 V, because at low drive the class-B branches are current sources whose outputs cancel at 90 deg.
      - The design's drive is the rated drive, an available input power in the design file, the same at every corner, chosen by the sizing as the greatest that keeps every terminal within 1.6 V at 1 dB above it. The locked rows psat, de_peak and soa say so.
-     - The lock's words, copied by ``rsync -rl --exclude pending`` and held by ``signoff lock``. Not yet: the sizing's drive search and the stress bench (``release1:part:sizing``, ``pa_cell:spec:soa``).
+     - The lock's words, held by ``signoff lock``. The branch study's rated drive search (``phoutphase branch-study POINT --rate``; ``test_allowed_drive_by_bisection`` and ``test_rated_drive_is_the_least_over_corners`` in ``tests/test_branch.py``) found 3.47 dBm for the best known point, set by ff_hot (``doc/branch_study.md``). Not yet: signoff's stress bench (``pa_cell:spec:soa``).
    * - F2
      - high
      - Within 1.6 V the drive is capped near 0.7 V. With 1200 um devices and Xc = RL, ss_hot gave Psat 12.1 dBm, peak drain efficiency 28.3 % and gain 10.3 dB, but the output changed only 3.8 dB over theta from 10 to 90 deg, so de_6db had no crossing. The drains' phase difference was 2 theta plus 5 to 80 deg.
      - The sizing step starts with a branch study that stiffens the branch as a voltage source within 1.6 V and records each attempt with its run. A row out of reach after analysis and three recorded attempts stays pending with its best figure.
-     - Not yet: the branch study (``release1:part:sizing``).
+     - ``doc/branch_study.md``: the best known point reproduced on the project's own bench within 0.1 dB and 0.3 points, and the recorded attempts.
    * - F3
      - medium
      - The worst terminal voltage lies at theta of 10 to 30 deg, not at 90 deg, so a stress check at theta_max alone reads low.
      - The stress bench sweeps the whole theta range.
-     - Not yet: the stress bench (``pa_cell:spec:soa``).
+     - The branch study sweeps theta over 0 to 180 deg and refines the stress peak (``test_refined_stress_beats_the_coarse_grid``, ``test_stress_peak_misranked_by_the_grid_is_found``); the worst terminal of the best known point lay at 167.4 deg at ff_cold. Not yet: signoff's stress bench (``pa_cell:spec:soa``).
 
 Review of the change to the rated drive
 ---------------------------------------
@@ -157,12 +157,12 @@ Review of the change to the rated drive
      - high
      - With the drive chosen as the greatest within 1.6 V, row soa passes by construction at the corner that chose it, while the lock still defined full drive by 3 dB compression, where F1 found 2.2 to 2.5 V.
      - The lock now says rated drive. Row soa is judged at 1 dB above the rated drive at every corner on the extracted cell, so it fails wherever a corner, extraction or mismatch moves the stress.
-     - The lock's words (``signoff lock``). Not yet: the stress bench (``pa_cell:spec:soa``).
+     - The lock's words (``signoff lock``). The branch study reads the stress 1 dB above the drive at every corner. Not yet: signoff's stress bench on the extracted cell (``pa_cell:spec:soa``).
    * - L2
      - high
      - A 12-point theta grid reads the stress peak near 19 deg 3.9 % low (0.06 V at 1.5 V), and a drive set at one corner meets a detuned input match at another (0.57 dB).
      - The stress angle is refined in fine steps, and the rated drive is the least of every corner's allowed drive, with the 1 dB in hand.
-     - Not yet: the sizing's drive search and the stress bench.
+     - The branch study refines each stress peak to 0.25 deg and takes the least allowed drive over the six corners (``test_stress_peak_misranked_by_the_grid_is_found``, ``test_rated_drive_is_the_least_over_corners``). Not yet: signoff's stress bench.
    * - L3
      - medium
      - A 12 GHz oscillation repeats within each five-cycle group, so row steady reads 0 %. A -30 dBc tone at 12.2 GHz reads 0.17 %.
@@ -172,12 +172,12 @@ Review of the change to the rated drive
      - medium
      - A slip in the conversion from dBm to source amplitude (sqrt(2 x 50 x P) for sqrt(8 x 50 x P)) runs every bench 6 dB under the rating while the benches agree with each other.
      - A hand-worked test of the conversion (0 dBm from 50 ohm is 0.632 V open-circuit and 1.00 mW into a matched load). The stress measure gets peaks of both signs and a 1.61 V case.
-     - Not yet: the conversion and the stress measure are written with the branch study.
+     - ``test_zero_dbm_from_fifty_ohm_by_hand`` in ``tests/test_measure.py`` (0.6325 V and 1.00 mW), and ``test_stress_just_past_the_model_limit`` (1.61 V against 1.6 V) and ``test_stress_keeps_the_sign_of_a_negative_peak``.
    * - L5
      - medium
      - At 1200 um with 5 um fingers (240), one dropped finger is -0.42 %, inside signoff's 1 % width match, so the lvs fault entry escapes.
      - A 'tool:' pending row for the lvs entry once the count passes 100, and a second fault entry that runs our own finger count. No finger width is changed to keep the count low.
-     - Not yet: ``pa_core`` has 80 fingers a device today, where ``finger_dropped`` is caught by lvs.
+     - The sized devices have 240 fingers. ``pa_cell:faults:finger_dropped`` is a 'tool:' row on ``signoff/pending``, and the fault ``finger_dropped_count`` runs ``make check-fingers`` on the same patch (``tests/test_fingers.py``).
 
 Review of the first cells and the combiner maths
 ------------------------------------------------

@@ -2,7 +2,7 @@
 
 phoutphase-sizer sizes, draws and signs off a 10 GHz class-B outphasing power amplifier with a series (current-mode) combiner on IHP SG13G2 1.2 V CMOS. The project is two things that grow together: the Python package `phoutphase`, which turns the design intent into device sizes, schematics, benches and a layout, and the PA cell that it produces, which must meet the specification table in `signoff/pa_cell.limits.toml` over corners and mismatch after extraction.
 
-All sizes live in `design/pa_cell.toml`. The layout generators read it directly, and the xschem schematics take it through a rendered Tcl parameter file, so a size can't differ between layout and schematic.
+All sizes live in `design/pa_cell.toml`, which `phoutphase size` writes from the design intent in `spec/pa10g.toml`, the locked table and the device data of every locked corner. The layout generators read it directly, and the xschem schematics take every numeric key through a rendered Tcl parameter file, so a size can't differ between layout and schematic.
 
 ## Commands
 
@@ -11,6 +11,9 @@ All sizes live in `design/pa_cell.toml`. The layout generators read it directly,
 | `make design` | builds every layout and netlist from source, our own extraction of the cells that hold inductors, and runs `signoff run signoff/pa_cell.toml` |
 | `make test` | the tests (pytest) |
 | `make check-guard` | our own layout check: each transistor stack of `pa_core` lies inside a closed substrate-tap ring tied to `vss` |
+| `make check-fingers` | our own finger count of each `pa_core` device against the design file |
+| `make devices` | characterises a unit `sg13_lv_nmos` at every locked corner into `build/devices/` |
+| `make size` | writes `design/pa_cell.toml` from `spec/pa10g.toml` and `build/devices/` |
 | `make ideal-switch` | the ideal-switch ngspice comparison with eqs. 11 and 12 |
 | `make combiner-report` | rewrites the tables of `doc/combiner.md` |
 
@@ -20,10 +23,14 @@ The Makefile calls the package's command line, `phoutphase`, which `.venv` insta
 
 | subcommand | what it does |
 | --- | --- |
+| `phoutphase characterise` | device data of a unit `sg13_lv_nmos` at the locked corners, from ngspice |
+| `phoutphase size [SPEC]` | the power path from the design point, written to the design file |
+| `phoutphase branch-study POINT` | both branches and the combiner in ngspice at a design point; `--rate` finds the rated drive |
 | `phoutphase layout DESIGN CELL OUT` | draws `pa_core` or a spiral cell from the design file as GDS |
 | `phoutphase params DESIGN OUT` | renders the design file as Tcl variables for the xschem netlists |
 | `phoutphase extract GDS CELL SCHEMATIC OUT` | our own extraction of a cell that holds inductors |
 | `phoutphase check-guard GDS CELL` | the guard-ring check |
+| `phoutphase check-fingers GDS CELL DESIGN` | the finger count |
 | `phoutphase ideal-switch` | the ideal-switch comparison; `--deck` and `--ratios` run it on another deck |
 | `phoutphase combiner-report DOC` | writes the combiner tables into DOC |
 
@@ -49,7 +56,7 @@ Every Python package listed in `pyproject.toml` is served by PyPI under its own 
 
 | cell | content | ports |
 | --- | --- | --- |
-| `pa_core` | the power stack of one branch, two `sg13_lv_nmos` in series inside a `ptap1` guard ring | `gate_lower`, `gate_upper`, `mid`, `drain`, `vss` |
+| `pa_core` | the power stack of one branch, two `sg13_lv_nmos` (1200 um, 240 fingers each) in series inside a `ptap1` guard ring | `gate_lower`, `gate_upper`, `mid`, `drain`, `vss` |
 | `spiral_ld` | the first-cut drain inductor, the kit's `inductor` device | `plus`, `minus`, `sub` |
 
 The design notes are in `doc/`, and the findings of the design review with the runs that cover them are in `doc/design_review.rst`.
