@@ -250,3 +250,34 @@ def test_report_fails_on_missing_file(tmp_path, capsys):
     with pytest.raises(SystemExit) as stop:
         cli.main(["combiner-report"])
     assert stop.value.code == 2
+
+
+# SUSCEPTANCE CANCELLED AT ONE ANGLE
+@pytest.mark.parametrize("theta_deg", [10.0, 30.0, 60.0, 90.0])
+def test_cancelled_at_ninety_degrees_is_class_b_backoff(theta_deg):
+    theta = math.radians(theta_deg)
+    assert combiner.compensated_efficiency(theta, math.pi / 2) == pytest.approx(math.pi / 4 * math.sin(theta),
+                                                                                 rel=1e-12)
+
+
+@pytest.mark.parametrize("ratio", [0.4, 0.8, 0.866])
+def test_cancelled_where_no_shunt_is_needed_is_eq_12(ratio):
+    theta_c = math.asin(ratio) / 2
+    theta = np.radians([15.0, 30.0, 45.0, 75.0, 90.0])
+    assert combiner.compensated_efficiency(theta, theta_c) == pytest.approx(
+        combiner.current_mode_efficiency(theta, RL, ratio * RL), rel=1e-12)
+
+
+def test_cancelled_at_seventy_five_degrees_by_hand():
+    # theta = 30 deg, theta_c = 75 deg: (pi/2) 0.25 / sqrt(4 x 0.0625 + (0.8660 - 0.5)^2) = 0.39270 / 0.61966
+    assert combiner.compensated_efficiency(math.radians(30), math.radians(75)) == pytest.approx(0.633737, rel=1e-5)
+    # the cancelled angle and its mirror about 45 deg both reach pi/4
+    for theta in (75.0, 15.0):
+        assert combiner.compensated_efficiency(math.radians(theta), math.radians(75)) == pytest.approx(math.pi / 4)
+
+
+def test_cancelled_efficiency_refuses_garbled_angles():
+    with pytest.raises(ValueError, match="theta_c must be finite"):
+        combiner.compensated_efficiency(0.5, float("nan"))
+    with pytest.raises(ValueError, match="differ in shape"):
+        combiner.compensated_efficiency(np.zeros(3), np.zeros(2))

@@ -87,13 +87,12 @@ def test_backoff_angle():
 
 
 def test_peak_efficiency():
-    # Below Xc/RL = 1 eq. 12 peaks at pi/4 where sin(2 theta) = Xc/RL, at 26.57 deg for Xc/RL = 0.8
-    eta, theta = sizing.peak_efficiency(50.0, 40.0)
-    assert eta == pytest.approx(math.pi / 4, rel=1e-6, abs=0)
-    assert math.sin(2 * theta) == pytest.approx(0.8, abs=1e-4)
-    # Xc/RL = 1.4 at 90 deg: (pi/2) / |2 - 1.4j| = 0.6435, which the peak must exceed
-    eta, _ = sizing.peak_efficiency(50.0, 70.0)
-    assert eta > 0.6435
+    # With the susceptance cancelled at theta_c the efficiency reaches pi/4 there, whatever Xc/RL
+    for theta_c in (90.0, 75.0):
+        eta, theta = sizing.peak_efficiency(math.radians(theta_c))
+        assert eta == pytest.approx(math.pi / 4, rel=1e-6, abs=0)
+        assert math.degrees(theta) == pytest.approx(theta_c, abs=0.05) or math.sin(2 * theta) == pytest.approx(
+            math.sin(math.radians(2 * theta_c)), abs=1e-4)
 
 
 # BRANCH DEVICES
@@ -402,10 +401,10 @@ def test_stress_just_past_the_margin(tmp_path):
         sized(failing)
 
 
-@pytest.mark.parametrize("row, bound, passes", [("de_6db", 53.8, True), ("de_6db", 54.0, False),
-                                                ("de_peak", 74.2, True), ("de_peak", 74.4, False)])
+@pytest.mark.parametrize("row, bound, passes", [("de_6db", 39.3, True), ("de_6db", 39.4, False),
+                                                ("de_peak", 78.5, True), ("de_peak", 78.6, False)])
 def test_efficiency_row_just_out_of_reach(tmp_path, row, bound, passes):
-    # Eq. 12 at Xc/RL = 1.4 gives 53.9 % at 6 dB back-off and 74.3 % at best
+    # Tanks cancelling the susceptance at 90 deg: (pi/4) sin(theta), 39.36 % at 6 dB back-off and 78.54 % at best
     text = (ROOT / "signoff" / "pa_cell.limits.toml").read_text()
     old = {"de_6db": "min = 18\n", "de_peak": "min = 25\n"}[row]
     assert text.count(old) == 1
@@ -415,7 +414,7 @@ def test_efficiency_row_just_out_of_reach(tmp_path, row, bound, passes):
     if passes:
         assert sized(spec)
     else:
-        with pytest.raises(SizingError, match=f"for row {row} at Xc/RL 1.4"):
+        with pytest.raises(SizingError, match=f"at 90 deg gives at best .* for row {row}"):
             sized(spec)
 
 

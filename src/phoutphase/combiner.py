@@ -151,6 +151,19 @@ def current_mode_efficiency(theta, rl, xc):
     return _out(eta)
 
 
+def compensated_efficiency(theta, theta_c):
+    """Drain efficiency of eq. 12 when each branch carries a shunt that cancels its eq. 10 susceptance at theta_c.
+
+    The shunts add +/- (1/Xc - sin(2 theta_c) RL/Xc^2), so each branch sees (RL/Xc^2) (2 sin^2 theta
+    -/+ j (sin 2 theta - sin 2 theta_c)), and RL and Xc drop out of the efficiency. theta_c = 90 deg gives
+    (pi/4) sin(theta), no better than one class-B stage in back-off; a theta_c with sin(2 theta_c) = Xc/RL needs
+    no shunt and gives eq. 12 itself. Derived here from eq. 10.
+    """
+    theta, theta_c = _common(theta=_real("theta", theta), theta_c=_real("theta_c", theta_c))
+    eta = np.pi / 2 * np.sin(theta) ** 2 / np.hypot(2 * np.sin(theta) ** 2, np.sin(2 * theta) - np.sin(2 * theta_c))
+    return _out(eta)
+
+
 def current_mode_peak_angles(rl, xc):
     """The two angles of eq. 8 where sin(2 theta) = Xc / RL and eq. 12 reaches pi / 4.
 

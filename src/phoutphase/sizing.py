@@ -81,14 +81,20 @@ def backoff_angle_rad(backoff_db):
     return math.asin(10 ** (-backoff_db / 20))
 
 
-def peak_efficiency(rl_ohm, xc_ohm):
-    """Greatest drain efficiency of eq. 12 (Section III) over 0 < theta <= 90 deg, and its angle."""
+def peak_efficiency(theta_c_rad):
+    """Greatest drain efficiency over 0 < theta <= 90 deg with the branch susceptance cancelled at theta_c, and its angle.
+
+    The efficiency is eq. 12 of Section III with the tanks' shunts (combiner.compensated_efficiency).
+    """
+    def eta(theta):
+        return combiner.compensated_efficiency(theta, theta_c_rad)
+
     grid = np.linspace(HALF_PI / 720, HALF_PI, 720)
-    values = combiner.current_mode_efficiency(grid, rl_ohm, xc_ohm)
+    values = eta(grid)
     best = int(np.argmax(values))
     low, high = grid[max(best - 1, 0)], grid[min(best + 1, grid.size - 1)]
-    found = optimize.minimize_scalar(lambda theta: -float(combiner.current_mode_efficiency(theta, rl_ohm, xc_ohm)),
-                                     bounds=(low, high), method="bounded", options={"xatol": 1e-9})
+    found = optimize.minimize_scalar(lambda theta: -float(eta(theta)), bounds=(low, high), method="bounded",
+                                     options={"xatol": 1e-9})
     if -found.fun < values[best]:
         return float(values[best]), float(grid[best])
     return float(-found.fun), float(found.x)
@@ -586,12 +592,13 @@ def size(spec, rows, devices, kit):
                           f"above {allowed:g} V (row soa {rows['soa']:g} V less {spec['margin.stress_v']:g} V margin)")
 
     # IDEAL EFFICIENCY
-    backoff = float(combiner.current_mode_efficiency(backoff_angle_rad(BACKOFF_DB), rl, xc))
-    peak_eta, peak_theta = peak_efficiency(rl, xc)
+    backoff = float(combiner.compensated_efficiency(backoff_angle_rad(BACKOFF_DB), theta_tank))
+    peak_eta, peak_theta = peak_efficiency(theta_tank)
     for row, value in (("de_6db", backoff), ("de_peak", peak_eta)):
         if 100 * value < rows[row]:
-            raise SizingError(f"eq. 12 gives at best {100 * value:.1f} % for row {row} at Xc/RL "
-                              f"{spec['point.xc_over_rl']:g}, below {rows[row]:g} %")
+            raise SizingError(f"eq. 12 with the tanks cancelling the susceptance at "
+                              f"{spec['point.tank_theta_deg']:g} deg gives at best {100 * value:.1f} % for row "
+                              f"{row}, below {rows[row]:g} %")
 
     # UPPER GATE
     upper = {}

@@ -48,14 +48,14 @@ Sources are "A 30-GHz CMOS SOI Outphasing Power Amplifier With Current Mode Comb
 | unilateralisation | Lu = 1 / (omega^2 Cgd (1 - (omega_s/omega)^2)), Cu = 1 / (omega_s^2 Lu) | derived |
 | combiner | Lc = Xc / omega, Cc = 1 / (omega Xc) | Section III |
 | Psat with the loss of Lc | output node with Z1 = Xc/Q + j Xc, Z2 = -j Xc | derived, eq. 8 without loss |
-| efficiency at 6 dB back-off | eq. 12 at sin theta = 10^(-6/20) | eq. 12 |
+| efficiency at 6 dB back-off | eq. 12 with the tanks cancelling the branch susceptance at theta_c: (pi/2) sin^2 theta / sqrt(4 sin^4 theta + (sin 2 theta - sin 2 theta_c)^2) at sin theta = 10^(-6/20) | eq. 10 and 12, derived (`combiner.compensated_efficiency`) |
 | gate amplitude | Vg = vdd - 0.45 V at the corner that sets the width | derived |
 | available power | Vg^2 omega Cgs / (2 Q) | derived |
 | stress of each device | (vdd + V) / 2 | derived |
 
 The device data gives ron at Vgs = vdd and small Vds, gm at the class-B bias, and Cgs, Cgd and Cds from `.ac` Y-parameters. Widths and the upper-gate capacitor answer to every corner. Cdrain, Cgd and Cgs of the reactive elements and of the drive come from the nominal corner (tt).
 
-The command stops, naming the figure it reached, when Psat at the worst corner after the loss of Lc falls below row psat plus the 1 dB margin, when a device's share of the drain crest exceeds row soa less the 0.1 V margin, when eq. 12 at Xc/RL misses row de_6db or de_peak, when gm R/2 is at most 1 at any corner, or when a tank, capacitor or resistor can't be drawn. A missing or garbled spec key, device file or device key stops it with the key's name.
+The command stops, naming the figure it reached, when Psat at the worst corner after the loss of Lc falls below row psat plus the 1 dB margin, when a device's share of the drain crest exceeds row soa less the 0.1 V margin, when eq. 12 with the tanks' shunts misses row de_6db or de_peak, when gm R/2 is at most 1 at any corner, or when a tank, capacitor or resistor can't be drawn. A missing or garbled spec key, device file or device key stops it with the key's name.
 
 ## Kit passives
 
@@ -103,14 +103,14 @@ The predictions take every branch as a voltage source behind the stack's on-resi
 |---|---|---|---|---|
 | Psat without loss | 14.32 dBm | | 13.23 dBm | |
 | Psat after the loss of Lc | 13.69 dBm | 11.46 dBm | 12.60 dBm | 10.58 dBm |
-| drain efficiency at 6 dB back-off (eq. 12) | 53.9 % | 8.5 % | 53.9 % | 8.3 % |
-| peak drain efficiency (eq. 12) | 74.3 % | 26.1 % | 74.3 % | 25.3 % |
+| drain efficiency at 6 dB back-off (eq. 12, tanks at 90 deg) | 39.4 % | 8.5 % | 39.4 % | 8.3 % |
+| peak drain efficiency (eq. 12, tanks at 90 deg) | 78.5 % | 26.1 % | 78.5 % | 25.3 % |
 | crest drain current | 47.0 mA | | 41.4 mA | |
 | drain swing | 1.151 V | | 1.015 V | |
 | each device's share of the drain crest | 1.176 V | | 1.048 V | |
 | worst terminal voltage | | 1.396 V | | 1.219 V |
 
-ss_hot is the worst corner for Psat. The greatest device share is 1.298 V at ff_cold, below the 1.5 V allowed, while the study found 1.608 V at ff_cold on its worst terminal. The predicted Psat is about 2 dB above the study, and the efficiencies are far above it. The ideal equations hold only for a stiff branch, and the study finds the class-B branch acting partly as a current source. The predictions are therefore upper bounds, and the sizing is not yet held against simulation of Psat (`release1:proof:sizing_psat`). The study does not record the drain current or swing.
+ss_hot is the worst corner for Psat. The greatest device share is 1.298 V at ff_cold, below the 1.5 V allowed, while the study found 1.608 V at ff_cold on its worst terminal. The predicted Psat is about 2 dB above the study, and the efficiencies are far above it. With the tanks cancelling the susceptance at 90 deg the ideal efficiency is (pi/4) sin(theta), so even stiff branches would give only 39.4 % at 6 dB back-off. The ideal equations hold only for a stiff branch, and the study finds the class-B branch acting partly as a current source. The predictions are therefore upper bounds, and the sizing is not yet held against simulation of Psat (`release1:proof:sizing_psat`). The study does not record the drain current or swing.
 
 ## Design file keys
 
