@@ -329,11 +329,30 @@ def test_theta_max_and_backoff_are_refined():
     target = top.output_power * 10 ** (-0.6)
     exact = {"below": brentq(lambda theta: model.output(theta, 0.0) - target, 1, top.theta_deg),
              "above": brentq(lambda theta: model.output(theta, 0.0) - target, top.theta_deg, 179)}
-    sides = sweep.side_crossings(top.theta_deg)
+    sides = sweep.side_crossings()
     for side in ("below", "above"):
         assert sides[side][0] == pytest.approx(exact[side], abs=branch.RESOLUTION_DEG)
-    angle, eta = sweep.backoff()
-    assert (angle, eta) in sides.values()
+
+
+def test_crossing_past_zero_is_found_round_the_period():
+    # Output periodic in 180 deg with its peak at 40 deg: going down, 6 dB below lies near -5 deg, i.e. 175 deg
+    def output(theta, offset):
+        return 0.02 * (0.2 + math.cos(math.radians(theta - 40)) ** 2)
+
+    model = Model(output=output)
+    sweep = branch.Sweep(FakeRunner({"tt": model}), TT, 0.0)
+    sweep.coarse()
+    top = sweep.peak(lambda sample: sample.output_power)
+    target = top.output_power * 10 ** (-0.6)
+    exact_below = brentq(lambda theta: output(theta, 0.0) - target, top.theta_deg - 90, top.theta_deg)
+    exact_above = brentq(lambda theta: output(theta, 0.0) - target, top.theta_deg, top.theta_deg + 90)
+    assert exact_below < 0
+    sides = sweep.side_crossings()
+    assert sides["below"][0] == pytest.approx(exact_below, abs=branch.RESOLUTION_DEG)
+    assert sides["above"][0] == pytest.approx(exact_above, abs=branch.RESOLUTION_DEG)
+    first = measure.first_crossing(top.theta_deg, sides.values())
+    nearer = min(sides.values(), key=lambda found: abs(found[0] - top.theta_deg))
+    assert first == nearer
 
 
 def test_output_that_never_falls_six_db_has_no_crossing():
@@ -341,7 +360,7 @@ def test_output_that_never_falls_six_db_has_no_crossing():
     sweep = branch.Sweep(FakeRunner({"tt": flat}), TT, 0.0)
     sweep.coarse()
     sweep.peak(lambda sample: sample.output_power)
-    assert sweep.backoff() is None
+    assert sweep.side_crossings() == {"below": None, "above": None}
 
 
 def test_golden_section_is_limited_by_count():

@@ -468,3 +468,51 @@ def test_stress_that_is_not_finite_fails():
 def test_stress_record_too_short_fails():
     with pytest.raises(MeasureError, match="long"):
         measure.terminal_stress(grid(8), {"m1": (0.0, np.zeros(801), 0.0)}, F0, 10)
+
+
+# BACK-OFF OVER A PERIODIC SWEEP
+def test_nearer_side_is_taken_in_either_order():
+    # peak at 20 deg; falls 6 dB at 5 deg going down and at 40 deg going up
+    theta = [0, 10, 20, 30, 40, 50]
+    power = watts([-8, -4, 0, -2, -6, -9])
+    angle, eta = measure.backoff_point(theta, power, [0.1, 0.2, 0.3, 0.25, 0.15, 0.1])
+    assert angle == pytest.approx(5.0)
+    assert eta == pytest.approx(0.15)
+    mirrored = measure.backoff_point([-value for value in theta[::-1]], power[::-1], [0.0] * 6)
+    assert mirrored[0] == pytest.approx(-5.0)
+
+
+@pytest.mark.parametrize("low_eta, high_eta, expected", [(0.1, 0.3, 0.1), (0.3, 0.1, 0.1)])
+def test_equally_near_crossings_give_the_lower_efficiency(low_eta, high_eta, expected):
+    theta = [0, 10, 20, 30, 40]
+    angle, eta = measure.backoff_point(theta, watts([-6, -3, 0, -3, -6]), [low_eta, 0.2, 0.3, 0.2, high_eta])
+    assert eta == pytest.approx(expected)
+    assert angle in (pytest.approx(0.0), pytest.approx(40.0))
+
+
+def test_wrapped_crossing_is_unwrapped():
+    theta = list(range(0, 180, 10))
+    levels = [-4.0, -2.0, 0.0, -1.0, -2.0] + [-3.0] * 11 + [-7.0, -5.0]
+    power = watts(levels)
+    # going down from 20 deg: 10 (-2), 0 (-4), then 170 (-5) and 160 (-7): crossing between 170 and 160, below 0
+    below = measure.side_crossing(theta, power, [0.0] * 18, 6.0, -1, period=180.0)
+    assert below[0] == pytest.approx(170 - 180 - 10 * 1 / 2)
+    assert measure.side_crossing(theta, power, [0.0] * 18, 6.0, -1) is None
+    # going up from 20 deg the output first reaches -6 dB between 150 (-3) and 160 deg (-7)
+    assert measure.side_crossing(theta, power, [0.0] * 18, 6.0, 1, period=180.0)[0] == pytest.approx(157.5)
+    # the wrapped crossing is 35 deg from the peak, the other 137.5 deg
+    assert measure.backoff_point(theta, power, [0.0] * 18, 6.0, period=180.0)[0] == pytest.approx(-15.0)
+    with pytest.raises(MeasureError, match="does not fall"):
+        measure.backoff_point(theta, watts([-4.0, -2.0, 0.0] + [-3.0] * 15), [0.0] * 18, 6.0, period=180.0)
+
+
+def test_side_crossing_refuses_garbled_input():
+    with pytest.raises(MeasureError, match="step must be"):
+        measure.side_crossing([0, 10], watts([0, -7]), [0, 0], 6.0, 0)
+    with pytest.raises(MeasureError, match="spans more than its period"):
+        measure.side_crossing([0, 90, 180], watts([0, -3, -7]), [0, 0, 0], 6.0, 1, period=180.0)
+
+
+def test_first_crossing_of_none_is_none():
+    assert measure.first_crossing(20.0, [None, None]) is None
+    assert measure.first_crossing(20.0, [None, (35.0, 0.1)]) == (35.0, 0.1)

@@ -43,6 +43,8 @@ BACKOFF_STEPS = 8
 STRESS_PEAKS = 3                  # coarse local maxima refined, greatest first
 STRESS_NEAR = 0.9                 # a local maximum this close to the greatest is refined too
 BACKOFF_DB = 6.0
+PERIOD_DEG = 180.0                # the output repeats as theta grows by 180 deg
+SIDES = {"below": -1, "above": 1}  # walking from theta_max towards smaller or greater theta
 
 # DRIVE SEARCHES
 GAIN_RANGE_DB = 20.0
@@ -593,48 +595,43 @@ class Sweep:
         best = max(self.ordered(), key=key)
         return self.refine(key, best.theta_deg)
 
-    def arrays(self, side=None, theta_max_deg=None):
+    def arrays(self):
         samples = self.ordered()
-        if side == "below":
-            samples = [sample for sample in samples if sample.theta_deg <= theta_max_deg]
-        elif side == "above":
-            samples = [sample for sample in samples if sample.theta_deg >= theta_max_deg]
         return (np.array([sample.theta_deg for sample in samples]),
                 np.array([sample.output_power for sample in samples]),
                 np.array([sample.efficiency for sample in samples]))
 
-    def crossing(self, side=None, theta_max_deg=None):
-        theta, power, eta = self.arrays(side, theta_max_deg)
+    def crossing(self, side):
+        theta, power, eta = self.arrays()
         if theta.size < 2:
             return None
-        try:
-            return measure.backoff_point(theta, power, eta, BACKOFF_DB)
-        except measure.MeasureError as error:
-            if "does not fall" in str(error):
-                return None
-            raise
+        return measure.side_crossing(theta, power, eta, BACKOFF_DB, SIDES[side], PERIOD_DEG)
 
-    def backoff(self, side=None, theta_max_deg=None):
-        """First crossing of Psat - 6 dB from theta_max, bisected down to RESOLUTION_DEG, or None.
+    def neighbours(self, angle):
+        """Taken angles either side of an angle that may lie a period below or above the sweep."""
+        thetas = sorted(self.taken)
+        repeated = [theta + shift for shift in (-PERIOD_DEG, 0.0, PERIOD_DEG) for theta in thetas]
+        return max(theta for theta in repeated if theta <= angle), min(theta for theta in repeated if theta >= angle)
 
-        Without a side this is the crossing that backoff_point takes on the whole sweep.
+    def backoff(self, side):
+        """Crossing of Psat - 6 dB walking from the peak towards side, bisected down to RESOLUTION_DEG, or None.
+
+        The walk wraps round the period of the output, so the angle may lie below 0 or above 180 deg.
         """
         for _ in range(BACKOFF_STEPS):
-            found = self.crossing(side, theta_max_deg)
+            found = self.crossing(side)
             if found is None:
                 return None
-            thetas = sorted(self.taken)
-            low = max(theta for theta in thetas if theta <= found[0])
-            high = min(theta for theta in thetas if theta >= found[0])
+            low, high = self.neighbours(found[0])
             if high - low <= RESOLUTION_DEG:
                 return found
-            self.at((low + high) / 2)
+            self.at(((low + high) / 2) % PERIOD_DEG)
         raise StudyError(f"{self.corner.name}: the back-off crossing is not within {RESOLUTION_DEG} deg "
                          f"after {BACKOFF_STEPS} bisections")
 
-    def side_crossings(self, theta_max_deg):
+    def side_crossings(self):
         """Crossings below and above theta_max, each refined on its own."""
-        return {side: self.backoff(side, theta_max_deg) for side in ("below", "above")}
+        return {side: self.backoff(side) for side in SIDES}
 
     def stress_peak(self):
         """Refine every coarse local maximum of the worst terminal voltage near the greatest; return the worst."""
@@ -712,8 +709,8 @@ def corner_figures(runner, corner, offset_db):
     stress_sweep.coarse()
     theta_max = sweep.peak(lambda sample: sample.output_power)
     efficiency_peak = sweep.peak(lambda sample: sample.efficiency)
-    sides = sweep.side_crossings(theta_max.theta_deg)
-    backoff = sweep.backoff()
+    sides = sweep.side_crossings()
+    backoff = measure.first_crossing(theta_max.theta_deg, sides.values())
     gain = gain_at(runner, corner, theta_max.theta_deg, offset_db, theta_max.output_dbm)
     stress = stress_sweep.stress_peak()
     phase = [(theta, sweep.taken[theta].phase_error_deg) for theta in PHASE_DEG]
@@ -896,11 +893,12 @@ def print_report(result, limits, stream=None):
         else:
             de_6db = 100 * item.backoff[1]
             side = "below" if item.backoff[0] < item.theta_max.theta_deg else "above"
-            line(f"  DE at Psat - 6 dB    {de_6db:7.2f} %   at {item.backoff[0]:.2f} deg ({side} theta_max)   "
+            line(f"  DE at Psat - 6 dB    {de_6db:7.2f} %   at {item.backoff[0] % PERIOD_DEG:.2f} deg "
+                 f"({side} theta_max, the nearer crossing)   "
                  f"{verdict(de_6db, limits['de_6db'])}")
             other = item.sides["above" if side == "below" else "below"]
             if other is not None:
-                line(f"    other side         {100 * other[1]:7.2f} %   at {other[0]:.2f} deg")
+                line(f"    other side         {100 * other[1]:7.2f} %   at {other[0] % PERIOD_DEG:.2f} deg")
             line(f"    output range over theta {item.output_range_db:.1f} dB")
         gain = item.gain
         line(f"  gain                 {gain['gain_db']:7.2f} dB  at {drive.describe(gain['offset_db'])}, output "
@@ -910,7 +908,7 @@ def print_report(result, limits, stream=None):
         line(f"  drain phase - 2 theta (deg at deg): {phases}")
         line(f"  power at theta_max {_balance_text(item.theta_max)}")
         if item.backoff is not None:
-            line(f"  power near 6 dB back-off {_balance_text(nearest(item.sweep, item.backoff[0]))}")
+            line(f"  power near 6 dB back-off {_balance_text(nearest(item.sweep, item.backoff[0] % PERIOD_DEG))}")
         worst = item.stress.worst
         line(f"  worst terminal at {drive.describe(item.offset_db + HEADROOM_DB)}: {worst.device} {worst.pair} "
              f"{_stress_text(worst, item.stress.theta_deg)}   {verdict(abs(worst.voltage), limits['soa'])}")
@@ -947,8 +945,8 @@ def record(result, limits, command):
             "drive": point.drive.value(item.offset_db),
             "psat_dbm": item.theta_max.output_dbm, "theta_max_deg": item.theta_max.theta_deg,
             "de_peak_pct": 100 * item.efficiency_peak.efficiency, "de_peak_theta_deg": item.efficiency_peak.theta_deg,
-            "de_6db_pct": de_6db, "backoff_theta_deg": None if item.backoff is None else item.backoff[0],
-            "crossings": {side: None if found is None else {"theta_deg": found[0], "de_pct": 100 * found[1]}
+            "de_6db_pct": de_6db, "backoff_theta_deg": None if item.backoff is None else item.backoff[0] % PERIOD_DEG,
+            "crossings": {side: None if found is None else {"theta_deg": found[0] % PERIOD_DEG, "de_pct": 100 * found[1]}
                           for side, found in item.sides.items()},
             "output_range_db": item.output_range_db,
             "gain": item.gain,

@@ -198,44 +198,75 @@ def peak(theta, power):
     return int(np.argmax(power))
 
 
-def backoff_point(theta, power, eta, backoff_db=6.0):
-    """Angle and efficiency where the output first lies backoff_db below its peak.
-
-    The search walks away from the peak towards falling output. A peak inside the
-    sweep falls both ways, and the side with the lower neighbour is taken.
-    """
+def _backoff_arrays(theta, power, eta, period):
     theta, power = _sweep(theta, power)
     eta = np.asarray(eta, dtype=float)
     if eta.shape != theta.shape:
         raise MeasureError("efficiency and angle counts differ")
-
+    if period is not None and not theta[-1] - theta[0] < period:
+        raise MeasureError(f"a sweep from {theta[0]:.6g} to {theta[-1]:.6g} spans more than its period {period:g}")
     top = peak(theta, power)
     if not power[top] > 0:
         raise MeasureError("output is zero over the whole sweep")
-    if top == 0:
-        step = 1
-    elif top == theta.size - 1:
-        step = -1
-    elif power[top - 1] == power[top + 1]:
-        raise MeasureError(f"output falls equally both ways from the peak at {theta[top]:.6g}")
-    else:
-        step = -1 if power[top - 1] < power[top + 1] else 1
+    return theta, power, eta, top
 
+
+def side_crossing(theta, power, eta, backoff_db=6.0, step=-1, period=None):
+    """Angle and efficiency where the output first lies backoff_db below its peak, walking from the peak one way.
+
+    step -1 walks towards smaller angles and +1 towards greater ones. With a period the sweep is one period of a
+    periodic output, so the walk goes on past an end from the other end, and the angle returned is unwrapped
+    (below the first or above the last swept angle). None where the walk meets no crossing.
+    """
+    if step not in (-1, 1):
+        raise MeasureError(f"step must be -1 or +1, not {step!r}")
+    theta, power, eta, top = _backoff_arrays(theta, power, eta, period)
+    size = theta.size
     target = power[top] * 10 ** (-backoff_db / 10)
+
+    def angle(index):
+        turns, wrapped = divmod(index, size)
+        return theta[wrapped] + turns * (period or 0.0)
+
     index = top
-    while 0 <= index + step < theta.size:
+    for _ in range(size - 1):
         near, far = index, index + step
-        if power[far] <= target:
-            if power[far] <= 0:
-                fraction = (power[near] - target) / (power[near] - power[far])
+        if period is None and not 0 <= far < size:
+            return None
+        if power[far % size] <= target:
+            low, high = power[near % size], power[far % size]
+            if high <= 0:
+                fraction = (low - target) / (low - high)
             else:
-                level = 10 * np.log10(target)
-                fraction = (10 * np.log10(power[near]) - level) / (10 * np.log10(power[near] / power[far]))
-            angle = theta[near] + fraction * (theta[far] - theta[near])
-            return float(angle), float(eta[near] + fraction * (eta[far] - eta[near]))
+                fraction = (10 * np.log10(low) - 10 * np.log10(target)) / (10 * np.log10(low / high))
+            found = angle(near) + fraction * (angle(far) - angle(near))
+            return float(found), float(eta[near % size] + fraction * (eta[far % size] - eta[near % size]))
         index = far
-    raise MeasureError(f"output does not fall {backoff_db:g} dB below its peak at {theta[top]:.6g} "
-                       f"within the sweep")
+    return None
+
+
+def first_crossing(peak_theta, crossings):
+    """The crossing nearer the peak in angle; at equal distance the one of lower efficiency. None if there is none."""
+    found = [crossing for crossing in crossings if crossing is not None]
+    if not found:
+        return None
+    return min(found, key=lambda crossing: (abs(crossing[0] - peak_theta), crossing[1]))
+
+
+def backoff_point(theta, power, eta, backoff_db=6.0, period=None):
+    """Angle and efficiency where the output first lies backoff_db below its peak.
+
+    The output falls away from its peak, both ways where the peak lies inside the sweep, and the first crossing is
+    the one reached within the smaller angle from the peak (first_crossing). With a period the walks wrap around
+    (side_crossing).
+    """
+    theta, power, eta, top = _backoff_arrays(theta, power, eta, period)
+    found = first_crossing(theta[top], [side_crossing(theta, power, eta, backoff_db, step, period)
+                                        for step in (-1, 1)])
+    if found is None:
+        raise MeasureError(f"output does not fall {backoff_db:g} dB below its peak at {theta[top]:.6g} "
+                           f"within the sweep")
+    return found
 
 
 # OUTPUT, SUPPLY AND PHASE
