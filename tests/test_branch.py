@@ -157,6 +157,27 @@ def test_garbled_hooks_fail(tmp_path, text, drive, message):
         branch.load_point(path)
 
 
+def test_choke_fed_bias_replaces_the_gate_resistor(tmp_path):
+    path = edited(tmp_path, SOURCE_POINT, "bias_kohm = 10.0", "feed_ohm = 10.0")
+    path.write_text(path.read_text() + MATCH)
+    point = branch.load_point(path)
+    assert (point.drive.feed_ohm, point.drive.bias_ohm) == (10.0, 0.0)
+    lines = branch.render(point, TT, theta_deg=30.0).splitlines()
+    assert "rfeed_lead bias_lower match_lead_b 10" in lines
+    assert not any(line.startswith("rbias_") for line in lines)
+    # a 10 ohm feed into the 20 pF block settles in 0.2 ns, against 200 ns for 10 kohm
+    assert point.drive.feed_ohm * point.drive.block_f == pytest.approx(0.2e-9, rel=1e-12, abs=0)
+    ac = branch.render(point, TT, analysis="ac", probe="lead").splitlines()
+    assert "rbias_lead bias_lower gate_lead 1e9" in ac and not any(line.startswith("rfeed") for line in ac)
+
+
+@pytest.mark.parametrize("old, new", [("bias_kohm = 10.0", "bias_kohm = 10.0\nfeed_ohm = 10.0"),
+                                      ("bias_kohm = 10.0", "")])
+def test_one_gate_bias_path_is_needed(tmp_path, old, new):
+    with pytest.raises(PointError, match="exactly one of bias_kohm"):
+        branch.load_point(edited(tmp_path, SOURCE_POINT, old, new))
+
+
 def test_deck_places_trap_shunts_and_harmonic(tmp_path):
     point = branch.load_point(with_hooks(tmp_path))
     lines = branch.render(point, TT, theta_deg=30.0).splitlines()

@@ -34,7 +34,13 @@ cblock_{{ branch.name }} match_{{ branch.name }}_b 0 {{ point.drive.block_f }}
 * The driver's third harmonic, in series with its fundamental.
 vin3_{{ branch.name }} h3_{{ branch.name }} 0 sin(0 {{ harmonic3 }} {{ f3 }} 0 0 {{ branch.harmonic3_deg }})
 {% endif %}
-{% if point.drive.mode == "source" %}
+{% if point.drive.mode == "source" and point.drive.feed_ohm and analysis == "ac" %}
+* The match and its feed are not in the .ac run, so a resistor too large to load the gate holds its bias.
+rbias_{{ branch.name }} bias_lower gate_{{ branch.name }} 1e9
+{% elif point.drive.mode == "source" and point.drive.feed_ohm %}
+* The bias reaches the gate through the shunt inductor, so the gate's mean stays at the bias under drive.
+rfeed_{{ branch.name }} bias_lower match_{{ branch.name }}_b {{ point.drive.feed_ohm | number }}
+{% elif point.drive.mode == "source" %}
 rbias_{{ branch.name }} bias_lower gate_{{ branch.name }} {{ point.drive.bias_ohm }}
 {% endif %}
 xlower_{{ branch.name }} mid_{{ branch.name }} gate_{{ branch.name }} 0 0 sg13_lv_nmos w={{ point.device.w_um }}u l={{ point.device.l_um }}u ng={{ point.device.ng }}

@@ -109,7 +109,8 @@ class Drive:
     level: float                  # gate amplitude in V, or available power per branch in dBm
     series_ohm: float = 0.0       # gate mode
     source_ohm: float = 0.0       # source mode from here on
-    bias_ohm: float = 0.0
+    bias_ohm: float = 0.0         # from the bias straight to the gate, or
+    feed_ohm: float = 0.0         # from the bias to the foot of the match's shunt inductor, which feeds the gate
     block_f: float = 0.0
     match: tuple = ()             # (branch, Match) pairs
     harmonic3_ratio: float = 0.0  # third-harmonic amplitude over the fundamental's, both from one source
@@ -198,15 +199,20 @@ def _drive(table):
         values = _numbers(table, "drive", ("amplitude_v", "series_ohm"), skip=("mode",) + extra)
         return Drive(mode, values["amplitude_v"], series_ohm=values["series_ohm"], **harmonic)
 
-    values = _numbers(table, "drive", ("available_dbm", "source_ohm", "bias_kohm", "block_pf"),
-                      positive=("source_ohm", "bias_kohm", "block_pf"), skip=("mode", "match") + extra)
+    feeds = [key for key in ("bias_kohm", "feed_ohm") if key in table]
+    if len(feeds) != 1:
+        raise PointError("[drive] needs exactly one of bias_kohm (a resistor to the gate) and feed_ohm "
+                         "(a feed through the match's shunt inductor)")
+    values = _numbers(table, "drive", ("available_dbm", "source_ohm", feeds[0], "block_pf"),
+                      positive=("source_ohm", feeds[0], "block_pf"), skip=("mode", "match") + extra)
     match = ()
     if "match" in table:
         keys = [f"{branch}_{part}" for branch in BRANCHES for part in ("series_pf", "shunt_nh")]
         given = _numbers(table["match"], "drive.match", keys)
         match = tuple((branch, Match(given[f"{branch}_series_pf"] * 1e-12, given[f"{branch}_shunt_nh"] * 1e-9))
                       for branch in BRANCHES)
-    return Drive(mode, values["available_dbm"], source_ohm=values["source_ohm"], bias_ohm=values["bias_kohm"] * 1e3,
+    return Drive(mode, values["available_dbm"], source_ohm=values["source_ohm"],
+                 bias_ohm=values.get("bias_kohm", 0.0) * 1e3, feed_ohm=values.get("feed_ohm", 0.0),
                  block_f=values["block_pf"] * 1e-12, match=match, **harmonic)
 
 
@@ -904,6 +910,8 @@ def print_report(result, limits, stream=None):
         line(f"  gain                 {gain['gain_db']:7.2f} dB  at {drive.describe(gain['offset_db'])}, output "
              f"{gain['output_dbm']:.2f} dBm, input {gain['input_dbm']:.2f} dBm   "
              f"{verdict(gain['gain_db'], limits['gain'])}")
+        if gain["gain_over_mean_input_db"] is not None:
+            line(f"    over the mean power delivered, harmonics included, {gain['gain_over_mean_input_db']:.2f} dB")
         phases = ", ".join(f"{error:+.1f} at {theta:g}" for theta, error in item.phase)
         line(f"  drain phase - 2 theta (deg at deg): {phases}")
         line(f"  power at theta_max {_balance_text(item.theta_max)}")
