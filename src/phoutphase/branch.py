@@ -716,6 +716,9 @@ def corner_figures(runner, corner, offset_db):
     theta_max = sweep.peak(lambda sample: sample.output_power)
     efficiency_peak = sweep.peak(lambda sample: sample.efficiency)
     sides = sweep.side_crossings()
+    # A sample taken while refining the crossings may lie a hair above a refined peak.
+    theta_max = max(sweep.ordered(), key=lambda sample: sample.output_power)
+    efficiency_peak = max(sweep.ordered(), key=lambda sample: sample.efficiency)
     backoff = measure.first_crossing(theta_max.theta_deg, sides.values())
     gain = gain_at(runner, corner, theta_max.theta_deg, offset_db, theta_max.output_dbm)
     stress = stress_sweep.stress_peak()
