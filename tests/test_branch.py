@@ -157,6 +157,16 @@ def test_garbled_hooks_fail(tmp_path, text, drive, message):
         branch.load_point(path)
 
 
+def test_upper_gate_tied_to_vdd(tmp_path):
+    point = branch.load_point(edited(tmp_path, GATE_POINT, "gate_upper_v = 1.1", 'gate_upper_v = "vdd"'))
+    assert point.bias.gate_upper_v is None
+    lines = branch.render(point, TT, theta_deg=30.0).splitlines()
+    assert "rupper_lead vdd upper_lead 500.0" in lines
+    assert not any(line.startswith("vbias_upper") for line in lines)
+    with pytest.raises(PointError, match="gate_upper_v must be a number"):
+        branch.load_point(edited(tmp_path, GATE_POINT, "gate_upper_v = 1.1", 'gate_upper_v = "vss"'))
+
+
 def test_choke_fed_bias_replaces_the_gate_resistor(tmp_path):
     path = edited(tmp_path, SOURCE_POINT, "bias_kohm = 10.0", "feed_ohm = 10.0")
     path.write_text(path.read_text() + MATCH)

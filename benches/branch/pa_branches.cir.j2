@@ -5,7 +5,9 @@
 
 * SUPPLY AND GATE BIAS
 vdd vdd 0 {{ corner.vdd }}
+{% if point.bias.gate_upper_v is not none %}
 vbias_upper bias_upper 0 {{ point.bias.gate_upper_v }}
+{% endif %}
 {% if point.drive.mode == "source" %}
 vbias_lower bias_lower 0 {{ point.bias.gate_lower_v }}
 {% endif %}
@@ -45,7 +47,7 @@ rbias_{{ branch.name }} bias_lower gate_{{ branch.name }} {{ point.drive.bias_oh
 {% endif %}
 xlower_{{ branch.name }} mid_{{ branch.name }} gate_{{ branch.name }} 0 0 sg13_lv_nmos w={{ point.device.w_um }}u l={{ point.device.l_um }}u ng={{ point.device.ng }}
 xupper_{{ branch.name }} drain_{{ branch.name }} upper_{{ branch.name }} mid_{{ branch.name }} 0 sg13_lv_nmos w={{ point.device.w_um }}u l={{ point.device.l_um }}u ng={{ point.device.ng }}
-rupper_{{ branch.name }} bias_upper upper_{{ branch.name }} {{ point.bias.gate_upper_ohm }}
+rupper_{{ branch.name }} {{ "bias_upper" if point.bias.gate_upper_v is not none else "vdd" }} upper_{{ branch.name }} {{ point.bias.gate_upper_ohm }}
 cupper_{{ branch.name }} upper_{{ branch.name }} 0 {{ point.bias.gate_upper_f }}
 {% if point.drain_trap %}
 * Third-harmonic trap between the stack and its load

@@ -78,7 +78,7 @@ class Device:
 @dataclass(frozen=True)
 class Bias:
     gate_lower_v: float
-    gate_upper_v: float
+    gate_upper_v: float | None    # None ties the upper gate's resistor to vdd
     gate_upper_ohm: float
     gate_upper_f: float
 
@@ -254,7 +254,11 @@ def load_point(path):
         device = _numbers(data.get("device"), "device", ("w_um", "l_um", "ng"))
         if device["ng"] != int(device["ng"]):
             raise PointError(f"[device] ng must be a whole number, not {device['ng']:g}")
-        bias = _numbers(data.get("bias"), "bias", ("gate_lower_v", "gate_upper_v", "gate_upper_ohm", "gate_upper_pf"),
+        bias_table = data.get("bias")
+        upper_to_vdd = isinstance(bias_table, dict) and bias_table.get("gate_upper_v") == "vdd"
+        if upper_to_vdd:
+            bias_table = {key: (0.0 if key == "gate_upper_v" else value) for key, value in bias_table.items()}
+        bias = _numbers(bias_table, "bias", ("gate_lower_v", "gate_upper_v", "gate_upper_ohm", "gate_upper_pf"),
                         positive=("gate_upper_ohm", "gate_upper_pf"))
         tank = _numbers(data.get("tank"), "tank", ("lead_nh", "lag_nh"))
         unilateral = _numbers(data.get("unilateral"), "unilateral", ("l_nh", "c_pf"))
@@ -280,7 +284,8 @@ def load_point(path):
     return Point(
         name=path.stem, source=path.name,
         device=Device(device["w_um"], device["l_um"], int(device["ng"])),
-        bias=Bias(bias["gate_lower_v"], bias["gate_upper_v"], bias["gate_upper_ohm"], bias["gate_upper_pf"] * 1e-12),
+        bias=Bias(bias["gate_lower_v"], None if upper_to_vdd else bias["gate_upper_v"], bias["gate_upper_ohm"],
+                  bias["gate_upper_pf"] * 1e-12),
         tank={branch: tank[f"{branch}_nh"] * 1e-9 for branch in BRANCHES},
         unilateral=Unilateral(unilateral["l_nh"] * 1e-9, unilateral["c_pf"] * 1e-12),
         combiner=Combiner(combiner["lc_nh"] * 1e-9, combiner["cc_pf"] * 1e-12, combiner["block_pf"] * 1e-12,
