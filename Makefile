@@ -15,7 +15,7 @@ CELLS := pa_core spiral_ld
 LAYOUT_SOURCES := $(wildcard src/phoutphase/layout/*.py) src/phoutphase/design.py
 NETLIST_SOURCES := src/phoutphase/params.py src/phoutphase/design.py xschem/xschemrc
 
-.PHONY: design test venv layout netlist extract signoff check-guard check-fingers ideal-switch combiner-report devices size clean
+.PHONY: design test venv layout netlist pictures extract signoff check-guard check-fingers ideal-switch combiner-report devices size clean
 
 design: signoff
 
@@ -37,7 +37,10 @@ build/gds/spiral_ld.gds: $(DESIGN) $(LAYOUT_SOURCES) | venv
 	phoutphase layout $(DESIGN) spiral_ld $@
 
 # NETLISTS
-netlist: $(CELLS:%=build/netlist/%.spice)
+SUBCELLS := pa_core pa_branch_lead pa_branch_lag pa_combiner pa_bias
+SCHEMATICS := $(sort $(CELLS) $(SUBCELLS)) pa_cell
+
+netlist: $(SCHEMATICS:%=build/netlist/%.spice)
 
 build/xschem/params.tcl: $(DESIGN) $(NETLIST_SOURCES) | venv
 	phoutphase params $(DESIGN) $@
@@ -48,6 +51,43 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym build/xschem/params.tcl
 	  --tcl 'set undo_type memory; source $(CURDIR)/build/xschem/params.tcl; set top_is_subckt 1' -o $(@D) $<
 	grep -q '^\.subckt $* ' $@
 	! grep -Eq '=\?|tcleval' $@
+
+build/netlist/pa_branch_lead.spice build/netlist/pa_branch_lag.spice: xschem/pa_core.sch xschem/pa_core.sym
+build/netlist/pa_cell.spice: $(SUBCELLS:%=xschem/%.sch) $(SUBCELLS:%=xschem/%.sym)
+
+# TESTBENCHES
+# One schematic gives the three decks, whose sweeps differ in what they search (benches/outphase/sweep.ctl).
+BENCHES := tb_outphase tb_gain tb_swing
+SWEEP := benches/outphase/sweep.ctl
+
+netlist: $(BENCHES:%=build/netlist/%.spice)
+
+build/netlist/tb_outphase.spice: SEARCH = 0
+build/netlist/tb_gain.spice: SEARCH = 1
+build/netlist/tb_swing.spice: SEARCH = 2
+$(BENCHES:%=build/netlist/%.spice): xschem/tb_outphase.sch xschem/pa_cell.sym $(SWEEP) build/xschem/params.tcl
+	mkdir -p $(HOME)/.xschem $(@D)
+	xschem -n -s -q -x --rcfile xschem/xschemrc \
+	  --tcl 'set undo_type memory; source $(CURDIR)/build/xschem/params.tcl; set outphase_search $(SEARCH); set outphase_control $(CURDIR)/$(SWEEP)' \
+	  -o $(@D) -N $(@F) $<
+	grep -q '^set search = $(SEARCH)$$' $@
+	! grep -Eq '=\?|tcleval|read_data' $@
+
+# SCHEMATIC PICTURES
+PICTURES := pa_cell pa_branch_lead pa_combiner pa_bias
+
+pictures: $(PICTURES:%=doc/pa_cell/%.svg)
+
+# Layer 13 carries the kit's size texts. The pictures leave it out, because cap_cmim's
+# capacitance formula there can't read the SI suffixes of params.tcl.
+doc/pa_cell/%.svg: xschem/%.sch xschem/%.sym xschem/picture.tcl build/xschem/params.tcl
+	mkdir -p $(HOME)/.xschem $(@D)
+	xschem -q -x --rcfile xschem/xschemrc \
+	  --tcl 'set undo_type memory; source $(CURDIR)/build/xschem/params.tcl; set dark_colorscheme 0; set enable_layer(13) 0' \
+	  --command 'source $(CURDIR)/xschem/picture.tcl; picture $(CURDIR)/$@' $<
+	test -s $@
+
+doc/pa_cell/pa_cell.svg: $(SUBCELLS:%=xschem/%.sym)
 
 # OWN EXTRACTION OF CELLS THAT HOLD INDUCTORS
 extract: build/extracted/spiral_ld.spice

@@ -54,7 +54,7 @@ First review
      - medium
      - Under a layout fault only nets labelled in the top cell can be probed, so a bench that reads drain nodes voids every run.
      - Benches aimed at by layout faults read ports only.
-     - Not yet: the fault entries on the outphase and S-parameter benches (``pa_cell:faults``).
+     - The outphase and gain benches read ``out``, the inputs and the supply only (``xschem/tb_outphase.sch``, ``benches/outphase/sweep.ctl``); the swing bench, which probes the stack's nets, feeds no row. Not yet: the fault entries on the outphase and S-parameter benches (``pa_cell:faults``).
    * - DR9
      - medium
      - The lock paired capacitor bcs only with -40 C. At 125 C with capacitor bcs the ideal model lost 0.8 dB of Psat and 7 points of de_6db against ss_hot.
@@ -64,7 +64,7 @@ First review
      - medium
      - Doubling Lu leaves about half of Cgd unneutralised, and the reference reports 24 % at 6 dB back-off with no unilateralisation, above the 18 % row. The fault may escape or the cell may oscillate and void the run.
      - Each fault patch is run on the schematic benches before its entry is written, and an uncaught fault stays as a listed miss. A non-steady output fails row steady instead of voiding the run.
-     - Not yet: the fault pre-runs and row steady (``release1:fault:unilateral_inductor_doubled``, ``pa_cell:spec:steady``).
+     - Row steady is measured by the outphase bench, whose post script prints every figure whatever the output does (``test_unsteady_output_keeps_its_figures`` in ``tests/test_outphase.py``); it is met on the schematic at every corner (``doc/pa_cell.md``). Not yet: the fault pre-runs (``release1:fault:unilateral_inductor_doubled``).
    * - DR11
      - medium
      - Repeating a drive search for every mismatch sample and every de_6db fault took 52 to 78 minutes of CI on 2 cores.
@@ -109,7 +109,7 @@ These cases were found by reading the plan and the specification. Each held for 
      - medium
      - No bench gives ``vdd`` a source impedance, so the supply bypass can be removed without any row failing. A 0.5 nH lead with 10 pF of bypass resonates at 2.25 GHz, close to the Lu-Cu resonance.
      - The ports table states the greatest supply inductance allowed. The S-parameter, outphase and stress benches run with it in series with ``vdd`` and without it, and report the worse figure.
-     - The sizing sizes a damped VDD decap that puts 0.5 nH in resonance with all the supply capacitance at half the Lu-Cu resonance or lower (``test_supply_decoupling_by_hand``). ``phoutphase stability`` runs with and without 0.5 nH in series with ``vdd`` and keeps the worse mu. Not yet: the outphase and stress benches with it (``release1:part:benches``).
+     - The sizing sizes a damped VDD decap that puts 0.5 nH in resonance with all the supply capacitance at half the Lu-Cu resonance or lower (``test_supply_decoupling_by_hand``). ``phoutphase stability`` runs with and without 0.5 nH in series with ``vdd`` and keeps the worse mu. The outphase, gain and swing benches run with 0.5 nH and with none and print the worse figure (``test_worse_case_in_both_orders`` in ``tests/test_outphase.py``); the lead cost at most 0.03 dB of Psat and 0.3 points of de_6db on the schematic. Not yet: signoff's S-parameter and stress benches with it (``release1:part:benches``).
 
 Feasibility simulations of the branch
 -------------------------------------
@@ -139,7 +139,7 @@ Two simulations of the two-branch PA with ideal passives (Q 10) and the kit's tr
      - medium
      - The worst terminal voltage lies at theta of 10 to 30 deg, not at 90 deg, so a stress check at theta_max alone reads low.
      - The stress bench sweeps the whole theta range.
-     - The branch study sweeps theta over 0 to 180 deg and refines the stress peak (``test_refined_stress_beats_the_coarse_grid``, ``test_stress_peak_misranked_by_the_grid_is_found``); the worst terminal of the best known point lay at 167.4 deg at ff_cold. Not yet: signoff's stress bench (``pa_cell:spec:soa``).
+     - The branch study sweeps theta over 0 to 180 deg and refines the stress peak (``test_refined_stress_beats_the_coarse_grid``, ``test_stress_peak_misranked_by_the_grid_is_found``); the worst terminal of the best known point lay at 167.4 deg at ff_cold. On the PA cell's schematic the swing bench sweeps 7.5 to 172.5 deg and refines the greatest stress three times; it lay at 20.6 deg at tt (``doc/pa_cell.md``). Not yet: signoff's stress bench (``pa_cell:spec:soa``).
 
 Review of the change to the rated drive
 ---------------------------------------
@@ -167,7 +167,7 @@ Review of the change to the rated drive
      - medium
      - A 12 GHz oscillation repeats within each five-cycle group, so row steady reads 0 %. A -30 dBc tone at 12.2 GHz reads 0.17 %.
      - Row steady stays as locked, and a project goal holds the output periodic at the drive's period within 0.2 %.
-     - Not yet: the outphasing bench and its goal (``pa_cell:spec:steady``).
+     - The outphase bench prints ``periodic_pct`` through the project's stretch row ``periodic``, and a goal bounds it to 0.2 % (``signoff/pa_cell.toml``). A ripple whose period is five drive cycles leaves row steady below 1e-6 % and reads 0.59 % periodic (``test_ripple_of_five_cycles_leaves_steady_and_fails_periodic``).
    * - L4
      - medium
      - A slip in the conversion from dBm to source amplitude (sqrt(2 x 50 x P) for sqrt(8 x 50 x P)) runs every bench 6 dB under the rating while the benches agree with each other.

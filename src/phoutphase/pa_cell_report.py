@@ -1,0 +1,135 @@
+"""Corner table and theta plots of the PA cell from the run folders of a signoff run."""
+
+import re
+import sys
+from pathlib import Path
+
+from . import corners, measure, outphase
+
+BENCHES = ("outphase", "gain", "swing")
+BLOCK = "corners"
+PLOT = "theta_{}.svg"
+COMMAND = "phoutphase pa-cell-report"
+
+# (bench, figure, label, digits) in the order of the table
+ROWS = (
+    ("outphase", "psat_dbm", "psat (dBm)", 2),
+    ("outphase", "theta_max_deg", "theta_max (deg)", 1),
+    ("outphase", "de_peak_pct", "de_peak (%)", 2),
+    ("outphase", "de_6db_pct", "de_6db (%)", 2),
+    ("outphase", "theta_6db_deg", "theta at Psat - 6 dB (deg)", 1),
+    ("gain", "branch_gain_db", "gain (dB)", 2),
+    ("outphase", "unsteady_pct", "steady (%)", 3),
+    ("outphase", "periodic_pct", "periodic (%)", 3),
+    ("gain", "unsteady_pct", "steady, gain runs (%)", 3),
+    ("outphase", "pae_psat_pct", "PAE at Psat (%)", 2),
+    ("outphase", "pae_6db_pct", "PAE at Psat - 6 dB (%)", 2),
+    ("outphase", "gain_6db_db", "gain at Psat - 6 dB under outphasing (dB)", 2),
+    ("swing", "vmax_v", "greatest terminal voltage at rated + 1 dB (V)", 3),
+    ("swing", "theta_vmax_deg", "its theta (deg)", 1),
+    ("swing", "lead_lower_gd_v", "lead lower gd (V)", 3),
+    ("swing", "lead_upper_ds_v", "lead upper ds (V)", 3),
+    ("swing", "lag_lower_gd_v", "lag lower gd (V)", 3),
+    ("swing", "lag_upper_ds_v", "lag upper ds (V)", 3),
+)
+
+
+class ReportError(RuntimeError):
+    pass
+
+
+def corner_figures(run, corner_names):
+    """{bench: {corner: {figure: value}}} read again from each bench's run folders."""
+    found = {}
+    for bench in BENCHES:
+        found[bench] = {}
+        for name in corner_names:
+            folder = Path(run) / "spec" / bench / name
+            try:
+                lines, _ = outphase.report(folder)
+            except (outphase.OutphaseError, measure.MeasureError) as error:
+                raise ReportError(f"{bench} at {name}: {error}") from None
+            found[bench][name] = dict(lines)
+    return found
+
+
+def table(found, corner_names, commit):
+    lines = [f"Figures of `signoff run signoff/pa_cell.toml` on the schematic at commit {commit}, "
+             f"the worse of the two supply cases at each corner.", "",
+             "| figure | " + " | ".join(corner_names) + " |",
+             "| --- |" + " --- |" * len(corner_names)]
+    for bench, figure, label, digits in ROWS:
+        cells = []
+        for name in corner_names:
+            value = found[bench][name].get(figure)
+            cells.append("none" if value is None else f"{value:.{digits}f}")
+        lines.append(f"| {label} | " + " | ".join(cells) + " |")
+    return "\n".join(lines) + "\n"
+
+
+def fill(text, block):
+    pattern = re.compile(rf"(<!-- begin {BLOCK}, made by `{re.escape(COMMAND)}` -->\n).*?(<!-- end {BLOCK} -->)",
+                         re.DOTALL)
+    if not pattern.search(text):
+        raise ReportError(f"no block marked with <!-- begin {BLOCK}, made by `{COMMAND}` --> and "
+                          f"<!-- end {BLOCK} -->")
+    return pattern.sub(lambda match: match.group(1) + block + match.group(2), text)
+
+
+def plot(folder, corner, path, commit):
+    import matplotlib
+    matplotlib.use("Agg")
+    matplotlib.rcParams["svg.fonttype"] = "none"
+    matplotlib.rcParams["svg.hashsalt"] = "phoutphase"
+    from matplotlib import pyplot
+
+    header, samples = outphase.read_samples(folder)
+    figure, (power_axis, efficiency_axis) = pyplot.subplots(2, 1, sharex=True, figsize=(6, 5))
+    for supply_h, style in sorted({sample.run.supply_h: None for sample in samples}.items()):
+        group = [sample for sample in samples if sample.run.supply_h == supply_h]
+        sweep, angles = outphase.theta_sweep(group)
+        label = f"{supply_h * 1e9:g} nH supply lead"
+        power_axis.plot(angles, [measure.dbm(sample.output_w) for sample in sweep], marker=".", label=label)
+        efficiency_axis.plot(angles, [sample.efficiency_pct for sample in sweep], marker=".", label=label)
+    power_axis.set_ylabel("output power (dBm)")
+    efficiency_axis.set_ylabel("drain efficiency (%)")
+    efficiency_axis.set_xlabel("theta (deg)")
+    power_axis.set_title(f"PA cell schematic at {corner}, rated drive {header.available_dbm:g} dBm a branch")
+    for axis in (power_axis, efficiency_axis):
+        axis.grid(True, alpha=0.3)
+        axis.legend(fontsize="small")
+    figure.text(0.01, 0.005, f"{COMMAND}, signoff run at commit {commit}", fontsize="x-small")
+    figure.tight_layout()
+    figure.savefig(path, metadata={"Date": None, "Creator": COMMAND})
+    pyplot.close(figure)
+
+
+HELP = "write the PA cell's corner table and theta plots from the run folders of a signoff run"
+
+
+def add_arguments(parser):
+    parser.add_argument("run", type=Path, help="the signoff run's folder (build/signoff/pa_cell)")
+    parser.add_argument("doc", type=Path, help="the Markdown file with the marked table (doc/pa_cell.md); "
+                                              "the plots go into the folder of its name")
+    parser.add_argument("--commit", required=True, help="the commit that the signoff run was made on")
+    parser.add_argument("--plot", action="append", default=[], metavar="CORNER",
+                        help="a corner to plot output power and efficiency against theta at (repeatable)")
+
+
+def run(args):
+    corner_names = [corner.name for corner in corners.load()]
+    unknown = [name for name in args.plot if name not in corner_names]
+    if unknown:
+        print(f"{COMMAND}: no corner {', '.join(unknown)} in the lock", file=sys.stderr)
+        return 2
+    try:
+        text = fill(args.doc.read_text(), table(corner_figures(args.run, corner_names), corner_names, args.commit))
+        folder = args.doc.with_suffix("")
+        folder.mkdir(parents=True, exist_ok=True)
+        for name in args.plot:
+            plot(Path(args.run) / "spec" / "outphase" / name, name, folder / PLOT.format(name), args.commit)
+        args.doc.write_text(text)
+    except (OSError, ReportError, outphase.OutphaseError, measure.MeasureError) as error:
+        print(f"{COMMAND}: {error}", file=sys.stderr)
+        return 1
+    return 0

@@ -16,6 +16,7 @@ All sizes live in `design/pa_cell.toml`, which `phoutphase size` writes from the
 | `make size` | writes `design/pa_cell.toml` from `spec/pa10g.toml` and `build/devices/` |
 | `make ideal-switch` | the ideal-switch ngspice comparison with eqs. 11 and 12 |
 | `make combiner-report` | rewrites the tables of `doc/combiner.md` |
+| `make pictures` | exports the PA cell's schematics as SVG into `doc/pa_cell/` |
 
 Both `make design` and `make test` create `.venv` (Python 3.11) from `pyproject.toml` when it is missing and put it first on PATH. `.ci/run` installs what it needs and runs both, then prints `signoff/pending`.
 
@@ -39,6 +40,8 @@ The Makefile calls the package's command line, `phoutphase`, which `.venv` insta
 | `phoutphase check-fingers GDS CELL DESIGN` | the finger count |
 | `phoutphase ideal-switch` | the ideal-switch comparison; `--deck` and `--ratios` run it on another deck |
 | `phoutphase combiner-report DOC` | writes the combiner tables into DOC |
+| `phoutphase outphase [FOLDER]` | the post script of the outphase, gain and swing benches: figures from the runs in FOLDER or `$SIGNOFF_DIR` |
+| `phoutphase pa-cell-report RUN DOC --commit C` | the corner table of `doc/pa_cell.md` and its theta plots from a signoff run's folders |
 
 ## Sign-off
 
@@ -53,7 +56,7 @@ The Makefile calls the package's command line, `phoutphase`, which `.venv` insta
 | KLayout 0.30 (Python module `klayout`) | placement and wiring, guard-ring check |
 | xschem 3.4 | schematics, netlisted to SPICE |
 | ngspice 45 | benches |
-| Python 3.11 | the package, with numpy, scipy, optuna, sympy, spicelib, scikit-rf, jinja2, klayout and pytest |
+| Python 3.11 | the package, with numpy, scipy, optuna, sympy, spicelib, scikit-rf, jinja2, klayout, matplotlib and pytest |
 | IHP SG13G2 PDK | in `$PDK_ROOT/ihp-sg13g2` |
 
 Every Python package listed in `pyproject.toml` is served by PyPI under its own name, so no substitute is needed.
@@ -64,5 +67,11 @@ Every Python package listed in `pyproject.toml` is served by PyPI under its own 
 | --- | --- | --- |
 | `pa_core` | the power stack of one branch, two `sg13_lv_nmos` (1200 um, 240 fingers each) in series inside a `ptap1` guard ring | `gate_lower`, `gate_upper`, `mid`, `drain`, `vss` |
 | `spiral_ld` | the leading drain inductor Ld at its sized geometry, the kit's `inductor` device, which `models/spiral.lib` models | `plus`, `minus`, `sub` |
+| `pa_cell` | the whole PA: both branches, `pa_combiner`, `pa_bias` and the VDD decoupling; schematic only so far (`doc/pa_cell.md`) | `in_lead`, `in_lag`, `out`, `vbias`, `vdd`, `vss` |
+| `pa_branch_lead`, `pa_branch_lag` | one branch each: `pa_core`, Ld, Lu and Cu, the gate trap, the input series arm, the stabiliser and the upper gate network | `in`, `vbias`, `upper`, `drain`, `vdd`, `vss` |
+| `pa_combiner` | Lc, Cc and the output DC block | `drain_lead`, `drain_lag`, `out`, `vss` |
+| `pa_bias` | the replica gate bias and the upper gates' diode stack | `vdd`, `vbias`, `upper`, `vss` |
+
+The outphasing testbench `xschem/tb_outphase.sch` is netlisted into the decks of signoff's benches `outphase`, `gain` and `swing`.
 
 The design notes are in `doc/`, and the findings of the design review with the runs that cover them are in `doc/design_review.rst`.

@@ -1,0 +1,83 @@
+# PA cell
+
+`pa_cell` is the whole outphasing PA: two class-B branches driven at +theta and -theta, the series combiner, the shared gate bias generator and the VDD decoupling. It is drawn in xschem from kit devices only (`sg13_lv_nmos`, `cap_cmim`, `rppd` and the kit's `inductor`, which `models/spiral.lib` simulates), and every value comes from `design/pa_cell.toml` through `build/xschem/params.tcl`. The cell is not laid out yet, so signoff holds its rows on the schematic.
+
+| port | direction | use |
+| --- | --- | --- |
+| `in_lead` | input | leading branch input, 50 ohm |
+| `in_lag` | input | lagging branch input, 50 ohm |
+| `out` | output | combined output into 50 ohm, DC blocked |
+| `vbias` | inout | lower gates' bias, decoupled on chip and left open in use |
+| `vdd` | supply | 1.08 to 1.32 V, drains and bias generator |
+| `vss` | ground | sources, substrate, every `rppd` body and spiral substrate pin |
+
+| cell | content | ports |
+| --- | --- | --- |
+| `pa_cell` | both branches, `pa_combiner`, `pa_bias`, and the VDD decoupling (`cap_cmim` 95.5 pF in series with a 1.99 ohm `rppd`) | `in_lead`, `in_lag`, `out`, `vbias`, `vdd`, `vss` |
+| `pa_branch_lead`, `pa_branch_lag` | `pa_core`; Ld from the drain to `vdd` with its 15.9 pF bypass; Lu and Cu from the lower gate to the middle node; the trap (Lt, Rt, Ct) from the lower gate to `vss`, fed from `vbias` at Ct; the input series `cap_cmim`; the stabiliser `rppd` in series with the lower gate; the upper gate's `cap_cmim` and its bias `rppd` | `in`, `vbias`, `upper`, `drain`, `vdd`, `vss` |
+| `pa_combiner` | Lc from the leading drain and Cc from the lagging drain to the summing node, and the output DC block | `drain_lead`, `drain_lag`, `out`, `vss` |
+| `pa_bias` | the `rppd` from `vdd` into the diode-connected 200 um replica with its `cap_cmim` (`vbias`), and the `rppd` from `vdd` into two diode-connected 10 um devices (`upper`) | `vdd`, `vbias`, `upper`, `vss` |
+
+The two branch cells differ only in Ld (0.576 nH, two turns, in the leading branch and 0.283 nH, one turn, in the lagging one), so they are two schematics with the same drawing. `tests/test_pa_cell_schematic.py` flattens the netlist of `pa_cell` and holds every device, with its nets and sizes, against the S-parameter bench of the sizing (`benches/sparam/branches_sp.cir.j2`) and the bias generator against the design file.
+
+![pa_cell](pa_cell/pa_cell.svg)
+
+![pa_branch_lead](pa_cell/pa_branch_lead.svg)
+
+![pa_combiner](pa_cell/pa_combiner.svg)
+
+![pa_bias](pa_cell/pa_bias.svg)
+
+The pictures are made by `make pictures` with xschem's own SVG export. They leave out the kit's size texts, because the `cap_cmim` symbol's capacitance formula can't read the SI suffixes of the parameter file.
+
+## Outphasing benches
+
+`xschem/tb_outphase.sch` is the testbench. Each branch is driven by a sine source with 50 ohm source resistance at the rated drive, the available power of `drive.rated_dbm` in the design file (4.24 dBm a branch), the same at every corner. The lagging source is at -theta and the leading one at +theta. The output drives a 50 ohm load. The supply reaches `vdd` through `Lsupply`, which is 0.5 nH (the greatest lead the ports allow) and then 0 nH. Every figure is taken for both and the worse one is printed. The bench reads ports only (`out`, the inputs and the supply), so a layout fault can't void its runs.
+
+The Makefile netlists the same schematic into three decks, which differ only in what the sweep searches (`benches/outphase/sweep.ctl`, inlined into the control block):
+
+| deck | signoff bench | search |
+| --- | --- | --- |
+| `build/netlist/tb_outphase.spice` | `outphase` | theta_max, then the back-off crossing on both sides of it |
+| `build/netlist/tb_gain.spice` | `gain` | theta_max, then the drive at which the output is Psat - 6 dB |
+| `build/netlist/tb_swing.spice` | `swing` | the stack's greatest terminal voltage over theta at 1 dB above the rated drive |
+
+Each run is 120 cycles of 10 GHz at a fixed 1 ps step with Gear integration, and the last 12 cycles are written out. The sweep is coarse and then refined. Twelve angles from 7.5 to 172.5 deg in 15 deg steps come first. The greatest output is then refined twice by halving the step (7.5 and 3.75 deg) around it. The output repeats every 180 deg of theta, so the walk from the peak to the first coarse angle below Psat - 6 dB wraps around, and each side's bracket is bisected three times. The gain deck lowers the drive at theta_max in 6 dB steps until the output lies below Psat - 6 dB and bisects that bracket four times. The swing deck refines the angle of greatest stress three times, to 1.9 deg. A corner takes 44 runs of the outphase deck, 44 of the gain deck and 36 of the swing deck, about 1.9 s each.
+
+`phoutphase outphase` is the post script of all three. It takes each run's output fundamental from an FFT over the last five cycles, the supply power from the mean of V I over the same cycles, and the power that the input ports take in the same way.
+
+| figure | how it is taken |
+| --- | --- |
+| `psat_dbm` | the greatest output over the theta sweep at the rated drive; its angle is `theta_max_deg` |
+| `de_peak_pct` | the greatest drain efficiency over that sweep |
+| `de_6db_pct` | the efficiency at the first crossing of Psat - 6 dB from theta_max towards falling output, interpolated in dB between the two runs that bracket it; its angle is `theta_6db_deg` |
+| `branch_gain_db` | at theta_max, the output over the summed available input power where the output is Psat - 6 dB, the drive interpolated in dB between the two runs that bracket it |
+| `unsteady_pct` | the change of the output phasor between the last five cycles and the five before, over its last value, the greatest over every run |
+| `periodic_pct` | the greatest abs(v(t) - v(t - T)) of the output over the last ten cycles against the fundamental's amplitude, the greatest over every run |
+| `pae_psat_pct`, `pae_6db_pct`, `gain_6db_db` | for the datasheet: the added efficiency at theta_max and at the crossing, and the gain under outphasing at the crossing |
+| `vmax_v`, `theta_vmax_deg` and one figure for each device and pair | swing deck: the greatest gate-source, gate-drain and drain-source voltage of every stack device over the last ten cycles |
+
+An output that is not steady still gives every figure, and row steady fails. A crossing that the sweep does not find leaves `de_6db_pct` out with a line that names the supply case, so the row fails as unmeasured.
+
+Row steady compares groups of five cycles, so an oscillation whose period divides five drive cycles leaves it unmoved. The project's stretch row `periodic` prints `periodic_pct`, and a goal bounds it to 0.2 % through that row, because signoff's goals reach only the rows' figures. The stack's terminal voltages are printed the same way through the stretch row `swing`, until row soa has its own bench with finer refinement.
+
+The FFT power was held against ngspice's own `fourier` of the same waveform at theta 75 deg at tt (`test_fft_power_against_ngspice_fourier`): 11.902 mW against 11.899 mW, 0.02 % apart.
+
+## Settling
+
+The lower gates' bias settles slowly. When the drive starts, the gate's mean voltage drops and `vbias` falls from 0.450 V to 0.420 V within ten cycles. It then returns with a time constant of about 4 ns through the generator's resistor and replica, which charge the bias capacitor and both trap capacitors (31 pF in all). At tt with theta 90 deg and no supply lead, the output amplitude changed by 0.32 % between groups of five cycles at 60 cycles and by 0.10 % at 100 cycles, and `vbias` reached 0.450 V again after about 200 cycles. A first bench of 60 cycles read 0.42 % for row steady at tt. The bench therefore runs 120 cycles, where the output is 0.02 dB below its value after 300 cycles. The review's cases B1 and B2 stand, and the bias network's time constant is still above the plan's 5 ns.
+
+## Figures at every corner
+
+<!-- begin corners, made by `phoutphase pa-cell-report` -->
+<!-- end corners -->
+
+At every corner the drain efficiency at back-off is far below 18 %, as the branch study's analysis predicts for a class-B stack held within 1.6 V. Peak efficiency is met only at ff_cold, and the gain misses at the three slow corners. Psat is met at every corner, with 0.34 dB to spare at ss_hot_cap_low.
+
+![Output power and drain efficiency against theta at tt](pa_cell/theta_tt.svg)
+
+![Output power and drain efficiency against theta at ss_hot_cap_low](pa_cell/theta_ss_hot_cap_low.svg)
+
+## Sizing against simulation
+
+The sizing predicts Psat 13.72 dBm at tt from the voltage-source equations. The PA cell's schematic gives 11.36 dBm, 2.36 dB lower, so `release1:proof:sizing_psat` stays open. The branch bench of the sizing gave 11.39 dBm for the same path with ideal gate biases, so the difference lies in the equations, which treat each branch as a voltage source (`doc/branch_study.md`), and not in the cell.
