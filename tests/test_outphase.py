@@ -317,26 +317,39 @@ def bench(tmp_path_factory):
     return [ROOT / target for target in targets]
 
 
-def test_fft_power_against_ngspice_fourier(tmp_path, bench):
+def one_point(folder, bench, theta, step, fourier=False):
+    """One run of the outphase deck's circuit at tt, 120 cycles at a fixed step, the last 12 written out."""
     cell, testbench = bench
     corner = corners.pick(corners.load(ROOT / corners.LIMITS), ["tt"])[0]
     circuit = testbench.read_text().split("\n.control")[0].split("\n", 1)[1]
     deck = "\n".join([
-        "outphasing testbench at one point, with ngspice's fourier",
+        "outphasing testbench at one point",
         corner.model_lines(), f".param vdd={corner.vdd}",
         f".include {ROOT / 'models' / 'spiral.lib'}", f".include {cell}",
-        circuit.replace("theta=90", "theta=75"),
+        circuit.replace("theta=90", f"theta={theta:g}"),
         ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-        "tran 1p 12n 10.8n 1p", "linearize",
+        f"tran {step} 12n 10.8n {step}", "linearize",
         "wrdata point_1.txt " + " ".join(WAVES[1:]),
-        "fourier 10e9 v(out)", ".endc", ".end", ""])
-    simulate.run(deck, tmp_path, ["point_1.txt"], files={".spiceinit": corners.spiceinit()})
-    write_points(tmp_path, ["0.5e-9 75 0"])
-    header, samples = outphase.read_samples(tmp_path)
+        "fourier 10e9 v(out)" if fourier else "", ".endc", ".end", ""])
+    simulate.run(deck, folder, ["point_1.txt"], files={".spiceinit": corners.spiceinit()})
+    write_points(folder, [f"0.5e-9 {theta:g} 0"])
+    return outphase.read_samples(folder)[1][0]
 
+
+def test_fft_power_against_ngspice_fourier(tmp_path, bench):
+    found = one_point(tmp_path, bench, 75, "1p", fourier=True)
     log = (tmp_path / simulate.LOG).read_text()
     row = re.search(r"^\s*1\s+1e\+10\s+(\S+)", log, re.MULTILINE)
     assert row, log[-2000:]
     fourier_w = float(row[1]) ** 2 / (2 * 50)
-    assert samples[0].output_w > 1e-3
-    assert samples[0].output_w == pytest.approx(fourier_w, rel=0.01)
+    assert found.output_w > 1e-3
+    assert found.output_w == pytest.approx(fourier_w, rel=0.01)
+
+
+@pytest.mark.xfail(strict=True, reason="at theta 90 deg at tt the bench's 1 ps step reads Psat 13.68 mW against "
+                   "14.17 mW at 0.25 ps, 0.15 dB low, because the bias nodes' mean under drive moves with the "
+                   "step; at both angles tried, 40 and 90 deg, the 1 ps figures were the lowest")
+def test_bench_step_within_a_tenth_of_a_db_of_a_finer_one(tmp_path, bench):
+    bench_step = one_point(tmp_path / "bench", bench, 90, "1p")
+    finer = one_point(tmp_path / "finer", bench, 90, "0.25p")
+    assert abs(measure.dbm(bench_step.output_w) - measure.dbm(finer.output_w)) <= 0.1

@@ -84,7 +84,7 @@ def plot(folder, corner, path, commit):
     from matplotlib import pyplot
 
     header, samples = outphase.read_samples(folder)
-    figure, (power_axis, efficiency_axis) = pyplot.subplots(2, 1, sharex=True, figsize=(6, 5))
+    figure, (power_axis, efficiency_axis) = pyplot.subplots(2, 1, sharex=True, figsize=(6.4, 5))
     for supply_h, style in sorted({sample.run.supply_h: None for sample in samples}.items()):
         group = [sample for sample in samples if sample.run.supply_h == supply_h]
         sweep, angles = outphase.theta_sweep(group)
@@ -94,7 +94,8 @@ def plot(folder, corner, path, commit):
     power_axis.set_ylabel("output power (dBm)")
     efficiency_axis.set_ylabel("drain efficiency (%)")
     efficiency_axis.set_xlabel("theta (deg)")
-    power_axis.set_title(f"PA cell schematic at {corner}, rated drive {header.available_dbm:g} dBm a branch")
+    power_axis.set_title(f"PA cell schematic at {corner}, rated drive {header.available_dbm:g} dBm a branch",
+                         fontsize="medium")
     for axis in (power_axis, efficiency_axis):
         axis.grid(True, alpha=0.3)
         axis.legend(fontsize="small")
@@ -108,7 +109,7 @@ HELP = "write the PA cell's corner table and theta plots from the run folders of
 
 
 def add_arguments(parser):
-    parser.add_argument("run", type=Path, help="the signoff run's folder (build/signoff/pa_cell)")
+    parser.add_argument("folder", type=Path, help="the signoff run's folder (build/signoff/pa_cell)")
     parser.add_argument("doc", type=Path, help="the Markdown file with the marked table (doc/pa_cell.md); "
                                               "the plots go into the folder of its name")
     parser.add_argument("--commit", required=True, help="the commit that the signoff run was made on")
@@ -123,11 +124,11 @@ def run(args):
         print(f"{COMMAND}: no corner {', '.join(unknown)} in the lock", file=sys.stderr)
         return 2
     try:
-        text = fill(args.doc.read_text(), table(corner_figures(args.run, corner_names), corner_names, args.commit))
+        text = fill(args.doc.read_text(), table(corner_figures(args.folder, corner_names), corner_names, args.commit))
         folder = args.doc.with_suffix("")
         folder.mkdir(parents=True, exist_ok=True)
         for name in args.plot:
-            plot(Path(args.run) / "spec" / "outphase" / name, name, folder / PLOT.format(name), args.commit)
+            plot(args.folder / "spec" / "outphase" / name, name, folder / PLOT.format(name), args.commit)
         args.doc.write_text(text)
     except (OSError, ReportError, outphase.OutphaseError, measure.MeasureError) as error:
         print(f"{COMMAND}: {error}", file=sys.stderr)

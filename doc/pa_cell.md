@@ -70,6 +70,28 @@ The lower gates' bias settles slowly. When the drive starts, the gate's mean vol
 ## Figures at every corner
 
 <!-- begin corners, made by `phoutphase pa-cell-report` -->
+Figures of `signoff run signoff/pa_cell.toml` on the schematic at commit e271625, the worse of the two supply cases at each corner.
+
+| figure | tt | ss_hot | ss_hot_cap_low | ss_cold | ff_cold | ff_hot |
+| --- | --- | --- | --- | --- | --- | --- |
+| psat (dBm) | 11.36 | 9.07 | 8.34 | 9.20 | 12.62 | 12.23 |
+| theta_max (deg) | 90.0 | 90.0 | 90.0 | 93.8 | 93.8 | 90.0 |
+| de_peak (%) | 23.76 | 18.74 | 16.88 | 19.93 | 26.11 | 23.20 |
+| de_6db (%) | 7.70 | 5.82 | 5.07 | 6.44 | 8.58 | 7.41 |
+| theta at Psat - 6 dB (deg) | 39.1 | 141.0 | 37.4 | 145.4 | 143.6 | 139.7 |
+| gain (dB) | 6.09 | 2.97 | 2.55 | 4.91 | 7.91 | 6.37 |
+| steady (%) | 0.134 | 0.157 | 0.121 | 0.130 | 0.080 | 0.153 |
+| periodic (%) | 0.103 | 0.105 | 0.075 | 0.098 | 0.136 | 0.089 |
+| steady, gain runs (%) | 0.134 | 0.179 | 0.130 | 0.130 | 0.080 | 0.153 |
+| PAE at Psat (%) | 15.66 | 7.14 | 4.61 | 8.98 | 20.13 | 16.65 |
+| PAE at Psat - 6 dB (%) | -2.70 | -8.49 | -9.56 | -7.61 | 0.85 | -0.89 |
+| gain at Psat - 6 dB under outphasing (dB) | -1.89 | -4.18 | -4.91 | -4.05 | -0.63 | -1.02 |
+| greatest terminal voltage at rated + 1 dB (V) | 1.378 | 1.183 | 1.145 | 1.240 | 1.571 | 1.562 |
+| its theta (deg) | 20.6 | 170.6 | 11.2 | 11.2 | 20.6 | 159.4 |
+| lead lower gd (V) | 1.299 | 1.118 | 1.104 | 1.000 | 1.461 | 1.562 |
+| lead upper ds (V) | 1.354 | 1.183 | 1.094 | 1.191 | 1.509 | 1.494 |
+| lag lower gd (V) | 1.308 | 1.113 | 1.129 | 1.031 | 1.494 | 1.538 |
+| lag upper ds (V) | 1.378 | 1.175 | 1.145 | 1.240 | 1.571 | 1.479 |
 <!-- end corners -->
 
 At every corner the drain efficiency at back-off is far below 18 %, as the branch study's analysis predicts for a class-B stack held within 1.6 V. Peak efficiency is met only at ff_cold, and the gain misses at the three slow corners. Psat is met at every corner, with 0.34 dB to spare at ss_hot_cap_low.
