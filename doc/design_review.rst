@@ -34,7 +34,7 @@ First review
      - high
      - With the combiner capacitor given the inductor's sign the output goes as cos^2(theta) and vanishes at 90 deg, where Psat was taken, so the drive search crashes and the fault counts as not caught.
      - Psat is taken at theta_max, the angle of greatest output at the rated drive, and de_6db at the first crossing from theta_max towards falling output.
-     - ``test_lagging_path_given_inductor_sign_misses_backoff`` in ``tests/test_ideal_switch.py`` applies ``tests/faults/combiner_lag_inductive.patch`` to a copy of the ideal-switch deck, which then misses eq. 12 by 69.9 points at 6 dB back-off. Not yet: the fault entry on de_6db (``release1:fault:combiner_capacitor_sign``).
+     - ``test_lagging_path_given_inductor_sign_misses_backoff`` in ``tests/test_ideal_switch.py`` applies ``tests/faults/combiner_lag_inductive.patch`` to a copy of the ideal-switch deck, which then misses eq. 12 by 69.9 points at 6 dB back-off. On the PA cell, ``tests/faults/combiner_capacitor_sign.patch`` gives the lagging path a spiral of equal reactance. Run before its entries on the schematic at every corner (1 ps step), it moved theta_max to 22 to 26 deg and gave Psat 5.58 to 9.52 dBm, three corners below 8 dBm, and de_6db 2.3 to 3.3 %. Entry ``combiner_capacitor_sign_psat`` catches it through psat. Entry ``combiner_capacitor_sign`` on de_6db can't, because de_6db misses on the clean schematic; it runs at a release only and is a listed miss (``pa_cell:faults:combiner_capacitor_sign``).
    * - DR5
      - high
      - Magic writes one transistor per finger, and an 80-finger branch made one outphasing run 11 s instead of 1.1 s.
@@ -64,7 +64,7 @@ First review
      - medium
      - Doubling Lu leaves about half of Cgd unneutralised, and the reference reports 24 % at 6 dB back-off with no unilateralisation, above the 18 % row. The fault may escape or the cell may oscillate and void the run.
      - Each fault patch is run on the schematic benches before its entry is written, and an uncaught fault stays as a listed miss. A non-steady output fails row steady instead of voiding the run.
-     - Row steady is measured by the outphase bench, whose post script prints every figure whatever the output does (``test_unsteady_output_keeps_its_figures`` in ``tests/test_outphase.py``); it is met on the schematic at every corner (``doc/pa_cell.md``). Not yet: the fault pre-runs (``release1:fault:unilateral_inductor_doubled``).
+     - Row steady is measured by the outphase bench, whose post script prints every figure whatever the output does (``test_unsteady_output_keeps_its_figures`` in ``tests/test_outphase.py``); it is met on the schematic at every corner (``doc/pa_cell.md``). ``tests/faults/unilateral_inductor_doubled.patch`` gives Lu the synthesized geometry of 1.096 nH. Run before its entries on the schematic at every corner (1 ps step), the cell stayed steady (0.15 % at most) and gave Psat 6.74 to 9.56 dBm, three corners below 8 dBm, and de_6db 4.0 to 5.2 %, so the reference's 24 % without unilateralisation does not carry over. Entry ``unilateral_inductor_doubled_psat`` catches it through psat; the entry on de_6db runs at a release only and is a listed miss (``pa_cell:faults:unilateral_inductor_doubled``). Not yet: the entry on mu_lead (``release1:fault:unilateral_inductor_doubled``).
    * - DR11
      - medium
      - Repeating a drive search for every mismatch sample and every de_6db fault took 52 to 78 minutes of CI on 2 cores.
@@ -261,8 +261,8 @@ The sizing added networks that the plan leaves open: the upper gates' bias from 
    * - B1
      - high
      - Row steady reads 0.25 to 0.75 % at every corner over 60 cycles (ss_cold, theta 60 deg, 0.5 nH: 0.754 %), against 0.2 %. When the drive starts, the upper gates' node falls 44 mV and recovers with 2.1 ns, and vbias falls 30 mV and recovers with 4.6 ns (ss_cold, theta 30 deg). With ideal bias sources the same deck reads 0.002 to 0.041 %.
-     - Not taken yet. Either the outphasing bench runs 150 cycles (worst 0.102 % over 84 points in the review's deck), or the generator is scaled by 3 and the stack by 4 (worst 0.171 % at 60 cycles, at a cost of 1.0 to 1.5 points of drain efficiency at theta = 90 deg).
-     - Not yet: the outphasing bench (``pa_cell:spec:steady``, ``release1:part:benches``).
+     - The outphasing benches run 120 cycles. The generator is not scaled, which would cost 1.0 to 1.5 points of drain efficiency at theta = 90 deg.
+     - signoff's outphase and gain benches on the PA cell's schematic (run at commit e271625, ``doc/pa_cell.md``): row steady reads at most 0.157 % over the outphase runs and 0.179 % over the gain runs at the six corners. A first version at 60 cycles read 0.42 % at tt.
    * - B2
      - medium
      - vbias settles with 5.6 to 8.2 ns at five of six corners (ss_hot 7.9 to 8.2 ns), over the plan's 5 ns. The two lower gates hang on vbias with their Cu, Miller-multiplied, about 45 pF beyond bias.cap and both Ct. The generator's own bench leaves the gates out and reads 3.4 ns at ss_hot.
@@ -280,3 +280,53 @@ The sizing added networks that the plan leaves open: the upper gates' bias from 
      - ``test_upper_gate_from_a_diode_stack``; the rated run named in ``doc/sizing.md``.
 
 The review found no fault in the coupling of the two branches through the shared upper node (gate-to-gate 0.374 shared against 0.380 split at 10 GHz), in the supply with 0.5 nH (one resonance at 0.63 to 0.69 GHz, 1.2 to 1.4 ohm at 2.5 GHz), in the start-up from zero (both nodes settle within 50 ns at every corner) or in the bias nodes' levels against the supply. It did not check the project's own benches, the spiral model, row soa under the shifted upper bias, the mu rows, the input match or mismatch.
+
+Review of the outphasing benches
+--------------------------------
+
+A reading of the outphase, gain and swing benches against the specification table, with every figure of tt and ss_hot_cap_low recomputed from the run folders of the signoff run at commit e271625 and with further runs of the same decks, found these. It did not check a transient that fails to converge, the other four corners or the extracted netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 40 30 26
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - O1
+     - medium
+     - The periodic figure took in the last sample, which ngspice reaches with a shortened step (0.72 ps for 1 ps) and writes wrongly. In 10 of the 44 runs at tt the greatest abs(v(t) - v(t - T)) lay there, and a deck with the same steady state but its peak rotated to 0 deg read 0.184 % where it should read 0.075 %.
+     - The last sample is left out, as in the FFT.
+     - ``test_last_sample_is_left_out_of_periodic`` in ``tests/test_outphase.py``.
+   * - O2
+     - medium
+     - At a fixed 1 ps step the output read 0.13 to 0.22 dB below 0.5, 0.25 and 0.125 ps (tt, theta 90 deg: 11.361 against 11.464, 11.514 and 11.489 dBm), the gain read 0.08 dB high at tt and one gate-drain voltage of the swing bench 1.7 to 2.8 % low. Steps of 0.5 ps and finer agree within about 0.06 dB.
+     - The benches run at 0.5 ps.
+     - ``test_bench_step_within_a_tenth_of_a_db_of_a_finer_one`` in ``tests/test_outphase.py`` (the bench's step against 0.25 ps at theta 90 deg at tt).
+   * - O3
+     - medium
+     - Row steady reads the outphase bench only, so the gain bench's runs at lowered drive, which feed row gain, were bound by nothing (0.130 % at ss_hot_cap_low against 0.121 % for the row).
+     - The project's stretch rows steady_gain and periodic_gain print the gain bench's figures, and goals bound both to 0.2 %.
+     - ``signoff/pa_cell.toml``; the signoff run named in ``doc/pa_cell.md``.
+   * - O4
+     - low
+     - The two back-off crossings at tt with 0.5 nH lay 50.91 and 51.57 deg from theta_max, 0.66 deg apart, less than the 3.75 deg last step of the peak search, so which one was first was not determined.
+     - Crossings whose distances from theta_max differ by 3.75 deg or less count as equally near, and the one of lower efficiency is taken.
+     - ``test_crossings_within_the_tie_give_the_lower_efficiency`` and ``test_crossing_just_past_the_tie_is_the_nearer`` in ``tests/test_measure.py``.
+   * - O5
+     - low
+     - The swing bench refines only the angle of the greatest stress, so the other devices' figures come from the 15 deg grid (tt: lead upper ds 1.3541 V printed, 1.3566 V at 162 to 168 deg).
+     - None here. The swing bench feeds no row, and row soa's own stress bench refines every device.
+     - Not yet (``pa_cell:spec:soa``).
+   * - O6
+     - low
+     - ``doc/pa_cell.md`` said that the output after 120 cycles lies 0.02 dB below its value after 300 cycles. That holds at tt; at ss_hot_cap_low it lies 0.062 dB below (8.343 against 8.405 dBm).
+     - The settling section gives both corners.
+     - ``doc/pa_cell.md``.
+   * - O7
+     - low
+     - A crossing reached by wrapping past 0 or 180 deg was printed as a negative angle in the post script's note line (-52.584 deg for 127.416 deg).
+     - The note folds the angle into one period, as the figure does.
+     - ``src/phoutphase/outphase.py``, read only.

@@ -513,6 +513,23 @@ def test_side_crossing_refuses_garbled_input():
         measure.side_crossing([0, 90, 180], watts([0, -3, -7]), [0, 0, 0], 6.0, 1, period=180.0)
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_crossings_within_the_tie_give_the_lower_efficiency(order):
+    crossings = [(39.09, 7.703), (141.57, 7.754)][::order]
+    assert measure.first_crossing(90.0, crossings, tie_deg=3.75) == (39.09, 7.703)
+    crossings = [(38.0, 7.8), (141.57, 7.754)][::order]
+    assert measure.first_crossing(90.0, crossings, tie_deg=3.75) == (141.57, 7.754)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_crossing_just_past_the_tie_is_the_nearer(order):
+    # 50.0 and 53.8 deg from the peak: 3.8 deg apart, just past a 3.75 deg tie
+    crossings = [(40.0, 8.0), (143.8, 7.0)][::order]
+    assert measure.first_crossing(90.0, crossings, tie_deg=3.75) == (40.0, 8.0)
+    crossings = [(40.0, 8.0), (143.7, 7.0)][::order]
+    assert measure.first_crossing(90.0, crossings, tie_deg=3.75) == (143.7, 7.0)
+
+
 def test_first_crossing_of_none_is_none():
     assert measure.first_crossing(20.0, [None, None]) is None
     assert measure.first_crossing(20.0, [None, (35.0, 0.1)]) == (35.0, 0.1)

@@ -15,6 +15,7 @@ F0 = 10e9
 STEPS = 100
 SAVED_CYCLES = 12
 HEADER = "search {search} available_dbm 4.24 f0_hz 1e10 load_ohm 50\npoint supply_h theta_deg offset_db\n"
+STEP = re.search(r"^set step = (\S+)$", (ROOT / "benches" / "outphase" / "sweep.ctl").read_text(), re.MULTILINE)[1]
 WAVES = ("time", "v(out)", "v(supply)", "i(vsupply)", "v(in_lead)", "i(vin_lead)", "v(in_lag)", "i(vin_lag)")
 
 
@@ -144,6 +145,16 @@ def test_ripple_of_five_cycles_leaves_steady_and_fails_periodic():
     out = sine(1.0)(time) + ripple
     assert outphase.unsteady(time, out, F0) < 1e-6
     assert outphase.aperiodic(time, out, F0) == pytest.approx(100 * 2 * 0.005 * math.sin(math.pi / 5), rel=2e-3)
+
+
+def test_last_sample_is_left_out_of_periodic():
+    # ngspice reaches the end of the record with a shortened step and writes a wrong value there.
+    time = grid()
+    out = sine(1.0)(time)
+    out[-1] += 0.005
+    assert outphase.aperiodic(time, out, F0) < 1e-6
+    out[-2] += 0.005
+    assert outphase.aperiodic(time, out, F0) == pytest.approx(0.5, rel=1e-3)
 
 
 def test_steady_sine_is_periodic():
@@ -337,7 +348,7 @@ def one_point(folder, bench, theta, step, fourier=False):
 
 
 def test_fft_power_against_ngspice_fourier(tmp_path, bench):
-    found = one_point(tmp_path, bench, 75, "1p", fourier=True)
+    found = one_point(tmp_path, bench, 75, STEP, fourier=True)
     log = (tmp_path / simulate.LOG).read_text()
     row = re.search(r"^\s*1\s+1e\+10\s+(\S+)", log, re.MULTILINE)
     assert row, log[-2000:]
@@ -346,10 +357,7 @@ def test_fft_power_against_ngspice_fourier(tmp_path, bench):
     assert found.output_w == pytest.approx(fourier_w, rel=0.01)
 
 
-@pytest.mark.xfail(strict=True, reason="at theta 90 deg at tt the bench's 1 ps step reads Psat 13.68 mW against "
-                   "14.17 mW at 0.25 ps, 0.15 dB low, because the bias nodes' mean under drive moves with the "
-                   "step; at both angles tried, 40 and 90 deg, the 1 ps figures were the lowest")
 def test_bench_step_within_a_tenth_of_a_db_of_a_finer_one(tmp_path, bench):
-    bench_step = one_point(tmp_path / "bench", bench, 90, "1p")
+    bench_step = one_point(tmp_path / "bench", bench, 90, STEP)
     finer = one_point(tmp_path / "finer", bench, 90, "0.25p")
     assert abs(measure.dbm(bench_step.output_w) - measure.dbm(finer.output_w)) <= 0.1

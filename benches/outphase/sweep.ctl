@@ -17,7 +17,7 @@ set wr_vecnames
 * RECORD
 set f0 = 10e9
 set period = 100e-12
-set step = 1e-12
+set step = 0.5e-12
 set cycles = 120
 set saved_cycles = 12
 set window_cycles = 5

@@ -245,12 +245,15 @@ def side_crossing(theta, power, eta, backoff_db=6.0, step=-1, period=None):
     return None
 
 
-def first_crossing(peak_theta, crossings):
-    """The crossing nearer the peak in angle; at equal distance the one of lower efficiency. None if there is none."""
+def first_crossing(peak_theta, crossings, tie_deg=0.0):
+    """The crossing nearer the peak in angle. Crossings whose distances from the peak differ by tie_deg or less
+    count as equally near, and of those the one of lower efficiency is taken. None if there is none."""
     found = [crossing for crossing in crossings if crossing is not None]
     if not found:
         return None
-    return min(found, key=lambda crossing: (abs(crossing[0] - peak_theta), crossing[1]))
+    nearest = min(abs(crossing[0] - peak_theta) for crossing in found)
+    near = [crossing for crossing in found if abs(crossing[0] - peak_theta) <= nearest + tie_deg]
+    return min(near, key=lambda crossing: (crossing[1], abs(crossing[0] - peak_theta)))
 
 
 def backoff_point(theta, power, eta, backoff_db=6.0, period=None):

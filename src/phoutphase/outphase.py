@@ -20,6 +20,7 @@ PERIODIC_CYCLES = 10          # the goal on v(t) - v(t - T)
 STRESS_CYCLES = 10
 PERIOD_DEG = 180.0            # the output repeats as theta grows by 180 deg
 BACKOFF_DB = 6.0
+CROSSING_TIE_DEG = 3.75       # the sweep's last step about theta_max, within which neither crossing is nearer
 BRANCHES = ("lead", "lag")
 SEARCHES = {0: "backoff", 1: "gain", 2: "swing"}
 HEADROOM_DB = 1.0             # the swing bench's drive over the rated one
@@ -141,7 +142,8 @@ def aperiodic(time, voltage, f0):
     start, stop = measure.cycle_window(time, f0, PERIODIC_CYCLES + 1)
     per_cycle = (stop - start) // (PERIODIC_CYCLES + 1)
     voltage = np.asarray(voltage, dtype=float)
-    difference = voltage[start + per_cycle:stop + 1] - voltage[start:stop + 1 - per_cycle]
+    # The last sample is left out, as in the FFT, because ngspice shortens its final step to reach it.
+    difference = voltage[start + per_cycle:stop] - voltage[start:stop - per_cycle]
     return float(100 * np.max(np.abs(difference)) / amplitude)
 
 
@@ -240,12 +242,16 @@ def case_figures(samples, header):
     if header.search == "backoff":
         efficiency = [sample.efficiency_pct for sample in sweep]
         added = [sample.added_pct for sample in sweep]
-        try:
-            theta, eta = measure.backoff_point(angles, power, efficiency, BACKOFF_DB, PERIOD_DEG)
-            _, pae = measure.backoff_point(angles, power, added, BACKOFF_DB, PERIOD_DEG)
-            figures["de_6db"] = (theta, eta, pae)
-        except measure.MeasureError as error:
-            figures["missing"].append(f"de_6db: {error}")
+        sides = {step: measure.side_crossing(angles, power, efficiency, BACKOFF_DB, step, PERIOD_DEG)
+                 for step in (-1, 1)}
+        chosen = measure.first_crossing(angles[top], sides.values(), CROSSING_TIE_DEG)
+        if chosen is None:
+            figures["missing"].append(f"de_6db: output does not fall {BACKOFF_DB:g} dB below its peak at "
+                                      f"{angles[top]:.6g} deg within the sweep")
+        else:
+            step = next(step for step, found in sides.items() if found == chosen)
+            pae = measure.side_crossing(angles, power, added, BACKOFF_DB, step, PERIOD_DEG)[1]
+            figures["de_6db"] = (chosen[0], chosen[1], pae)
     elif header.search == "gain":
         try:
             figures["gain_db"] = drive_gain(samples, peak, header)
@@ -284,7 +290,7 @@ def _case_note(case):
         return text + f", greatest {stress.pair} {stress.voltage:.4f} V on {stress.device} at {theta:.3f} deg"
     text += f", de_peak {case.de_peak_pct:.3f} %"
     if case.de_6db:
-        text += f", de_6db {case.de_6db[1]:.3f} % at {case.de_6db[0]:.3f} deg"
+        text += f", de_6db {case.de_6db[1]:.3f} % at {case.de_6db[0] % PERIOD_DEG:.3f} deg"
     if case.gain_db is not None:
         text += f", gain {case.gain_db:.3f} dB"
     return text
