@@ -31,15 +31,15 @@ set backoff_ratio = "$&backoff_ratio"
 alterparam f0 = $f0
 
 * SEARCH
-set coarse = ( 7.5 22.5 37.5 52.5 67.5 82.5 97.5 112.5 127.5 142.5 157.5 172.5 )
-set coarse_step = 15
+set coarse = ( 10 30 50 70 90 110 130 150 170 )
+set coarse_step = 20
 set peak_halvings = 2
 set stress_halvings = 3
 set headroom_db = 1
-set backoff_bisections = 3
+set backoff_bisections = 2
 set gain_step_db = 6
 set gain_brackets = 4
-set gain_bisections = 4
+set gain_bisections = 3
 
 set n = 0
 echo search $search available_dbm $available_dbm f0_hz $f0 load_ohm $load_ohm > points.txt

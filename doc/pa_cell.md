@@ -42,7 +42,7 @@ The Makefile netlists the same schematic into three decks, which differ only in 
 | `build/netlist/tb_gain.spice` | `gain` | theta_max, then the drive at which the output is Psat - 6 dB |
 | `build/netlist/tb_swing.spice` | `swing` | the stack's greatest terminal voltage over theta at 1 dB above the rated drive |
 
-Each run is 120 cycles of 10 GHz at a fixed 0.5 ps step with Gear integration, and the last 12 cycles are written out. At 1 ps the output read 0.13 to 0.22 dB low and the gain 0.08 dB high against finer steps, while 0.5, 0.25 and 0.125 ps agree within about 0.06 dB (review case O2). The sweep is coarse and then refined. Twelve angles from 7.5 to 172.5 deg in 15 deg steps come first. The greatest output is then refined twice by halving the step (7.5 and 3.75 deg) around it. The output repeats every 180 deg of theta, so the walk from the peak to the first coarse angle below Psat - 6 dB wraps around, and each side's bracket is bisected three times. The gain deck lowers the drive at theta_max in 6 dB steps until the output lies below Psat - 6 dB and bisects that bracket four times. The swing deck refines the angle of greatest stress three times, to 1.9 deg. A corner takes 44 runs of the outphase deck, 44 of the gain deck and 36 of the swing deck, about 1.9 s each.
+Each run is 120 cycles of 10 GHz at a fixed 0.5 ps step with Gear integration, and the last 12 cycles are written out. At 1 ps the output read 0.13 to 0.22 dB low and the gain 0.08 dB high against finer steps, while 0.5, 0.25 and 0.125 ps agree within about 0.06 dB (review case O2). The sweep is coarse and then refined. Nine angles from 10 to 170 deg in 20 deg steps come first. The greatest output is then refined twice by halving the step (10 and 5 deg) around it. The output repeats every 180 deg of theta, so the walk from the peak to the first coarse angle below Psat - 6 dB wraps around, and each side's bracket is bisected twice, to 5 deg, before the interpolation. The gain deck lowers the drive at theta_max in 6 dB steps until the output lies below Psat - 6 dB and bisects that bracket three times, to 0.75 dB. The swing deck refines the angle of greatest stress three times, to 2.5 deg. For each supply case a corner takes 17 runs of the outphase deck, 18 of the gain deck and 15 of the swing deck.
 
 `phoutphase outphase` is the post script of all three. It takes each run's output fundamental from an FFT over the last five cycles, the supply power from the mean of V I over the same cycles, and the power that the input ports take in the same way.
 
@@ -50,7 +50,7 @@ Each run is 120 cycles of 10 GHz at a fixed 0.5 ps step with Gear integration, a
 | --- | --- |
 | `psat_dbm` | the greatest output over the theta sweep at the rated drive; its angle is `theta_max_deg` |
 | `de_peak_pct` | the greatest drain efficiency over that sweep |
-| `de_6db_pct` | the efficiency at the first crossing of Psat - 6 dB from theta_max towards falling output, interpolated in dB between the two runs that bracket it; its angle is `theta_6db_deg`. Where the two crossings' distances from theta_max differ by no more than the sweep's last step (3.75 deg), the one of lower efficiency is taken |
+| `de_6db_pct` | the efficiency at the first crossing of Psat - 6 dB from theta_max towards falling output, interpolated in dB between the two runs that bracket it; its angle is `theta_6db_deg`. Where the two crossings' distances from theta_max differ by no more than the sweep's last step about the peak (5 deg), the one of lower efficiency is taken |
 | `branch_gain_db` | at theta_max, the output over the summed available input power where the output is Psat - 6 dB, the drive interpolated in dB between the two runs that bracket it |
 | `unsteady_pct` | the change of the output phasor between the last five cycles and the five before, over its last value, the greatest over every run |
 | `periodic_pct` | the greatest abs(v(t) - v(t - T)) of the output over the last ten cycles against the fundamental's amplitude, the greatest over every run; the last sample is left out, because ngspice reaches it with a shortened step |
@@ -59,13 +59,22 @@ Each run is 120 cycles of 10 GHz at a fixed 0.5 ps step with Gear integration, a
 
 An output that is not steady still gives every figure, and row steady fails. A crossing that the sweep does not find leaves `de_6db_pct` out with a line that names the supply case, so the row fails as unmeasured.
 
-Row steady compares groups of five cycles, so an oscillation whose period divides five drive cycles leaves it unmoved. The project's stretch row `periodic` prints `periodic_pct`, and a goal bounds it to 0.2 % through that row, because signoff's goals reach only the rows' figures. Rows `steady_gain` and `periodic_gain` do the same for the gain bench's runs, whose lowered drives feed row gain. The stack's terminal voltages are printed through the stretch row `swing` until row soa has its own bench. The swing bench refines only the angle of the greatest voltage, so the other devices' figures come from the 15 deg grid.
+Row steady compares groups of five cycles, so an oscillation whose period divides five drive cycles leaves it unmoved. The project's stretch row `periodic` prints `periodic_pct`, and a goal bounds it to 0.2 % through that row, because signoff's goals reach only the rows' figures. Rows `steady_gain` and `periodic_gain` do the same for the gain bench's runs, whose lowered drives feed row gain. The stack's terminal voltages are printed through the stretch row `swing` until row soa has its own bench. The swing bench refines only the angle of the greatest voltage, so the other devices' figures come from the 20 deg grid.
 
-The FFT power was held against ngspice's own `fourier` of the same waveform at theta 75 deg at tt (`test_fft_power_against_ngspice_fourier`): 11.902 mW against 11.899 mW, 0.02 % apart.
+The FFT power was held against ngspice's own `fourier` of the same waveform at theta 75 deg at tt with the 0.5 nH lead (`test_fft_power_against_ngspice_fourier`, which allows 1 %): 12.207 mW against 12.211 mW, 0.03 % apart. ngspice's `fourier` takes the last cycle only.
 
 ## Settling
 
-The lower gates' bias settles slowly. When the drive starts, the gate's mean voltage drops and `vbias` falls from 0.450 V to 0.420 V within ten cycles. It then returns with a time constant of about 4 ns at tt, and of 5.6 to 8.2 ns at the other corners (review case B2), through the generator's resistor and replica, which charge the bias capacitor, both trap capacitors and the gates hanging on them. At tt with theta 90 deg and no supply lead, the output amplitude changed by 0.32 % between groups of five cycles at 60 cycles and by 0.10 % at 100 cycles, and `vbias` reached 0.450 V again after about 200 cycles. A first bench of 60 cycles read 0.42 % for row steady at tt. The bench therefore runs 120 cycles, where the output is 0.02 dB below its value after 300 cycles. The worst row steady over every run at the six corners is then 0.157 %, and 0.179 % in the gain deck's runs at ss_hot. Review case B2 stands, since the bias network's time constant is still above the plan's 5 ns at five corners.
+The lower gates' bias settles slowly. When the drive starts, the gate's mean voltage drops and `vbias` falls by about 30 mV within ten cycles. It then returns with a time constant of about 4 ns at tt, and of 5.6 to 8.2 ns at the other corners (review case B2), through the generator's resistor and replica, which charge the bias capacitor, both trap capacitors and the gates hanging on them. The table below comes from one run a corner at theta 90 deg with the 0.5 nH supply lead, 30 ns long at the bench's 0.5 ps step. The runs took the circuit of `build/netlist/tb_outphase.spice` at commit 3621c98 with the corner's model lines, as `one_point` in `tests/test_outphase.py` does, from a scratch script outside the project that kept no files in it.
+
+| cycles | tt: change of the last five cycles | tt: output against 300 cycles | ss_hot_cap_low: change of the last five cycles | ss_hot_cap_low: output against 300 cycles |
+| --- | --- | --- | --- | --- |
+| 60 | 0.350 % | -0.119 dB | 0.411 % | -0.188 dB |
+| 100 | 0.091 % | -0.021 dB | 0.105 % | -0.075 dB |
+| 120 | 0.040 % | -0.014 dB | 0.094 % | -0.053 dB |
+| 200 | 0.008 % | -0.003 dB | 0.020 % | -0.015 dB |
+
+The bench therefore runs 120 cycles. Its figures lie up to about 0.05 dB below the settled output, on the safe side for psat. Review case B2 stands, since the bias network's time constant is still above the plan's 5 ns at five corners.
 
 ## Figures at every corner
 
