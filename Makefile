@@ -74,13 +74,17 @@ $(BENCHES:%=build/netlist/%.spice): xschem/tb_outphase.sch xschem/pa_cell.sym $(
 	! grep -Eq '=\?|tcleval|read_data' $@
 
 # SCHEMATIC PICTURES
-PICTURES := pa_cell pa_branch_lead pa_combiner pa_bias
+CELL_PICTURES := pa_cell pa_branch_lead pa_combiner pa_bias
+PICTURES := $(CELL_PICTURES) tb_outphase
 
 pictures: $(PICTURES:%=doc/pa_cell/%.svg)
 
+$(CELL_PICTURES:%=doc/pa_cell/%.svg): doc/pa_cell/%.svg: xschem/%.sym
+doc/pa_cell/tb_outphase.svg: xschem/pa_cell.sym
+
 # Layer 13 carries the kit's size texts. The pictures leave it out, because cap_cmim's
 # capacitance formula there can't read the SI suffixes of params.tcl.
-doc/pa_cell/%.svg: xschem/%.sch xschem/%.sym xschem/picture.tcl build/xschem/params.tcl
+doc/pa_cell/%.svg: xschem/%.sch xschem/picture.tcl build/xschem/params.tcl
 	mkdir -p $(HOME)/.xschem $(@D)
 	xschem -q -x --rcfile xschem/xschemrc \
 	  --tcl 'set undo_type memory; source $(CURDIR)/build/xschem/params.tcl; set dark_colorscheme 0; set enable_layer(13) 0' \

@@ -28,11 +28,13 @@ The two branch cells differ only in Ld (0.576 nH, two turns, in the leading bran
 
 ![pa_bias](pa_cell/pa_bias.svg)
 
-The pictures are made by `make pictures` with xschem's own SVG export. They leave out the kit's size texts, because the `cap_cmim` symbol's capacitance formula can't read the SI suffixes of the parameter file.
+The pictures, this one and the testbench's below, are made by `make pictures` with xschem's own SVG export. They leave out the kit's size texts, because the `cap_cmim` symbol's capacitance formula can't read the SI suffixes of the parameter file.
 
 ## Outphasing benches
 
 `xschem/tb_outphase.sch` is the testbench. Each branch is driven by a sine source with 50 ohm source resistance at the rated drive, the available power of `drive.rated_dbm` in the design file (4.24 dBm a branch), the same at every corner. The lagging source is at -theta and the leading one at +theta. The output drives a 50 ohm load. The supply reaches `vdd` through `Lsupply`, which is 0.5 nH (the greatest lead the ports allow) and then 0 nH. Every figure is taken for both and the worse one is printed. The bench reads ports only (`out`, the inputs and the supply), so a layout fault can't void its runs.
+
+![tb_outphase](pa_cell/tb_outphase.svg)
 
 The Makefile netlists the same schematic into three decks, which differ only in what the sweep searches (`benches/outphase/sweep.ctl`, inlined into the control block):
 
