@@ -139,7 +139,7 @@ Two simulations of the two-branch PA with ideal passives (Q 10) and the kit's tr
      - medium
      - The worst terminal voltage lies at theta of 10 to 30 deg, not at 90 deg, so a stress check at theta_max alone reads low.
      - The stress bench sweeps the whole theta range.
-     - The branch study sweeps theta over 0 to 180 deg and refines the stress peak (``test_refined_stress_beats_the_coarse_grid``, ``test_stress_peak_misranked_by_the_grid_is_found``); the worst terminal of the best known point lay at 167.4 deg at ff_cold. On the PA cell's schematic the swing bench sweeps 7.5 to 172.5 deg and refines the greatest stress three times; it lay at 20.6 deg at tt (``doc/pa_cell.md``). Not yet: signoff's stress bench (``pa_cell:spec:soa``).
+     - The branch study sweeps theta over 0 to 180 deg and refines the stress peak (``test_refined_stress_beats_the_coarse_grid``, ``test_stress_peak_misranked_by_the_grid_is_found``); the worst terminal of the best known point lay at 167.4 deg at ff_cold. On the PA cell's schematic the swing bench sweeps 7.5 to 172.5 deg and refines the greatest stress three times; it lay at 20 deg at tt (``doc/pa_cell.md``). Not yet: signoff's stress bench (``pa_cell:spec:soa``).
 
 Review of the change to the rated drive
 ---------------------------------------
@@ -262,7 +262,7 @@ The sizing added networks that the plan leaves open: the upper gates' bias from 
      - high
      - Row steady reads 0.25 to 0.75 % at every corner over 60 cycles (ss_cold, theta 60 deg, 0.5 nH: 0.754 %), against 0.2 %. When the drive starts, the upper gates' node falls 44 mV and recovers with 2.1 ns, and vbias falls 30 mV and recovers with 4.6 ns (ss_cold, theta 30 deg). With ideal bias sources the same deck reads 0.002 to 0.041 %.
      - The outphasing benches run 120 cycles. The generator is not scaled, which would cost 1.0 to 1.5 points of drain efficiency at theta = 90 deg.
-     - signoff's outphase and gain benches on the PA cell's schematic (run at commit e271625, ``doc/pa_cell.md``): row steady reads at most 0.157 % over the outphase runs and 0.179 % over the gain runs at the six corners. A first version at 60 cycles read 0.42 % at tt.
+     - signoff's outphase and gain benches on the PA cell's schematic (run at commit 177da91, ``doc/pa_cell.md``): row steady reads at most 0.182 % over the runs of both benches at the six corners. A run at commit 3621c98 on a 15 deg grid read 0.227 % at ss_cold at 146 deg, and a first version at 60 cycles read 0.42 % at tt. Not yet: the fix (``pa_cell:spec:steady``, ``release1:part:sizing``).
    * - B2
      - medium
      - vbias settles with 5.6 to 8.2 ns at five of six corners (ss_hot 7.9 to 8.2 ns), over the plan's 5 ns. The two lower gates hang on vbias with their Cu, Miller-multiplied, about 45 pF beyond bias.cap and both Ct. The generator's own bench leaves the gates out and reads 3.4 ns at ss_hot.

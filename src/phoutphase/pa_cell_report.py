@@ -27,11 +27,8 @@ ROWS = (
     ("outphase", "gain_6db_db", "gain at Psat - 6 dB under outphasing (dB)", 2),
     ("swing", "vmax_v", "greatest terminal voltage at rated + 1 dB (V)", 3),
     ("swing", "theta_vmax_deg", "its theta (deg)", 1),
-    ("swing", "lead_lower_gd_v", "lead lower gd (V)", 3),
-    ("swing", "lead_upper_ds_v", "lead upper ds (V)", 3),
-    ("swing", "lag_lower_gd_v", "lag lower gd (V)", 3),
-    ("swing", "lag_upper_ds_v", "lag upper ds (V)", 3),
-)
+) + tuple(("swing", f"{branch}_{device}_{pair}_v", f"{branch} {device} {pair} (V)", 3)
+          for branch in outphase.BRANCHES for device in ("lower", "upper") for pair in ("gs", "gd", "ds"))
 
 
 class ReportError(RuntimeError):

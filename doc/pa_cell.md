@@ -81,31 +81,39 @@ The bench therefore runs 120 cycles. Its figures lie up to about 0.05 dB below t
 ## Figures at every corner
 
 <!-- begin corners, made by `phoutphase pa-cell-report` -->
-Figures of `signoff run signoff/pa_cell.toml` on the schematic at commit e271625, the worse of the two supply cases at each corner.
+Figures of `signoff run signoff/pa_cell.toml` on the schematic at commit 177da91, the worse of the two supply cases at each corner.
 
 | figure | tt | ss_hot | ss_hot_cap_low | ss_cold | ff_cold | ff_hot |
 | --- | --- | --- | --- | --- | --- | --- |
-| psat (dBm) | 11.36 | 9.07 | 8.34 | 9.20 | 12.62 | 12.23 |
-| theta_max (deg) | 90.0 | 90.0 | 90.0 | 93.8 | 93.8 | 90.0 |
-| de_peak (%) | 23.76 | 18.74 | 16.88 | 19.93 | 26.11 | 23.20 |
-| de_6db (%) | 7.70 | 5.82 | 5.07 | 6.44 | 8.58 | 7.41 |
-| theta at Psat - 6 dB (deg) | 39.1 | 141.0 | 37.4 | 145.4 | 143.6 | 139.7 |
-| gain (dB) | 6.09 | 2.97 | 2.55 | 4.91 | 7.91 | 6.37 |
-| steady (%) | 0.134 | 0.157 | 0.121 | 0.130 | 0.080 | 0.153 |
-| periodic (%) | 0.103 | 0.105 | 0.075 | 0.098 | 0.136 | 0.089 |
-| steady, gain runs (%) | 0.134 | 0.179 | 0.130 | 0.130 | 0.080 | 0.153 |
-| PAE at Psat (%) | 15.66 | 7.14 | 4.61 | 8.98 | 20.13 | 16.65 |
-| PAE at Psat - 6 dB (%) | -2.70 | -8.49 | -9.56 | -7.61 | 0.85 | -0.89 |
-| gain at Psat - 6 dB under outphasing (dB) | -1.89 | -4.18 | -4.91 | -4.05 | -0.63 | -1.02 |
-| greatest terminal voltage at rated + 1 dB (V) | 1.378 | 1.183 | 1.145 | 1.240 | 1.571 | 1.562 |
-| its theta (deg) | 20.6 | 170.6 | 11.2 | 11.2 | 20.6 | 159.4 |
-| lead lower gd (V) | 1.299 | 1.118 | 1.104 | 1.000 | 1.461 | 1.562 |
-| lead upper ds (V) | 1.354 | 1.183 | 1.094 | 1.191 | 1.509 | 1.494 |
-| lag lower gd (V) | 1.308 | 1.113 | 1.129 | 1.031 | 1.494 | 1.538 |
-| lag upper ds (V) | 1.378 | 1.175 | 1.145 | 1.240 | 1.571 | 1.479 |
+| psat (dBm) | 11.46 | 9.39 | 8.53 | 9.42 | 12.65 | 12.32 |
+| theta_max (deg) | 90.0 | 90.0 | 90.0 | 90.0 | 95.0 | 90.0 |
+| de_peak (%) | 24.04 | 19.45 | 17.26 | 20.38 | 26.20 | 23.38 |
+| de_6db (%) | 7.83 | 6.12 | 5.28 | 6.46 | 8.31 | 7.44 |
+| theta at Psat - 6 dB (deg) | 39.3 | 140.7 | 38.0 | 39.0 | 41.2 | 140.1 |
+| gain (dB) | 6.06 | 2.93 | 2.48 | 4.90 | 7.91 | 6.38 |
+| steady (%) | 0.118 | 0.182 | 0.131 | 0.109 | 0.073 | 0.091 |
+| periodic (%) | 0.056 | 0.085 | 0.081 | 0.068 | 0.112 | 0.048 |
+| steady, gain runs (%) | 0.118 | 0.182 | 0.136 | 0.133 | 0.073 | 0.091 |
+| PAE at Psat (%) | 16.01 | 8.26 | 5.24 | 9.74 | 20.23 | 16.90 |
+| PAE at Psat - 6 dB (%) | -2.50 | -7.85 | -9.22 | -6.89 | 0.91 | -0.74 |
+| gain at Psat - 6 dB under outphasing (dB) | -1.79 | -3.86 | -4.72 | -3.83 | -0.59 | -0.93 |
+| greatest terminal voltage at rated + 1 dB (V) | 1.380 | 1.182 | 1.146 | 1.243 | 1.572 | 1.577 |
+| its theta (deg) | 20.0 | 165.0 | 12.5 | 10.0 | 22.5 | 162.5 |
+| lead lower gs (V) | 0.920 | 0.897 | 0.891 | 1.011 | 0.906 | 0.802 |
+| lead lower gd (V) | 1.318 | 1.128 | 1.105 | 1.010 | 1.507 | 1.577 |
+| lead lower ds (V) | 1.200 | 0.992 | 0.966 | 0.950 | 1.397 | 1.380 |
+| lead upper gs (V) | 0.691 | 0.677 | 0.666 | 0.736 | 0.681 | 0.618 |
+| lead upper gd (V) | 0.791 | 0.631 | 0.540 | 0.543 | 0.945 | 1.044 |
+| lead upper ds (V) | 1.356 | 1.182 | 1.094 | 1.193 | 1.513 | 1.495 |
+| lag lower gs (V) | 0.919 | 0.898 | 0.891 | 1.012 | 0.906 | 0.802 |
+| lag lower gd (V) | 1.329 | 1.125 | 1.130 | 1.040 | 1.535 | 1.562 |
+| lag lower ds (V) | 1.189 | 0.969 | 0.980 | 0.964 | 1.414 | 1.358 |
+| lag upper gs (V) | 0.698 | 0.682 | 0.673 | 0.743 | 0.691 | 0.624 |
+| lag upper gd (V) | 0.813 | 0.627 | 0.588 | 0.590 | 0.999 | 1.025 |
+| lag upper ds (V) | 1.380 | 1.176 | 1.146 | 1.243 | 1.572 | 1.476 |
 <!-- end corners -->
 
-At every corner the drain efficiency at back-off is far below 18 %, as the branch study's analysis predicts for a class-B stack held within 1.6 V. Peak efficiency is met only at ff_cold, and the gain misses at the three slow corners. Psat is met at every corner, with 0.34 dB to spare at ss_hot_cap_low.
+At every corner the drain efficiency at back-off is far below 18 %, as the branch study's analysis predicts for a class-B stack held within 1.6 V. Peak efficiency is met only at ff_cold, and the gain misses at the three slow corners. Psat is met at every corner, with 0.53 dB to spare at ss_hot_cap_low. Row steady is met with little margin (0.182 % at ss_hot); a run at commit 3621c98, whose 15 deg grid sampled theta 146 deg at ss_cold, read 0.227 % there.
 
 ![Output power and drain efficiency against theta at tt](pa_cell/theta_tt.svg)
 
@@ -113,4 +121,4 @@ At every corner the drain efficiency at back-off is far below 18 %, as the branc
 
 ## Sizing against simulation
 
-The sizing predicts Psat 13.72 dBm at tt from the voltage-source equations. The PA cell's schematic gives 11.36 dBm, 2.36 dB lower, so `release1:proof:sizing_psat` stays open. The branch bench of the sizing gave 11.39 dBm for the same path with ideal gate biases, so the difference lies in the equations, which treat each branch as a voltage source (`doc/branch_study.md`), and not in the cell.
+The sizing predicts Psat 13.72 dBm at tt from the voltage-source equations. The PA cell's schematic gives 11.46 dBm, 2.26 dB lower, so `release1:proof:sizing_psat` stays open. The branch bench of the sizing gave 11.39 dBm for the same path with ideal gate biases, so the difference lies in the equations, which treat each branch as a voltage source (`doc/branch_study.md`), and not in the cell.
