@@ -5,8 +5,8 @@
 * Every run writes its last cycles to point_N.txt and a line to points.txt. The figures come
 * from the post script; what is reckoned here only chooses the next point.
 *
-* ngspice 45 takes 'continue' and 'break' inside an if as leaving the outer foreach, so the
-* loop below uses neither: each pass either runs the head of the queue or takes one decision.
+* ngspice 45 takes a 'continue' inside an if as leaving the outer foreach, so the loop below has
+* none: each pass either runs the head of the queue or takes one decision.
 * The decisions' vectors live in the last run's plot, so a plot is destroyed only before a run.
 * Inside brackets a variable's name ends at an underscore, so the indices are single words.
 
