@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The findings below come from two readings of the plan made before any circuit was simulated, from the feasibility simulations of the branch, from the review of the change to the rated drive, and from the review of the first cells and the combiner maths. Each finding is kept here as a row with its failing case, its severity, the fix taken into the design, and the test or run that covers it. Where that test or run does not exist yet, the row says so and the item stays on ``signoff/pending``.
+The findings below come from two readings of the plan made before any circuit was simulated, from the feasibility simulations of the branch, from the review of the change to the rated drive, from the review of the first cells and the combiner maths, from the review of the input and bias networks, and from a reading of the outphasing benches. Each finding is kept here as a row with its failing case, its severity, the fix taken into the design, and the test or run that covers it. Where that test or run does not exist yet, the row says so and the item stays on ``signoff/pending``.
 
 First review
 ------------
