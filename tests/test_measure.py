@@ -533,3 +533,21 @@ def test_crossing_just_past_the_tie_is_the_nearer(order):
 def test_first_crossing_of_none_is_none():
     assert measure.first_crossing(20.0, [None, None]) is None
     assert measure.first_crossing(20.0, [None, (35.0, 0.1)]) == (35.0, 0.1)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_greatest_of_each_pair_in_both_orders(order):
+    small = measure.Stress("lead upper", "gd", 1.2, 0.0)
+    large = measure.Stress("lead upper", "gd", -1.5, 0.0)
+    other = measure.Stress("lag lower", "ds", 1.3, 0.0)
+    tagged = [(20.0, (small, other)), (100.0, (large,))][::order]
+    found = measure.greatest_by_pair(tagged)
+    assert found[("lead upper", "gd")] == (100.0, large)
+    assert found[("lag lower", "ds")] == (20.0, other)
+
+
+def test_greatest_of_equal_pairs_is_the_first():
+    first = measure.Stress("lead upper", "gd", 1.5, 0.0)
+    second = measure.Stress("lead upper", "gd", -1.5, 1.0)
+    assert measure.greatest_by_pair([(20.0, (first,)), (30.0, (second,))])[("lead upper", "gd")] == (20.0, first)
+    assert measure.greatest_by_pair([]) == {}

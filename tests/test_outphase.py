@@ -147,6 +147,20 @@ def test_ripple_of_five_cycles_leaves_steady_and_fails_periodic():
     assert outphase.aperiodic(time, out, F0) == pytest.approx(100 * 2 * 0.005 * math.sin(math.pi / 5), rel=2e-3)
 
 
+@pytest.mark.parametrize("periodic", [0.21, 0.19])
+def test_periodic_either_side_of_its_bound_by_hand(periodic):
+    # a 2 GHz ripple of amplitude a reads 2 a sin(pi / 5) against the 1 V fundamental
+    time = grid()
+    ripple = periodic / 100 / (2 * math.sin(math.pi / 5))
+    out = sine(1.0)(time) + ripple * np.sin(2 * math.pi * F0 / 5 * time)
+    assert outphase.aperiodic(time, out, F0) == pytest.approx(periodic, rel=2e-3)
+
+
+def test_sweep_of_one_angle_fails():
+    with pytest.raises(OutphaseError, match="fewer than two angles"):
+        outphase.case_figures([sample(90.0, 0.01), sample(90.0, 0.005, offset=-6.0)], BACKOFF)
+
+
 def test_last_sample_is_left_out_of_periodic():
     # ngspice reaches the end of the record with a shortened step and writes a wrong value there.
     time = grid()

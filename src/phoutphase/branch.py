@@ -802,13 +802,8 @@ class Figures:
 
     def device_stress(self):
         """Worst of each device and pair over the stress sweep, with its angle."""
-        worst = {}
-        for sample in self.stress_sweep.ordered():
-            for stress in sample.stresses:
-                key = (stress.device, stress.pair)
-                if key not in worst or abs(stress.voltage) > abs(worst[key][0].voltage):
-                    worst[key] = (stress, sample.theta_deg)
-        return worst
+        worst = measure.greatest_by_pair((sample.theta_deg, sample.stresses) for sample in self.stress_sweep.ordered())
+        return {key: (stress, theta) for key, (theta, stress) in worst.items()}
 
 
 def gain_at(runner, corner, theta_deg, offset_db, psat_dbm):

@@ -346,6 +346,18 @@ def terminal_stress(time, devices, f0, cycles, settle=0.0):
     return tuple(stresses)
 
 
+def greatest_by_pair(tagged):
+    """For each (device, pair), the stress greatest in size over (tag, stresses) items, as (tag, stress);
+    the first one where two are equal."""
+    found = {}
+    for tag, stresses in tagged:
+        for stress in stresses:
+            key = (stress.device, stress.pair)
+            if key not in found or abs(stress.voltage) > abs(found[key][1].voltage):
+                found[key] = (tag, stress)
+    return found
+
+
 def worst_stress(stresses):
     """The stress greatest in size, the first one where two are equal."""
     stresses = list(stresses)

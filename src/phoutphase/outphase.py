@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from . import measure
+from .branch import BACKOFF_DB, BRANCHES, HEADROOM_DB, PERIOD_DEG, STRESS_CYCLES
 
 POINTS = "points.txt"
 POINT_FILE = "point_{}.txt"
@@ -17,13 +18,8 @@ COLUMNS = ("point", "supply_h", "theta_deg", "offset_db")
 
 WINDOW_CYCLES = 5             # the FFT window, and each of the two groups of row steady
 PERIODIC_CYCLES = 10          # the goal on v(t) - v(t - T)
-STRESS_CYCLES = 10
-PERIOD_DEG = 180.0            # the output repeats as theta grows by 180 deg
-BACKOFF_DB = 6.0
 CROSSING_TIE_DEG = 5.0        # the sweep's last step about theta_max, within which neither crossing is nearer
-BRANCHES = ("lead", "lag")
 SEARCHES = {0: "backoff", 1: "gain", 2: "swing"}
-HEADROOM_DB = 1.0             # the swing bench's drive over the rated one
 
 # (drain, gate, source) of each stack device, as the swing bench writes them
 DEVICES = {f"{branch}_{device}": terminals for branch in BRANCHES for device, terminals in (
@@ -218,12 +214,7 @@ def drive_gain(samples, peak, header):
 
 def greatest_stress(samples):
     """For each device and pair, the greatest voltage in size over the samples, with the angle where it lies."""
-    found = {}
-    for sample in samples:
-        for stress in sample.stress:
-            key = (stress.device, stress.pair)
-            if key not in found or abs(stress.voltage) > abs(found[key][1].voltage):
-                found[key] = (sample.run.theta_deg % PERIOD_DEG, stress)
+    found = measure.greatest_by_pair((sample.run.theta_deg % PERIOD_DEG, sample.stress) for sample in samples)
     if not found:
         raise OutphaseError("no terminal voltages in the runs")
     return tuple(found[key] for key in sorted(found))
@@ -306,16 +297,11 @@ def figures(all_cases, header):
         notes += [f"supply lead {case.supply_h * 1e9:g} nH: no {reason}" for reason in case.missing]
 
     if header.search == "swing":
-        pairs = {}
-        for case in all_cases:
-            for theta, stress in case.stress:
-                key = f"{stress.device}_{stress.pair}_v"
-                if key not in pairs or abs(stress.voltage) > pairs[key][0]:
-                    pairs[key] = (abs(stress.voltage), theta)
-        theta, voltage = max(((theta, value) for value, theta in pairs.values()), key=lambda item: item[1])
-        lines.append(("vmax_v", voltage))
+        found = measure.greatest_by_pair((theta, (stress,)) for case in all_cases for theta, stress in case.stress)
+        theta, worst = max(found.values(), key=lambda item: abs(item[1].voltage))
+        lines.append(("vmax_v", abs(worst.voltage)))
         lines.append(("theta_vmax_deg", theta))
-        lines += [(key, pairs[key][0]) for key in sorted(pairs)]
+        lines += sorted((f"{stress.device}_{stress.pair}_v", abs(stress.voltage)) for _, stress in found.values())
     else:
         psat = worse([(case.psat_dbm, case) for case in all_cases], min)
         lines.append(("psat_dbm", psat[0]))
