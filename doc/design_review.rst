@@ -109,7 +109,7 @@ These cases were found by reading the plan and the specification. Each held for 
      - medium
      - No bench gives ``vdd`` a source impedance, so the supply bypass can be removed without any row failing. A 0.5 nH lead with 10 pF of bypass resonates at 2.25 GHz, close to the Lu-Cu resonance.
      - The ports table states the greatest supply inductance allowed. The S-parameter, outphase and stress benches run with it in series with ``vdd`` and without it, and report the worse figure.
-     - The sizing sizes a damped VDD decap that puts 0.5 nH in resonance with all the supply capacitance at half the Lu-Cu resonance or lower (``test_supply_decoupling_by_hand``). ``phoutphase stability`` runs with and without 0.5 nH in series with ``vdd`` and keeps the worse mu. The outphase, gain and swing benches run with 0.5 nH and with none and print the worse figure (``test_worse_case_in_both_orders`` in ``tests/test_outphase.py``); the lead cost at most 0.03 dB of Psat and 0.3 points of de_6db on the schematic. Not yet: signoff's S-parameter and stress benches with it (``release1:part:benches``).
+     - The sizing sizes a damped VDD decap that puts 0.5 nH in resonance with all the supply capacitance at half the Lu-Cu resonance or lower (``test_supply_decoupling_by_hand``). ``phoutphase stability`` runs with and without 0.5 nH in series with ``vdd`` and keeps the worse mu. The outphase, gain and swing benches run with 0.5 nH and with none and print the worse figure (``test_worse_case_in_both_orders`` in ``tests/test_outphase.py``); in the signoff run at commit 177da91 the lead cost at most 0.04 dB of Psat (ss_hot_cap_low) and 0.54 points of de_6db (ff_cold, where the two cases' crossings lie on opposite sides of theta_max) on the schematic. Not yet: signoff's S-parameter and stress benches with it (``release1:part:benches``).
 
 Feasibility simulations of the branch
 -------------------------------------
