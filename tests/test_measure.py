@@ -206,9 +206,10 @@ def test_power_limit_tenth_of_a_db(difference_db, passes):
     assert measure.within(measure.db_difference(measured, 0.02), 0.1) is passes
 
 
-def test_power_difference_needs_positive_powers():
-    with pytest.raises(MeasureError, match="positive"):
-        measure.db_difference(0.0, 0.02)
+@pytest.mark.parametrize("measured, expected", [(0.0, 0.02), (0.02, 0.0), (-0.02, 0.02), (0.02, -0.02)])
+def test_power_difference_needs_positive_powers(measured, expected):
+    with pytest.raises(MeasureError, match="must both be positive"):
+        measure.db_difference(measured, expected)
 
 
 # PEAK AND BACK-OFF
@@ -488,6 +489,25 @@ def test_equally_near_crossings_give_the_lower_efficiency(low_eta, high_eta, exp
     angle, eta = measure.backoff_point(theta, watts([-6, -3, 0, -3, -6]), [low_eta, 0.2, 0.3, 0.2, high_eta])
     assert eta == pytest.approx(expected)
     assert angle in (pytest.approx(0.0), pytest.approx(40.0))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_distances_a_few_ulps_apart_are_a_tie(order):
+    # 20 + 3.6e-15 deg against 20 deg from the peak, as one host computed the case above
+    crossings = [(-3.6e-15, 0.3), (40.0, 0.1)][::order]
+    assert measure.first_crossing(20.0, crossings) == (40.0, 0.1)
+    crossings = [(-3.6e-15, 0.1), (40.0, 0.3)][::order]
+    assert measure.first_crossing(20.0, crossings) == (-3.6e-15, 0.1)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("tie_deg", [0.0, 5.0])
+def test_distances_just_past_the_same_angle_tolerance_are_not_a_tie(order, tie_deg):
+    past = measure.SAME_ANGLE_DEG * 1.5
+    crossings = [(0.0, 0.3), (40.0 + tie_deg + past, 0.1)][::order]
+    assert measure.first_crossing(20.0, crossings, tie_deg) == (0.0, 0.3)
+    crossings = [(0.0 - tie_deg - past, 0.1), (40.0, 0.3)][::order]
+    assert measure.first_crossing(20.0, crossings, tie_deg) == (40.0, 0.3)
 
 
 def test_wrapped_crossing_is_unwrapped():

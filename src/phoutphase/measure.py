@@ -180,6 +180,11 @@ def within(difference, limit):
 
 
 # BACK-OFF
+# Two crossings mirrored about the peak can come out a few ulps apart in distance, and which one is nearer then
+# depends on the host's arithmetic. Distances within this many degrees are always a tie.
+SAME_ANGLE_DEG = 1e-6
+
+
 def _sweep(theta, power):
     theta = np.asarray(theta, dtype=float)
     power = np.asarray(power, dtype=float)
@@ -246,13 +251,15 @@ def side_crossing(theta, power, eta, backoff_db=6.0, step=-1, period=None):
 
 
 def first_crossing(peak_theta, crossings, tie_deg=0.0):
-    """The crossing nearer the peak in angle. Crossings whose distances from the peak differ by tie_deg or less
-    count as equally near, and of those the one of lower efficiency is taken. None if there is none."""
+    """The crossing nearer the peak in angle. Crossings whose distances from the peak differ by tie_deg plus
+    SAME_ANGLE_DEG or less count as equally near, and of those the one of lower efficiency is taken. None if there
+    is none."""
     found = [crossing for crossing in crossings if crossing is not None]
     if not found:
         return None
     nearest = min(abs(crossing[0] - peak_theta) for crossing in found)
-    near = [crossing for crossing in found if abs(crossing[0] - peak_theta) <= nearest + tie_deg]
+    reach = nearest + tie_deg + SAME_ANGLE_DEG
+    near = [crossing for crossing in found if abs(crossing[0] - peak_theta) <= reach]
     return min(near, key=lambda crossing: (crossing[1], abs(crossing[0] - peak_theta)))
 
 

@@ -18,7 +18,7 @@ COLUMNS = ("point", "supply_h", "theta_deg", "offset_db")
 
 WINDOW_CYCLES = 5             # the FFT window, and each of the two groups of row steady
 PERIODIC_CYCLES = 10          # the goal on v(t) - v(t - T)
-CROSSING_TIE_DEG = 5.0        # the sweep's last step about theta_max, within which neither crossing is nearer
+CROSSING_TIE_DEG = 5.0        # the sweep's last step about theta_max, plus measure.SAME_ANGLE_DEG (1e-6 deg)
 SEARCHES = {0: "backoff", 1: "gain", 2: "swing"}
 
 # (drain, gate, source) of each stack device, as the swing bench writes them

@@ -52,7 +52,7 @@ Each run is 120 cycles of 10 GHz at a fixed 0.5 ps step with Gear integration, a
 | --- | --- |
 | `psat_dbm` | the greatest output over the theta sweep at the rated drive; its angle is `theta_max_deg` |
 | `de_peak_pct` | the greatest drain efficiency over that sweep |
-| `de_6db_pct` | the efficiency at the first crossing of Psat - 6 dB from theta_max towards falling output, interpolated in dB between the two runs that bracket it; its angle is `theta_6db_deg`. Where the two crossings' distances from theta_max differ by no more than the sweep's last step about the peak (5 deg), the one of lower efficiency is taken |
+| `de_6db_pct` | the efficiency at the first crossing of Psat - 6 dB from theta_max towards falling output, interpolated in dB between the two runs that bracket it; its angle is `theta_6db_deg`. Where the two crossings' distances from theta_max differ by no more than the sweep's last step about the peak (5 deg) plus 1e-6 deg, the one of lower efficiency is taken. The 1e-6 deg (`measure.SAME_ANGLE_DEG`) keeps crossings mirrored about the peak a tie when rounding puts them a few ulps apart |
 | `branch_gain_db` | at theta_max, the output over the summed available input power where the output is Psat - 6 dB, the drive interpolated in dB between the two runs that bracket it |
 | `unsteady_pct` | the change of the output phasor between the last five cycles and the five before, over its last value, the greatest over every run |
 | `periodic_pct` | the greatest abs(v(t) - v(t - T)) of the output over the last ten cycles against the fundamental's amplitude, the greatest over every run; the last sample is left out, because ngspice reaches it with a shortened step |
