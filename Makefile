@@ -20,9 +20,12 @@ NETLIST_SOURCES := src/phoutphase/params.py src/phoutphase/design.py xschem/xsch
 design: signoff
 
 # PYTHON ENVIRONMENT
-$(VENV)/.installed: pyproject.toml
+# Every distribution comes at its version in constraints.txt, the build tools too, so the editable
+# install builds without isolation instead of fetching the newest setuptools.
+$(VENV)/.installed: pyproject.toml constraints.txt
 	test -x $(VENV)/bin/python || $(PYTHON_BASE) -m venv $(VENV)
-	$(VENV)/bin/pip install -q -e ".[test]"
+	$(VENV)/bin/pip install -q -c constraints.txt pip setuptools wheel
+	$(VENV)/bin/pip install -q -c constraints.txt --no-build-isolation -e ".[test]"
 	touch $@
 
 venv: $(VENV)/.installed

@@ -20,6 +20,8 @@ All sizes live in `design/pa_cell.toml`, which `phoutphase size` writes from the
 
 Both `make design` and `make test` create `.venv` (Python 3.11) from `pyproject.toml` when it is missing and put it first on PATH. `.ci/run` installs what it needs and runs both, then prints `signoff/pending`.
 
+Every Python distribution in `.venv` is installed at the exact version that `constraints.txt` gives, pip, setuptools and wheel included, and `tests/test_constraints.py` fails when an installed version differs from its pin or a distribution has none. To change a version, edit its line in `constraints.txt` (and add the lines of any new dependency), rebuild `.venv` with `rm -rf .venv && make venv`, run the full `make test` and `make design`, and commit the change on its own with the test run's outcome in the message.
+
 The Makefile calls the package's command line, `phoutphase`, which `.venv` installs. `phoutphase COMMAND --help` describes each command.
 
 | subcommand | what it does |
