@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from phoutphase import bias, cli, corners, sizing
+from phoutphase import bias, cli, corners, inputs
 from phoutphase.bias import BiasError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -26,7 +26,7 @@ def at_root(monkeypatch):
 
 @pytest.fixture(scope="module")
 def kit():
-    return sizing.kit_passives()
+    return inputs.kit_passives()
 
 
 @pytest.fixture(scope="module")

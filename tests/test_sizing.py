@@ -6,8 +6,8 @@ from pathlib import Path
 
 import pytest
 
-from phoutphase import branch, cli, corners, design, simulate, sizing
-from phoutphase.sizing import SizingError
+from phoutphase import branch, cli, corners, design, inputs, simulate, sizing
+from phoutphase.inputs import SizingError
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
@@ -23,7 +23,7 @@ def at_root(monkeypatch):
 
 @pytest.fixture(scope="module")
 def kit():
-    return sizing.kit_passives()
+    return inputs.kit_passives()
 
 
 def sized(spec_path=SPEC, devices_path=DEVICES):
@@ -226,11 +226,11 @@ def test_kit_values(kit):
 def test_kit_without_root_fails(monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(corners.CornerError, match="PDK_ROOT is not set"):
-        sizing.kit_passives()
+        inputs.kit_passives()
 
 
 def fake_kit(tmp_path, cap_text):
-    models = tmp_path / "ihp-sg13g2" / sizing.MODELS
+    models = tmp_path / "ihp-sg13g2" / inputs.MODELS
     models.mkdir(parents=True)
     (models / "cornerCAP.lib").write_text(cap_text)
     return tmp_path
@@ -241,7 +241,7 @@ def test_kit_without_models_fails(tmp_path, monkeypatch):
     root.mkdir()
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(SizingError, match=r"can't read .*cornerCAP\.lib"):
-        sizing.kit_passives()
+        inputs.kit_passives()
 
 
 @pytest.mark.parametrize("text, message", [
@@ -251,42 +251,42 @@ def test_kit_without_models_fails(tmp_path, monkeypatch):
 def test_garbled_kit_model_fails(tmp_path, monkeypatch, text, message):
     monkeypatch.setenv("PDK_ROOT", str(fake_kit(tmp_path, text)))
     with pytest.raises(SizingError, match=message):
-        sizing.kit_passives()
+        inputs.kit_passives()
 
 
 def test_cmim_by_hand(kit):
     # 20 um square: 1.5 fF/um2 x 400 um2 + 0.04 fF/um x 80 um
-    assert sizing.cmim_capacitance_f(20.0, 20.0, kit) * 1e15 == pytest.approx(603.2, rel=1e-9)
-    side, count, drawn = sizing.cmim_size(603.2e-15, kit)
+    assert inputs.cmim_capacitance_f(20.0, 20.0, kit) * 1e15 == pytest.approx(603.2, rel=1e-9)
+    side, count, drawn = inputs.cmim_size(603.2e-15, kit)
     assert (side, count) == (20.0, 1)
     assert drawn * 1e15 == pytest.approx(603.2, rel=1e-9)
 
 
 @pytest.mark.parametrize("capacitance, count", [(7.99e-12, 1), (8.0e-12, 1), (8.01e-12, 2), (16.01e-12, 3)])
 def test_cmim_splits_above_the_pcell_limit(kit, capacitance, count):
-    side, found, drawn = sizing.cmim_size(capacitance, kit)
+    side, found, drawn = inputs.cmim_size(capacitance, kit)
     assert found == count
     assert drawn == pytest.approx(capacitance, rel=2e-4, abs=0)
 
 
 def test_cmim_below_the_least_side_stops(kit):
     with pytest.raises(SizingError, match="below the kit's 1.14 um"):
-        sizing.cmim_size(1e-15, kit)
+        inputs.cmim_size(1e-15, kit)
 
 
 def test_rppd_by_hand(kit):
     # 260 x 2.5 / (1 + 0.012) + 2 x 35 / 1
-    assert sizing.rppd_resistance_ohm(1.0, 2.5, kit) == pytest.approx(712.292, rel=1e-5, abs=0)
-    length, drawn = sizing.rppd_size(712.292, 1.0, kit)
+    assert inputs.rppd_resistance_ohm(1.0, 2.5, kit) == pytest.approx(712.292, rel=1e-5, abs=0)
+    length, drawn = inputs.rppd_size(712.292, 1.0, kit)
     assert length == 2.5
     assert drawn == pytest.approx(712.292, rel=1e-5, abs=0)
 
 
 def test_rppd_shorter_than_the_kit_allows_stops(kit):
     # 0.5 um long is about 198 ohm at 1 um wide
-    assert sizing.rppd_size(200.0, 1.0, kit)[0] >= 0.5
+    assert inputs.rppd_size(200.0, 1.0, kit)[0] >= 0.5
     with pytest.raises(SizingError, match="below the kit's 0.5 um"):
-        sizing.rppd_size(190.0, 1.0, kit)
+        inputs.rppd_size(190.0, 1.0, kit)
 
 
 def test_passives_against_ngspice(tmp_path, kit):
@@ -423,7 +423,7 @@ def test_upper_bias_follows_the_threshold():
 
 
 def test_low_resistance_width():
-    kit = sizing.kit_passives()
+    kit = inputs.kit_passives()
     # two 35 ohm um ends take a third of 4.3 ohm at 210 / 4.3 = 48.837 um, on the 5 nm grid
     assert sizing.low_resistance_width_um(4.3, kit, 1.0) == pytest.approx(48.835, abs=1e-9)
     assert sizing.low_resistance_width_um(3000.0, kit, 1.0) == 1.0
@@ -723,7 +723,7 @@ def test_worst_of_corners(values, pick, expected):
 ])
 def test_bad_spec_is_named(tmp_path, old, new, message):
     with pytest.raises(SizingError, match=message):
-        sizing.load_spec(edited_spec(tmp_path, old, new))
+        inputs.load_spec(edited_spec(tmp_path, old, new))
 
 
 def test_unknown_nominal_corner_stops(tmp_path):
@@ -733,7 +733,7 @@ def test_unknown_nominal_corner_stops(tmp_path):
 
 def test_missing_spec_fails(tmp_path):
     with pytest.raises(SizingError, match="can't read"):
-        sizing.load_spec(tmp_path / "none.toml")
+        inputs.load_spec(tmp_path / "none.toml")
 
 
 def test_limits_without_a_row_fail(tmp_path):
@@ -741,7 +741,7 @@ def test_limits_without_a_row_fail(tmp_path):
     limits = tmp_path / "limits.toml"
     limits.write_text(text)
     with pytest.raises(SizingError, match="has no row soa with a numeric max"):
-        sizing.targets(limits)
+        inputs.targets(limits)
 
 
 # DEVICE DATA ERRORS

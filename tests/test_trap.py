@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from cases import raw
-from phoutphase import cli, corners, design, sizing, trap
+from phoutphase import cli, corners, design, inputs, trap
 from phoutphase.trap import TrapError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -101,6 +101,13 @@ def test_two_rising_crossings_are_undecided():
 
 def test_crossing_on_a_sample_is_that_sample():
     assert trap.series_resonance(GRID, GRID - 4e9) == 4e9
+
+
+def test_shortest_sweep_is_two_frequencies():
+    # two samples bracketing the rise: the spline is the straight line through them
+    assert trap.series_resonance([4e9, 5e9], [-1.0, 3.0]) == pytest.approx(4.25e9, rel=1e-9)
+    with pytest.raises(TrapError, match="two curves of equal length"):
+        trap.series_resonance([4e9], [-1.0])
 
 
 def test_series_resonance_on_the_bench_grid():
@@ -208,7 +215,7 @@ def test_doubled_trap_capacitance_fails_naming_it(tmp_path):
 
 def test_garbled_spec_resonance_fails_naming_it(tmp_path):
     spec = with_value(tmp_path, "point", "unilateral_resonance_hz", '"2.5 GHz"', source=SPEC)
-    with pytest.raises(sizing.SizingError, match="point.unilateral_resonance_hz must be a finite number"):
+    with pytest.raises(inputs.SizingError, match="point.unilateral_resonance_hz must be a finite number"):
         trap.load(DESIGN, spec)
 
 

@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 from scipy import optimize
 
-from . import arguments, corners, devices, simulate, sizing
+from . import arguments, corners, devices, inputs, simulate
 
 ROOT = Path(__file__).resolve().parents[2]
 BENCHES = ROOT / "benches" / "bias"
@@ -312,7 +312,7 @@ def trap_capacitor(design_trap, trap_pf, kit):
         return square_capacitor(trap_pf * 1e-12, kit)
     if design_trap is None:
         raise BiasError("no trap capacitor: the design file has none and --trap-pf was not given")
-    drawn = sizing.cmim_capacitance_f(design_trap.w_um, design_trap.l_um, kit) * design_trap.count
+    drawn = inputs.cmim_capacitance_f(design_trap.w_um, design_trap.l_um, kit) * design_trap.count
     if not math.isclose(drawn, design_trap.drawn_f, rel_tol=1e-3):
         raise BiasError(f"the design file's trap.cap gives c_pf = {design_trap.drawn_f * 1e12:g}, "
                         f"its plates make {drawn * 1e12:.4g} pF")
@@ -396,8 +396,8 @@ def narrowest_rppd(target_ohm, width_um, kit):
     """The narrowest rppd, in whole multiples of width_um, that the kit can draw at target_ohm."""
     for step in range(1, WIDTH_STEPS + 1):
         try:
-            length, drawn = sizing.rppd_size(target_ohm, width_um * step, kit)
-        except sizing.SizingError:
+            length, drawn = inputs.rppd_size(target_ohm, width_um * step, kit)
+        except inputs.SizingError:
             continue
         return Resistor(width_um * step, length, drawn)
     raise BiasError(f"no rppd up to {width_um * WIDTH_STEPS:g} um wide draws {target_ohm:.4g} ohm")
@@ -405,8 +405,8 @@ def narrowest_rppd(target_ohm, width_um, kit):
 
 def square_capacitor(capacitance_f, kit):
     try:
-        side, count, drawn = sizing.cmim_size(capacitance_f, kit)
-    except sizing.SizingError as error:
+        side, count, drawn = inputs.cmim_size(capacitance_f, kit)
+    except inputs.SizingError as error:
         raise BiasError(str(error)) from None
     return Capacitor(side, side, count, drawn)
 
@@ -663,7 +663,7 @@ HELP = "size the lower gates' replica bias from the device data and check it by 
 
 
 def add_arguments(parser):
-    parser.add_argument("--spec", default=sizing.SPEC, help="the specification (default: %(default)s)")
+    parser.add_argument("--spec", default=inputs.SPEC, help="the specification (default: %(default)s)")
     parser.add_argument("--design", default=DESIGN, help="the design file, for the lower device (default: %(default)s)")
     parser.add_argument("--devices", default=DEVICES, help="folder of the device JSON files (default: %(default)s)")
     parser.add_argument("--target", type=arguments.positive("voltage"), default=None,
@@ -688,16 +688,16 @@ def run(args):
         print(f"bias: --workers must lie between 1 and {MAX_WORKERS}, not {args.workers}", file=sys.stderr)
         return 2
     try:
-        spec = sizing.load_spec(args.spec)
+        spec = inputs.load_spec(args.spec)
         locked = corners.load(spec["limits"])
         (lower_um, finger_w_um, l_um), design_trap = read_design(args.design, trap=args.trap_pf is None)
-        kit = sizing.kit_passives()
+        kit = inputs.kit_passives()
         trap = trap_capacitor(design_trap, args.trap_pf, kit)
         curves = load_curves(args.devices, locked, l_um, finger_w_um)
         target = args.target if args.target is not None else spec["point.lower_gate_v"]
         generator = size_generator(curves, locked, spec, target, lower_um, finger_w_um, l_um, trap, kit)
         simulated = simulate_all(generator, locked, args.build_dir, args.workers)
-    except (BiasError, sizing.SizingError, corners.CornerError, simulate.SimulationError, OSError) as error:
+    except (BiasError, inputs.SizingError, corners.CornerError, simulate.SimulationError, OSError) as error:
         print(f"bias: {error}", file=sys.stderr)
         return 1
 

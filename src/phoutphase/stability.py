@@ -13,7 +13,7 @@ import numpy as np
 import skrf
 from spicelib import RawRead
 
-from . import corners, design, measure, simulate, sizing
+from . import corners, design, inputs, measure, simulate
 
 ROOT = Path(__file__).resolve().parents[2]
 BENCH = ROOT / "benches" / "sparam"
@@ -22,7 +22,7 @@ TEMPLATE = "branches_sp.cir.j2"
 SP_RAW = "sp.raw"
 AC_RAW = "zin.raw"
 COMMAND = "phoutphase stability"
-SPEC = ROOT / sizing.SPEC
+SPEC = ROOT / inputs.SPEC
 
 # BENCH
 BRANCHES = ("lead", "lag")
@@ -116,17 +116,17 @@ def load(path="design/pa_cell.toml", spec=SPEC):
     def get(dotted):
         return stated(data, dotted, path)
 
-    kit = sizing.kit_passives()
+    kit = inputs.kit_passives()
     capacitors = {}
     for name in CAPACITORS:
         w_um, l_um, count = (get(f"{name}.{key}") for key in ("w_um", "l_um", "m"))
-        _drawn(get(f"{name}.c_pf") * 1e-12, count * sizing.cmim_capacitance_f(w_um, l_um, kit), f"{path}: {name}",
+        _drawn(get(f"{name}.c_pf") * 1e-12, count * inputs.cmim_capacitance_f(w_um, l_um, kit), f"{path}: {name}",
                "c_pf", "pF", 1e12)
         capacitors[name] = (w_um, l_um, count)
     resistors = {}
     for name in RESISTORS:
         w_um, l_um = get(f"{name}.w_um"), get(f"{name}.l_um")
-        _drawn(get(f"{name}.r_ohm"), sizing.rppd_resistance_ohm(w_um, l_um, kit), f"{path}: {name}", "r_ohm",
+        _drawn(get(f"{name}.r_ohm"), inputs.rppd_resistance_ohm(w_um, l_um, kit), f"{path}: {name}", "r_ohm",
                "ohm", 1.0)
         resistors[name] = (w_um, l_um)
     f0, inductor_q = _spec(spec)
@@ -525,7 +525,7 @@ def run(args):
         limits = mu_limits()
         bench = load(args.design)
         result = study(bench, args.corner, args.bias_offset, args.supply_nh, args.build_dir)
-    except (StabilityError, design.DesignError, sizing.SizingError, simulate.SimulationError, corners.CornerError,
+    except (StabilityError, design.DesignError, inputs.SizingError, simulate.SimulationError, corners.CornerError,
             OSError) as error:
         print(f"stability: {error}", file=sys.stderr)
         return 1

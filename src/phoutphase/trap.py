@@ -11,7 +11,7 @@ import numpy as np
 from scipy.interpolate import CubicSpline
 from scipy.optimize import brentq
 
-from . import corners, design, measure, simulate, sizing, stability
+from . import corners, design, inputs, measure, simulate, stability
 
 ROOT = stability.ROOT
 BENCH = ROOT / "benches" / "trap"
@@ -97,7 +97,7 @@ def load(path="design/pa_cell.toml", spec=SPEC):
     def stated(dotted):
         return stability.stated(data, dotted, path)
 
-    resonance_hz = sizing.load_spec(spec)["point.unilateral_resonance_hz"]
+    resonance_hz = inputs.load_spec(spec)["point.unilateral_resonance_hz"]
     trap = Network("trap", checked.inductors["trap"], checked.loss("trap"), checked.capacitors["trap.cap"],
                    stated("trap.cap.c_pf") * 1e-12, checked.resistors["trap.res"], stated("trap.res.r_ohm"))
     unilateral = Network("unilateral", checked.inductors["unilateral"], checked.loss("unilateral"),
@@ -404,7 +404,7 @@ def run(args):
     try:
         bench = load(args.design)
         result = check(bench, args.corner, args.build_dir)
-    except (TrapError, stability.StabilityError, design.DesignError, sizing.SizingError, simulate.SimulationError,
+    except (TrapError, stability.StabilityError, design.DesignError, inputs.SizingError, simulate.SimulationError,
             corners.CornerError, OSError) as error:
         print(f"trap: {error}", file=sys.stderr)
         return 1
