@@ -405,6 +405,11 @@ def test_open_pins_add_a_slow_tail():
     assert spiral.mutual_h(SPIRAL_LD, small, spacing, KIT) == pytest.approx(closed + tail, rel=0.02)
 
 
+def test_mutual_takes_the_kit_by_default():
+    small = Geometry(4, 2.1, 80, 4)
+    assert spiral.mutual_h(SPIRAL_LD, small, 250.0) == spiral.mutual_h(SPIRAL_LD, small, 250.0, KIT)
+
+
 def test_least_spacing_on_either_side():
     spacing = spiral.least_spacing_um(SPIRAL_LD, SPIRAL_LD, kit=KIT)
     inside = spiral.coupling_factor(SPIRAL_LD, SPIRAL_LD, spacing - spiral.PLACEMENT_GRID_UM, KIT)
