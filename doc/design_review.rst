@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The findings below come from two readings of the plan made before any circuit was simulated, from the feasibility simulations of the branch, from the review of the change to the rated drive, from the review of the first cells and the combiner maths, from the review of the input and bias networks, and from a reading of the outphasing benches. Each finding is kept here as a row with its failing case, its severity, the fix taken into the design, and the test or run that covers it. Where that test or run does not exist yet, the row says so and the item stays on ``signoff/pending``.
+The findings below come from two readings of the plan made before any circuit was simulated, from the feasibility simulations of the branch, from the review of the change to the rated drive, from the review of the first cells and the combiner maths, from the review of the input and bias networks, from a reading of the outphasing benches, from the review of the third change to the plan and from a new user's run of the branch study, networks, spiral model and PA schematic. Each finding is kept here as a row with its failing case, its severity, the fix taken into the design, and the test or run that covers it. Where that test or run does not exist yet, the row says so and the item stays on ``signoff/pending``.
 
 First review
 ------------
@@ -330,3 +330,93 @@ A reading of the outphase, gain and swing benches against the specification tabl
      - A crossing reached by wrapping past 0 or 180 deg was printed as a negative angle in the post script's note line (-52.584 deg for 127.416 deg).
      - The note folds the angle into one period, as the figure does.
      - ``src/phoutphase/outphase.py``, read only.
+
+Review of the third change: branch outcome, spiral Q and optimiser
+------------------------------------------------------------------
+
+One reviewer read the requirements, the lock and the plan as changed after the branch study and the PA cell's schematic (de_6db recorded as out of reach, the spirals' outer size bounded by the area row, staged optimiser trials, pinned dependencies, a measured CI budget). All five findings were taken.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 40 30 26
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - P1
+     - high
+     - The lock's ``out_of_reach`` on de_6db held five sentences. signoff reads each entry as a file of the project and needs three that exist and differ, so with a laid-out cell the row would end as "there is no file Branch study, attempt 1 ...", and it could never stand at a release.
+     - The locked row names the four attempt records under ``doc/branch_study/``, and the sentences went to the row's ``about``. The project's copy of the lock was taken again, and ``pa_cell:spec:de_6db`` on ``signoff/pending`` carries the lock's wording.
+     - ``signoff lock`` in the work tree (LOCK PASS) and ``signoff validate signoff/pa_cell.toml``. Not yet: signoff reads the records only at a release run, which can't be made while ``signoff/pending`` holds rows.
+   * - P2
+     - high
+     - The rating puts the worst terminal at 1.6 V at 1 dB above the rated drive, within the bisection's 0.03 dB, so soa's margin is about 0 in every trial and a score would rank trials by bisection residue. The stress moved by 23 to 28 mV between the branch bench and the cell's schematic, so extraction can fail soa.
+     - Row soa is out of the optimiser's score. It is the rating's constraint, rated to 1.55 V at 1 dB above the drive, which keeps 50 mV for extraction.
+     - Not yet: the optimiser (``release1:part:optimiser``). The branch study's rating still rates to the model limit of 1.6 V (``MODEL_LIMIT_V`` in ``src/phoutphase/branch.py``), and signoff's stress bench does not exist (``pa_cell:spec:soa``).
+   * - P3
+     - high
+     - A tie-break on de_6db never acts on a float score, and the tanks' tuning angle trades de_6db away for peak DE (attempt 3: +0.17 points of peak DE, -1.1 points at the nearer crossing at ss_hot).
+     - de_6db's worst-corner figure is a constraint, no lower than the seed's.
+     - Not yet: the optimiser (``release1:part:optimiser``).
+   * - P4
+     - medium
+     - The budget counted on 60 cycles once the bias settles within 5 ns, but at tt the bias settles with about 4 ns and row steady reads 0.35 % at 60 cycles. The listed stage times added to 40.7 min, not 37, and the stress bench at 0.25 deg refinement takes about 10 min, not part of 5.
+     - The budget is stated at 120 cycles from run counts. The benches drop to fewer cycles only after every corner shows row steady met with a bias that settles in about 2 ns. Each closing note states its stage times.
+     - The outphase, gain and swing decks run 120 cycles (``set cycles = 120`` in ``benches/outphase/sweep.ctl``, ``doc/pa_cell.md``). The stage times of each CI run are in the closing notes.
+   * - P5
+     - high
+     - A staged trial of about 60 runs of 1.3 s took the branch bench's 40-cycle run, but the cell's schematic takes 3.5 s a run and the branch study's rating about 350 runs a corner, so 200 trials were 2.5 to 19 hours. A fixed "wide miss" prune at the slow corners prunes the seed's whole neighbourhood, since the seed misses de_peak by 7.7 points, and leaves no completed trial.
+     - Each stage has a cap on its runs and the budget is stated from the caps. Trials may use a shorter record whose error against the signoff bench is measured on the seed. The prune is relative (below the median at the stage), and the seed is enqueued first and never pruned.
+     - Not yet: the optimiser, its timed trial and the test that a study with a failing seed still completes a trial (``release1:part:optimiser``).
+
+Review of the branch study, networks, spiral model and PA schematic
+-------------------------------------------------------------------
+
+A new user's ``.ci/run`` on a fresh clone of main at commit 883a3d5, with an empty HOME on 2 cores, and a random mutation draw over the project's own checks (one code token changed at a time, the whole suite run after each, seed 20261220) found these. The draw caught 16 of 24 mutations. Of its eight survivors, five changed only a log flag, a dataclass's frozen flag, template whitespace or a tolerance's equality and were not counted. Each of the other three was applied again after its case was written, and the named test failed on it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 40 30 26
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - C1
+     - high
+     - ``test_equally_near_crossings_give_the_lower_efficiency[0.1-0.3-0.1]`` failed on a fresh install (numpy 2.4.6, scipy 1.17.1). The two crossings came out 20 + 3.6e-15 deg and 20 deg from the peak, so ``first_crossing`` with no tie took the nearer one by rounding and returned 0.3 instead of 0.1, and ``.ci/run`` stopped in pytest. The case passed on the machine that landed it and on the one where it was repaired, so the outcome hung on the last bit of the arithmetic.
+     - Distances from the peak that agree within ``measure.SAME_ANGLE_DEG`` (1e-6 deg) are always a tie, on top of the outphase bench's 5 deg tie (``CROSSING_TIE_DEG``). The failing case is kept as it was.
+     - ``test_distances_a_few_ulps_apart_are_a_tie`` (the 3.6e-15 deg case itself, in both orders; it fails without the tolerance) and ``test_distances_just_past_the_same_angle_tolerance_are_not_a_tie`` (1.5e-6 deg past, with no tie and with 5 deg, both orders) in ``tests/test_measure.py``.
+   * - C2
+     - high
+     - ``pyproject.toml`` named its packages without versions, so each fresh machine installed the newest of each, and the editable install fetched the newest setuptools for its isolated build.
+     - ``constraints.txt`` gives the exact version of every distribution in ``.venv``, pip, setuptools and wheel included. ``make venv`` installs with it and builds the project without isolation. The README says how a version is changed.
+     - ``test_every_installed_distribution_is_pinned`` in ``tests/test_constraints.py``, with cases of a version apart in both directions, an unpinned distribution, a pin not installed and garbled lines.
+   * - C3
+     - medium
+     - The project's copy of the lock predated the change of P1, so ``signoff lock`` failed in the work tree.
+     - The lock was copied again, and the de_6db row of ``signoff/pending`` took the lock's wording.
+     - ``signoff lock`` in the work tree (LOCK PASS).
+   * - C4
+     - low
+     - ``bias.py`` and ``sizing.py`` imported each other: the sizing took the bias generator from bias, and bias took the spec reader, the error and the kit's passives from sizing.
+     - The design intent, the locked rows the sizing answers to, the kit's passives and ``SizingError`` moved to ``src/phoutphase/inputs.py``, below both. The sizing now imports bias at its top.
+     - ``test_package_imports_read_one_way`` and ``test_sizing_takes_its_inputs_from_below`` in ``tests/test_imports.py``; the graph of the commit before the repair gives the circle bias, sizing, bias.
+   * - C5
+     - low
+     - ``expected > 0`` to ``expected >= 0`` in ``measure.db_difference`` survived: no test gave a zero reference power.
+     - None needed in the product. The case was missing.
+     - ``test_power_difference_needs_positive_powers`` in ``tests/test_measure.py``, with zero and negative powers on either side.
+   * - C6
+     - low
+     - ``kit = kit or kit_values()`` to ``kit and kit_values()`` in ``spiral.mutual_h`` survived: no test took the kit's default values there.
+     - None needed in the product. The case was missing.
+     - ``test_mutual_takes_the_kit_by_default`` in ``tests/test_spiral.py``.
+   * - C7
+     - low
+     - ``frequency.size < 2`` to ``<= 2`` in the trap's resonance finder survived: no test held the shortest sweep that the finder accepts.
+     - None needed in the product. The case was missing.
+     - ``test_shortest_sweep_is_two_frequencies`` in ``tests/test_trap.py`` (two frequencies, and one, which fails).
