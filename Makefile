@@ -76,14 +76,28 @@ $(BENCHES:%=build/netlist/%.spice): xschem/tb_outphase.sch xschem/pa_cell.sym $(
 	grep -q '^set search = $(SEARCH)$$' $@
 	! grep -Eq '=\?|tcleval|read_data' $@
 
+# The S-parameter deck runs its own control script (benches/sparam/pa_cell.ctl).
+SPARAM_CONTROL := benches/sparam/pa_cell.ctl
+
+netlist: build/netlist/tb_sparam.spice
+
+build/netlist/tb_sparam.spice: xschem/tb_sparam.sch xschem/pa_cell.sym $(SPARAM_CONTROL) build/xschem/params.tcl
+	mkdir -p $(HOME)/.xschem $(@D)
+	xschem -n -s -q -x --rcfile xschem/xschemrc \
+	  --tcl 'set undo_type memory; source $(CURDIR)/build/xschem/params.tcl; set sparam_control $(CURDIR)/$(SPARAM_CONTROL)' \
+	  -o $(@D) -N $(@F) $<
+	grep -q '^set decade_points = ' $@
+	grep -q '^Gforce vbias 0 vbias force {gforce}$$' $@
+	! grep -Eq '=\?|tcleval|read_data' $@
+
 # SCHEMATIC PICTURES
 CELL_PICTURES := pa_cell pa_branch_lead pa_combiner pa_bias
-PICTURES := $(CELL_PICTURES) tb_outphase
+PICTURES := $(CELL_PICTURES) tb_outphase tb_sparam
 
 pictures: $(PICTURES:%=doc/pa_cell/%.svg)
 
 $(CELL_PICTURES:%=doc/pa_cell/%.svg): doc/pa_cell/%.svg: xschem/%.sym
-doc/pa_cell/tb_outphase.svg: xschem/pa_cell.sym
+doc/pa_cell/tb_outphase.svg doc/pa_cell/tb_sparam.svg: xschem/pa_cell.sym
 
 # Layer 13 carries the kit's size texts. The pictures leave it out, because cap_cmim's
 # capacitance formula there can't read the SI suffixes of params.tcl.
