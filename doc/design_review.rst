@@ -24,7 +24,7 @@ First review
      - high
      - With no gate resistance in either netlist the first-cut branch had mu of -0.6 to -0.95 near 12 to 14 GHz. The trap acts only near 2.5 GHz.
      - A drawn stabiliser above the band, sized by the tool. No credit is taken for resistance that neither netlist holds.
-     - The sizing draws an ``rppd`` in series with each lower gate from a stated criterion (the gate loop's Q at 20 GHz held to 5, ``test_stabiliser_resistance``). The sizing's own S-parameter check, ``phoutphase stability`` on ``design/pa_cell.toml`` at tt, gives mu of each branch from 0.1 to 40 GHz with scikit-rf (``tests/test_stability.py``, with mu held against a hand calculation and against scikit-rf's K); the least figures are in ``doc/sizing.md``. Not yet: signoff's S-parameter bench on the extracted cell, rows mu_lead and mu_lag (``pa_cell:spec:mu_*``).
+     - The sizing draws an ``rppd`` in series with each lower gate from a stated criterion (the gate loop's Q at 20 GHz held to 5, ``test_stabiliser_resistance``). The sizing's own S-parameter check, ``phoutphase stability`` on ``design/pa_cell.toml`` at tt, gives mu of each branch from 0.1 to 40 GHz with scikit-rf (``tests/test_stability.py``, with mu held against a hand calculation and against scikit-rf's K); the least figures are in ``doc/sizing.md``. Signoff's bench ``sparam`` holds rows mu_lead and mu_lag on the PA cell's schematic at every locked corner, least 1.022 at ss_cold (``doc/pa_cell.md``, ``tests/test_sparam.py``). Not yet: the same on the extracted cell (``pa_cell:spec:mu_*``).
    * - DR3
      - high
      - Nine spirals at one diameter with the 30 um keep-out need about 0.95 mm2 in all, over the 0.8 mm2 row.
@@ -44,7 +44,7 @@ First review
      - medium
      - At quiescent bias, shorting the trap resistor moved mu only from 1.30 to 1.28, so the trap fault was not caught. At 0.6 and 0.75 V of gate bias mu fell to 0.94 and 0.82.
      - mu is the least over frequency and over gate bias from quiescent to 0.3 V above it, forced through the port ``vbias``.
-     - ``phoutphase stability`` forces ``vbias`` at the quiescent bias and 0.3 V above it and keeps the least mu of both (``tests/test_stability.py``). Not yet: signoff's S-parameter bench and the trap fault (``release1:fault:trap_resistor_shorted``).
+     - ``phoutphase stability`` forces ``vbias`` at the quiescent bias and 0.3 V above it and keeps the least mu of both (``tests/test_stability.py``). Signoff's bench ``sparam`` takes the least mu over ``vbias`` left open at its quiescent value and forced 0.15 and 0.3 V above it (``xschem/tb_sparam.sch``, ``tests/test_sparam.py``). Not yet: the trap fault (``release1:fault:trap_resistor_shorted``).
    * - DR7
      - medium
      - A shunt spiral from gate to ground pulls the gate bias to 0 V, and a series capacitor alone can't match 25 - j140 ohm. Operating-point capacitances read low (Cgd 120 fF against 170 fF from ``.ac``).
@@ -54,7 +54,7 @@ First review
      - medium
      - Under a layout fault only nets labelled in the top cell can be probed, so a bench that reads drain nodes voids every run.
      - Benches aimed at by layout faults read ports only.
-     - The outphase and gain benches read ``out``, the inputs and the supply only (``xschem/tb_outphase.sch``, ``benches/outphase/sweep.ctl``); the swing bench, which probes the stack's nets, feeds no row. Not yet: the fault entries on the outphase and S-parameter benches (``pa_cell:faults``).
+     - The outphase and gain benches read ``out``, the inputs and the supply only (``xschem/tb_outphase.sch``, ``benches/outphase/sweep.ctl``); the swing bench, which probes the stack's nets, feeds no row. The sparam bench reads the cell's ports only (``xschem/tb_sparam.sch``). Not yet: the fault entries on the outphase and S-parameter benches (``pa_cell:faults``).
    * - DR9
      - medium
      - The lock paired capacitor bcs only with -40 C. At 125 C with capacitor bcs the ideal model lost 0.8 dB of Psat and 7 points of de_6db against ss_hot.
@@ -109,7 +109,7 @@ These cases were found by reading the plan and the specification. Each held for 
      - medium
      - No bench gives ``vdd`` a source impedance, so the supply bypass can be removed without any row failing. A 0.5 nH lead with 10 pF of bypass resonates at 2.25 GHz, close to the Lu-Cu resonance.
      - The ports table states the greatest supply inductance allowed. The S-parameter, outphase and stress benches run with it in series with ``vdd`` and without it, and report the worse figure.
-     - The sizing sizes a damped VDD decap that puts 0.5 nH in resonance with all the supply capacitance at half the Lu-Cu resonance or lower (``test_supply_decoupling_by_hand``). ``phoutphase stability`` runs with and without 0.5 nH in series with ``vdd`` and keeps the worse mu. The outphase, gain and swing benches run with 0.5 nH and with none and print the worse figure (``test_worse_case_in_both_orders`` in ``tests/test_outphase.py``); in the signoff run at commit 177da91 the lead cost at most 0.04 dB of Psat (ss_hot_cap_low) and 0.54 points of de_6db (ff_cold, where the two cases' crossings lie on opposite sides of theta_max) on the schematic. Not yet: signoff's S-parameter and stress benches with it (``release1:part:benches``).
+     - The sizing sizes a damped VDD decap that puts 0.5 nH in resonance with all the supply capacitance at half the Lu-Cu resonance or lower (``test_supply_decoupling_by_hand``). ``phoutphase stability`` runs with and without 0.5 nH in series with ``vdd`` and keeps the worse mu. The outphase, gain and swing benches run with 0.5 nH and with none and print the worse figure (``test_worse_case_in_both_orders`` in ``tests/test_outphase.py``); in the signoff run at commit 177da91 the lead cost at most 0.04 dB of Psat (ss_hot_cap_low) and 0.54 points of de_6db (ff_cold, where the two cases' crossings lie on opposite sides of theta_max) on the schematic. Signoff's bench ``sparam`` runs with 0.5 nH and with none and keeps the least mu (``doc/pa_cell.md``). Not yet: the stress bench with it (``release1:part:benches``).
 
 Feasibility simulations of the branch
 -------------------------------------

@@ -28,7 +28,7 @@ The two branch cells differ only in Ld (0.576 nH, two turns, in the leading bran
 
 ![pa_bias](pa_cell/pa_bias.svg)
 
-The pictures, this one and the testbench's below, are made by `make pictures` with xschem's own SVG export. They leave out the kit's size texts, because the `cap_cmim` symbol's capacitance formula can't read the SI suffixes of the parameter file.
+The pictures, this one and the testbenches' below, are made by `make pictures` with xschem's own SVG export. They leave out the kit's size texts, because the `cap_cmim` symbol's capacitance formula can't read the SI suffixes of the parameter file.
 
 ## Outphasing benches
 
@@ -118,6 +118,80 @@ At every corner the drain efficiency at back-off is far below 18 %, as the branc
 ![Output power and drain efficiency against theta at tt](pa_cell/theta_tt.svg)
 
 ![Output power and drain efficiency against theta at ss_hot_cap_low](pa_cell/theta_ss_hot_cap_low.svg)
+
+## S-parameter bench
+
+Signoff's bench `sparam` holds rows mu_lead and mu_lag. Its testbench, `xschem/tb_sparam.sch`, puts an ngspice `sp` port of 50 ohm on each RF port of `pa_cell` and feeds the supply through `Lsupply` (parameter `supply_h`). `vbias` goes to `Gforce`, a conductance `gforce` from `vbias` to the source `Vforce`. At 0 S it leaves the node open, as in use, so that the bias generator sets it. At 1 kS it forces `vbias`, which came within 21 uV of its target in every run below. The ideal elements sit in the testbench only.
+
+| port | sp port | reference |
+| --- | --- | --- |
+| `in_lead` | 1 | 50 ohm |
+| `in_lag` | 2 | 50 ohm |
+| `out` | 3 | 50 ohm |
+
+![tb_sparam](pa_cell/tb_sparam.svg)
+
+The control script `benches/sparam/pa_cell.ctl` is inlined by xschem into `build/netlist/tb_sparam.spice`. It takes an operating point with `vbias` open and reads the quiescent bias from it. It then runs six cases. Each takes its own operating point, writes the bias that it reached to `runs.txt`, and writes its `sp` run to `sp_N.raw`.
+
+| run | supply lead | vbias |
+| --- | --- | --- |
+| 1 | 0.5 nH | open, at its quiescent value |
+| 2 | 0.5 nH | forced 0.15 V above the quiescent value |
+| 3 | 0.5 nH | forced 0.3 V above the quiescent value |
+| 4, 5, 6 | 0 nH | as runs 1, 2 and 3 |
+
+`phoutphase sparam` is the post script. It reads each raw file with spicelib, writes the three-port as `sp_N.s3p` with scikit-rf and reads that file back. Each branch is the two-port from its input to `out` with the other input left in its 50 ohm reference, and its mu is Edwards and Sinsky's load-side factor, computed by `stability.mu` as in the sizing's own check. The script prints `mu_lead_min` and `mu_lag_min`, the least over frequency, bias case and supply case, with their frequencies (`mu_lead_min_hz`, `mu_lag_min_hz`), the quiescent bias (`vbias_quiescent_v`) and a note naming the case of each.
+
+The script stops with a message naming the file, and prints no figure, when any of these holds:
+
+- a raw file is missing or can't be read, or one of its S-parameters is not finite
+- a raw file's frequencies are not the grid that `runs.txt` gives
+- scikit-rf can't read a Touchstone file back, or reads other frequencies, another reference or a value that is not finite
+- `runs.txt` lacks its end line or one of the six cases, or gives fewer than 40 points a decade or a sweep short of 0.1 to 40 GHz
+- a run's bias lies more than 1 mV from the quiescent value plus its offset
+
+The bench's mu is held against a hand calculation in `tests/test_sparam.py`. From the four S-parameters of the leading branch at 10 GHz in the Touchstone file of run 1 at tt, mu is 2.506946 by hand, and the bench agrees within 1e-5. With the ports swapped, the source-side factor gives 5.597357. The lagging branch's two-port gives 2.538051.
+
+### Spacing
+
+The sweep is logarithmic from 0.1 GHz to the first point of its grid at or above 40 GHz, so the whole band is covered. At 100 points a decade that point is 40.74 GHz, and a least value found there lies on the safe side. The spacing is the deck's parameter `per_decade`, so a finer run needs no other deck:
+
+    signoff sim signoff/pa_cell.toml sparam --schematic --corner C --at per_decade=1000
+
+We ran this at every corner at commit 8869ee7. Grids of 40, 50, 100 and 200 points a decade are subsets of the 1000-point grid, so each was taken from the same runs. For each pair of neighbouring points of a coarser grid we took how far the least mu of the fine run between them lies below the lesser of the two, which is the depth of a dip that the coarser grid would not see. The table gives the greatest depth over every corner, case and branch, split by how low mu is there. It comes from a scratch script outside the project that read the runs' Touchstone files.
+
+| points a decade | where mu < 1.2 | where mu < 1.5 | where mu < 2 |
+| --- | --- | --- | --- |
+| 40 | 0.0030 | 0.0071 | 0.0113 |
+| 50 | 0.0030 | 0.0048 | 0.0080 |
+| 100 | 0 | 0.0015 | 0.0019 |
+| 200 | 0 | 0.0002 | 0.0005 |
+
+The bench runs at 100 points a decade. A dip hidden there is at most 0.002 deep wherever mu is below 2, a tenth of the least margin over 1 (0.022). Near 10 to 11 GHz mu rises sharply to between 2 and 14, and dips of up to 0.87 lie between the points there, far above 1. The figures of both runs agree at every corner but ss_hot, where the least lies at the grid's top point, which is 40.74 GHz in one run and 40.09 GHz in the other.
+
+| corner | mu_lead_min, 100 a decade | mu_lead_min, 1000 a decade | mu_lag_min, 100 a decade | mu_lag_min, 1000 a decade |
+| --- | --- | --- | --- | --- |
+| tt | 1.03257 at 0.1 GHz | 1.03257 at 0.1 GHz | 1.03268 at 0.1 GHz | 1.03268 at 0.1 GHz |
+| ss_hot | 1.03723 at 40.74 GHz | 1.03858 at 40.09 GHz | 1.03691 at 40.74 GHz | 1.03824 at 40.09 GHz |
+| ss_hot_cap_low | 1.03490 at 0.1 GHz | 1.03490 at 0.1 GHz | 1.03503 at 0.1 GHz | 1.03503 at 0.1 GHz |
+| ss_cold | 1.02211 at 0.1 GHz | 1.02211 at 0.1 GHz | 1.02220 at 0.1 GHz | 1.02220 at 0.1 GHz |
+| ff_cold | 1.02218 at 0.1 GHz | 1.02218 at 0.1 GHz | 1.02221 at 0.1 GHz | 1.02221 at 0.1 GHz |
+| ff_hot | 1.04861 at 0.1 GHz | 1.04861 at 0.1 GHz | 1.04880 at 0.1 GHz | 1.04880 at 0.1 GHz |
+
+### Figures at every corner
+
+The figures below come from `signoff sim signoff/pa_cell.toml sparam --schematic --corner C` at commit 8869ee7, one run for each locked corner. A case is named by its bias above the quiescent value and its supply lead. Of a corner's wall time, ngspice takes about 2 s for seven operating points and six `sp` runs, so about 0.3 s a run (1.8 to 2.2 s when the decks of tt, ss_cold and ff_hot were run again alone). The post script takes about 3 s, most of it Python's start-up, and signoff the rest.
+
+| corner | quiescent vbias (V) | mu_lead_min | at (GHz) | case | mu_lag_min | at (GHz) | case | wall time (s) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 0.4500 | 1.03257 | 0.1 | +0.3 V, 0 nH | 1.03268 | 0.1 | quiescent, 0 nH | 6.5 |
+| ss_hot | 0.4287 | 1.03723 | 40.74 | quiescent, 0 nH | 1.03691 | 40.74 | quiescent, 0 nH | 5.8 |
+| ss_hot_cap_low | 0.4287 | 1.03490 | 0.1 | +0.3 V, 0 nH | 1.03503 | 0.1 | +0.3 V, 0 nH | 6.3 |
+| ss_cold | 0.5252 | 1.02211 | 0.1 | +0.3 V, 0 nH | 1.02220 | 0.1 | quiescent, 0 nH | 6.0 |
+| ff_cold | 0.4507 | 1.02218 | 0.1 | +0.3 V, 0 nH | 1.02221 | 0.1 | quiescent, 0 nH | 6.9 |
+| ff_hot | 0.3536 | 1.04861 | 0.1 | +0.3 V, 0 nH | 1.04880 | 0.1 | quiescent, 0 nH | 6.9 |
+
+Both rows are met on the schematic at every corner, with 0.022 to spare at ss_cold and ff_cold. The least lies at 0.1 GHz at five corners and at the top of the sweep at ss_hot. At 0.1 GHz the input's series capacitor and the output's DC block leave each two-port nearly passive, and mu of a lossless passive two-port is exactly 1, so the margin there measures the loss at the band's low edge rather than the devices' gain. The six cases move mu at 0.1 GHz by less than 0.001 in either branch. Away from the band's edges the least mu in the 1000-point runs is 1.184, at 8.13 GHz at ff_cold in the leading branch with `vbias` forced 0.15 V above quiescent and no supply lead. The cell is not laid out yet, so both rows stay on `signoff/pending` until the extracted cell is run.
 
 ## Sizing against simulation
 
