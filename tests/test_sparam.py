@@ -93,7 +93,8 @@ def test_least_over_frequency_and_cases(tmp_path, capsys):
     assert found["mu_lag_min_hz"] == pytest.approx(frequency[70], rel=1e-5)
     assert found["vbias_quiescent_v"] == QUIESCENT_V
     assert "mu_lead least at 0.5623 GHz in run 4, quiescent, vbias open (0.4500 V), supply lead 0 nH" in out
-    assert "mu_lag least at 5.623 GHz in run 2, vbias forced 0.15 V above quiescent (0.6000 V), supply lead 0.5 nH" in out
+    assert ("mu_lag least at 5.623 GHz in run 2, vbias forced 0.15 V above quiescent (0.6000 V), supply lead 0.5 nH"
+            in out)
     for number in range(1, 7):
         assert (tmp_path / sparam.TOUCHSTONE.format(number)).is_file()
 
@@ -193,7 +194,8 @@ def test_raw_on_another_grid_fails(tmp_path, capsys):
     good_folder(tmp_path)
     other = Grid(1e8, 4e10, 50, 132)
     write_sp(tmp_path / "sp_4.raw", flat(other.points), other.frequencies())
-    failing(tmp_path, capsys, f"{tmp_path / 'sp_4.raw'}: the frequencies are not the deck's 106 points")
+    failing(tmp_path, capsys,
+            f"{tmp_path / 'sp_4.raw'}: the frequencies are not the sweep's 106 points from 0.1 to 42.1697 GHz")
 
 
 def test_raw_one_point_off_the_grid_fails(tmp_path, capsys):
@@ -201,7 +203,7 @@ def test_raw_one_point_off_the_grid_fails(tmp_path, capsys):
     frequency = GRID.frequencies()
     frequency[40] *= 1 + 1e-7
     write_sp(tmp_path / "sp_1.raw", flat(), frequency)
-    failing(tmp_path, capsys, f"{tmp_path / 'sp_1.raw'}: the frequencies are not the deck's")
+    failing(tmp_path, capsys, f"{tmp_path / 'sp_1.raw'}: the frequencies are not the sweep's")
 
 
 def test_run_list_missing_fails(tmp_path, capsys):
@@ -326,7 +328,7 @@ def test_touchstone_with_a_non_finite_value_fails(tmp_path):
 def test_touchstone_on_another_grid_fails(tmp_path):
     network = sparam.read_raw(write_sp(tmp_path / "sp_1.raw", flat()), GRID)
     path = sparam.write_touchstone(network, tmp_path / "sp_1.s3p", "hand-made")
-    with pytest.raises(SparamError, match=re.escape(f"{path}: the frequencies are not the deck's 132 points")):
+    with pytest.raises(SparamError, match=re.escape(f"{path}: the frequencies are not the sweep's 132 points")):
         sparam.read_touchstone(path, Grid(1e8, 4e10, 50, 132))
 
 

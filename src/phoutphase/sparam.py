@@ -6,7 +6,6 @@ from pathlib import Path
 
 import numpy as np
 import skrf
-from spicelib import RawRead
 
 from . import stability
 from .stability import BRANCHES, OUTPUT_PORT, PORTS, REFERENCE_OHM, StabilityError
@@ -43,6 +42,10 @@ class Grid:
 
     def frequencies(self):
         return self.start_hz * 10.0 ** (np.arange(self.points) / self.per_decade)
+
+    @property
+    def stop_hz(self):
+        return float(self.frequencies()[-1])
 
 
 @dataclass(frozen=True)
@@ -135,28 +138,7 @@ def read_raw(path, grid):
     """The three-port of one sp run, its frequencies held against the deck's grid."""
     if not Path(path).is_file():
         raise SparamError(f"{path} is missing, so ngspice wrote no result for this run")
-    try:
-        raw = RawRead(path, dialect="ngspice", verbose=False)
-        frequency = np.real(raw.get_trace("frequency").get_wave())
-    except Exception as error:          # spicelib raises bare exceptions on a bad file
-        raise SparamError(f"{path}: can't read the sp result ({error})") from None
-    expected = grid.frequencies()
-    if frequency.shape != expected.shape or not np.allclose(frequency, expected, rtol=GRID_TOLERANCE, atol=0):
-        raise SparamError(f"{path}: the frequencies are not the deck's {grid.points} points from "
-                          f"{grid.start_hz / 1e9:g} GHz at {grid.per_decade} a decade")
-    s = np.empty((frequency.size, OUTPUT_PORT, OUTPUT_PORT), dtype=complex)
-    for name in stability.vectors():
-        _, row, column = name.split("_")
-        try:
-            wave = np.asarray(raw.get_trace(name).get_wave())
-        except IndexError:
-            raise SparamError(f"{path} holds no vector {name}") from None
-        except Exception as error:      # spicelib raises bare exceptions on a bad file
-            raise SparamError(f"{path}: can't read vector {name} ({error})") from None
-        if wave.shape != frequency.shape or not np.all(np.isfinite(wave)):
-            raise SparamError(f"{path}: vector {name} is not {frequency.size} finite values")
-        s[:, int(row) - 1, int(column) - 1] = wave
-    return skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="hz"), s=s, z0=REFERENCE_OHM)
+    return stability.read_network(path, grid, SparamError)
 
 
 def write_touchstone(network, path, comment):
@@ -180,8 +162,8 @@ def read_touchstone(path, grid):
     if network.nports != OUTPUT_PORT:
         raise SparamError(f"{path}: {network.nports} ports, not {OUTPUT_PORT}")
     if network.f.shape != expected.shape or not np.allclose(network.f, expected, rtol=GRID_TOLERANCE, atol=0):
-        raise SparamError(f"{path}: the frequencies are not the deck's {grid.points} points from "
-                          f"{grid.start_hz / 1e9:g} GHz at {grid.per_decade} a decade")
+        raise SparamError(f"{path}: the frequencies are not the sweep's {grid.points} points from "
+                          f"{grid.start_hz / 1e9:.6g} to {grid.stop_hz / 1e9:.6g} GHz")
     if not np.all(network.z0 == REFERENCE_OHM):
         raise SparamError(f"{path}: the reference is not {REFERENCE_OHM:g} ohm at every port")
     if not np.all(np.isfinite(network.s)):

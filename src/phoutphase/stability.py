@@ -225,13 +225,13 @@ def render(bench, corner, vbias_v, supply_h=0.0, sweep=None, analysis="sp", prob
 
 
 # RAW FILE
-def _trace(raw, name, path):
+def _trace(raw, name, path, error=StabilityError):
     try:
         return raw.get_trace(name).get_wave()
     except IndexError:
-        raise StabilityError(f"{path} holds no vector {name}") from None
-    except Exception as error:          # spicelib raises bare exceptions on a bad file
-        raise StabilityError(f"{path}: can't read vector {name} ({error})") from None
+        raise error(f"{path} holds no vector {name}") from None
+    except Exception as found:          # spicelib raises bare exceptions on a bad file
+        raise error(f"{path}: can't read vector {name} ({found})") from None
 
 
 def read_sweep(path, sweep, error, what):
@@ -248,15 +248,15 @@ def read_sweep(path, sweep, error, what):
     return raw, frequency
 
 
-def read_network(path, sweep):
+def read_network(path, sweep, error=StabilityError):
     """The three-port of an sp run, its frequencies held against the sweep's."""
-    raw, frequency = read_sweep(path, sweep, StabilityError, "sp")
+    raw, frequency = read_sweep(path, sweep, error, "sp")
     s = np.empty((frequency.size, OUTPUT_PORT, OUTPUT_PORT), dtype=complex)
     for name in vectors():
         _, row, column = name.split("_")
-        wave = np.asarray(_trace(raw, name, path))
+        wave = np.asarray(_trace(raw, name, path, error))
         if wave.shape != frequency.shape or not np.all(np.isfinite(wave)):
-            raise StabilityError(f"{path}: vector {name} is not {frequency.size} finite values")
+            raise error(f"{path}: vector {name} is not {frequency.size} finite values")
         s[:, int(row) - 1, int(column) - 1] = wave
     return skrf.Network(frequency=skrf.Frequency.from_f(sweep.frequencies(), unit="hz"), s=s, z0=REFERENCE_OHM)
 
