@@ -25,8 +25,8 @@ echo run supply_h offset_v vbias_v >> runs.txt
 
 * RUNS
 * Every plot is destroyed before a run, so a voided sp leaves no s_ vectors for write to find.
-* The forced value passes through $&, which keeps only numdgt digits, so each run's own operating
-* point is written out and the post script holds it against the target.
+* The forced value passes through $&, which keeps six significant digits, so each run's own
+* operating point is written out and the post script holds it against the target.
 set n = 0
 foreach supply_h 0.5e-9 0
   foreach offset $offsets

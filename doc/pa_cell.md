@@ -180,7 +180,7 @@ The bench runs at 100 points a decade. A dip hidden there is at most 0.002 deep 
 
 ### Figures at every corner
 
-The figures below come from `signoff sim signoff/pa_cell.toml sparam --schematic --corner C` at commit 8869ee7, one run for each locked corner. A case is named by its bias above the quiescent value and its supply lead. Of a corner's wall time, ngspice takes about 2 s for seven operating points and six `sp` runs, so about 0.3 s a run (1.8 to 2.2 s when the decks of tt, ss_cold and ff_hot were run again alone). The post script takes about 3 s, most of it Python's start-up, and signoff the rest.
+The figures below come from `signoff sim signoff/pa_cell.toml sparam --schematic --corner C` at commit 8869ee7, one run for each locked corner. The same command at commit 507f81e, where the post script reads raw files through the sizing's reader, printed the same figures. A case is named by its bias above the quiescent value and its supply lead. Of a corner's wall time, ngspice takes about 2 s for seven operating points and six `sp` runs, so about 0.3 s a run (1.8 to 2.2 s when the decks of tt, ss_cold and ff_hot were run again alone). The post script takes about 3 s, most of it Python's start-up, and signoff the rest.
 
 | corner | quiescent vbias (V) | mu_lead_min | at (GHz) | case | mu_lag_min | at (GHz) | case | wall time (s) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
