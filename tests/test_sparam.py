@@ -12,8 +12,8 @@ from phoutphase import cli, corners, simulate, sparam, stability
 from phoutphase.sparam import Case, Grid, SparamError
 
 ROOT = Path(__file__).resolve().parents[1]
-FIXTURES = Path(__file__).resolve().parent / "fixtures"
-TT_RUN = FIXTURES / "sparam_tt_run1.s3p"
+CASES = Path(__file__).resolve().parent / "cases"
+TT_RUN = CASES / "sparam_tt_run1.s3p"
 DECK = Path("build/netlist/tb_sparam.spice")
 QUIESCENT_V = 0.45
 GRID = Grid(1e8, 4e10, 40, 106)           # 0.1 GHz to 42.17 GHz, the first point at or above 40 GHz
@@ -341,7 +341,7 @@ def test_touchstone_round_trip_keeps_every_value(tmp_path):
 
 
 # MU BY HAND AT 10 GHZ, FROM THE BENCH'S OWN TOUCHSTONE FILE
-# The fixture is run 1 at tt (quiescent bias, 0.5 nH supply lead). At 10 GHz (point 200) the leading
+# The case is run 1 at tt (quiescent bias, 0.5 nH supply lead). At 10 GHz (point 200) the leading
 # branch's two-port, ports 1 and 3 of the file, reads to six places
 #   S11 = -0.000619-0.151156j, S12 = 0.001800-0.030749j, S21 = 0.135030+1.125325j, S22 = -0.193454-0.312935j
 # Load side (Edwards and Sinsky):
@@ -362,7 +362,7 @@ F0_POINT = 200
 FIXTURE_GRID = Grid(1e8, 4e10, 100, 262)
 
 
-def test_fixture_two_port_at_10_ghz_is_the_hand_one():
+def test_tt_two_port_at_10_ghz_is_the_hand_one():
     network = sparam.read_touchstone(TT_RUN, FIXTURE_GRID)
     assert network.f[F0_POINT] == pytest.approx(10e9, rel=1e-12)
     two = sparam.branch_two_port(network, "lead").s[F0_POINT]
