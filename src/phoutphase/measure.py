@@ -371,3 +371,20 @@ def worst_stress(stresses):
     if not stresses:
         raise MeasureError("no terminal voltages to pick from")
     return max(stresses, key=lambda stress: abs(stress.voltage))
+
+
+def periodic_peaks(values, near):
+    """Indices of the local maxima of values that are at least near times the greatest.
+
+    The values sample one period, so the first and the last are neighbours. A value equal to a neighbour
+    still counts as a maximum.
+    """
+    values = [float(value) for value in values]
+    if len(values) < 3:
+        raise MeasureError(f"{len(values)} values are too few to find a local maximum over a period")
+    if not all(math.isfinite(value) and value >= 0 for value in values):
+        raise MeasureError("a value is negative or not finite")
+    greatest = max(values)
+    size = len(values)
+    return [index for index, value in enumerate(values)
+            if value >= values[index - 1] and value >= values[(index + 1) % size] and value >= near * greatest]
