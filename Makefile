@@ -59,19 +59,25 @@ build/netlist/pa_branch_lead.spice build/netlist/pa_branch_lag.spice: xschem/pa_
 build/netlist/pa_cell.spice: $(SUBCELLS:%=xschem/%.sch) $(SUBCELLS:%=xschem/%.sym)
 
 # TESTBENCHES
-# One schematic gives the three decks, whose sweeps differ in what they search (benches/outphase/sweep.ctl).
-BENCHES := tb_outphase tb_gain tb_swing
+# One schematic gives the three decks. The outphase and gain decks share benches/outphase/sweep.ctl
+# and differ in what it searches; the stress deck runs benches/outphase/stress.ctl.
+BENCHES := tb_outphase tb_gain tb_stress
 SWEEP := benches/outphase/sweep.ctl
+STRESS := benches/outphase/stress.ctl
 
 netlist: $(BENCHES:%=build/netlist/%.spice)
 
 build/netlist/tb_outphase.spice: SEARCH = 0
 build/netlist/tb_gain.spice: SEARCH = 1
-build/netlist/tb_swing.spice: SEARCH = 2
-$(BENCHES:%=build/netlist/%.spice): xschem/tb_outphase.sch xschem/pa_cell.sym $(SWEEP) build/xschem/params.tcl
+build/netlist/tb_stress.spice: SEARCH = 2
+build/netlist/tb_outphase.spice build/netlist/tb_gain.spice: CONTROL = $(SWEEP)
+build/netlist/tb_stress.spice: CONTROL = $(STRESS)
+build/netlist/tb_outphase.spice build/netlist/tb_gain.spice: $(SWEEP)
+build/netlist/tb_stress.spice: $(STRESS)
+$(BENCHES:%=build/netlist/%.spice): xschem/tb_outphase.sch xschem/pa_cell.sym build/xschem/params.tcl
 	mkdir -p $(HOME)/.xschem $(@D)
 	xschem -n -s -q -x --rcfile xschem/xschemrc \
-	  --tcl 'set undo_type memory; source $(CURDIR)/build/xschem/params.tcl; set outphase_search $(SEARCH); set outphase_control $(CURDIR)/$(SWEEP)' \
+	  --tcl 'set undo_type memory; source $(CURDIR)/build/xschem/params.tcl; set outphase_search $(SEARCH); set outphase_control $(CURDIR)/$(CONTROL)' \
 	  -o $(@D) -N $(@F) $<
 	grep -q '^set search = $(SEARCH)$$' $@
 	! grep -Eq '=\?|tcleval|read_data' $@

@@ -225,7 +225,6 @@ def sweep(peak_w=0.01, supply_w=0.05, offset=0.0, supply_h=0.0):
 
 BACKOFF = outphase.Header("backoff", 4.24, F0, 50.0)
 GAIN = outphase.Header("gain", 4.24, F0, 50.0)
-SWING = outphase.Header("swing", 4.24, F0, 50.0)
 
 
 def test_backoff_by_hand():
@@ -282,15 +281,15 @@ def test_gain_without_a_bracket_is_named():
     assert "bracket" in case.missing[0]
 
 
-def test_swing_keeps_the_greatest_of_each_pair_in_both_orders():
+def test_stress_keeps_the_greatest_of_each_pair_in_both_orders():
     small = measure.Stress("lead_upper", "gd", -1.2, 0.0)
     large = measure.Stress("lead_upper", "gd", -1.5, 0.0)
     other = measure.Stress("lag_lower", "ds", 1.3, 0.0)
     for first, second in ((small, large), (large, small)):
         samples = [sample(20.0, 0.001, offset=1.0, stress=(first, other)),
-                   sample(100.0, 0.01, offset=1.0, stress=(second,))]
+                   sample(280.0, 0.01, offset=1.0, stress=(second,))]
         found = dict(((stress.device, stress.pair), (theta, stress.voltage))
-                     for theta, stress in outphase.case_figures(samples, SWING).stress)
+                     for theta, stress in outphase.greatest_stress(samples))
         assert found[("lead_upper", "gd")] == (20.0 if first is large else 100.0, -1.5)
         assert found[("lag_lower", "ds")] == (20.0, 1.3)
 
@@ -318,16 +317,6 @@ def test_worse_case_in_both_orders(order):
 def test_a_case_without_a_crossing_leaves_the_figure_out():
     lines, notes = outphase.figures([case(0.0), case(0.5e-9, de_6db=None)], BACKOFF)
     assert "de_6db_pct" not in dict(lines)
-
-
-def test_swing_figures_take_the_greater_case():
-    first = Case(0.0, 90.0, 11.0, 20.0, 15.0, stress=((20.0, measure.Stress("lead_upper", "gd", -1.4, 0.0)),))
-    second = Case(0.5e-9, 90.0, 11.0, 20.0, 15.0, stress=((25.0, measure.Stress("lead_upper", "gd", -1.5, 0.0)),))
-    for cases in ([first, second], [second, first]):
-        lines = dict(outphase.figures(cases, SWING)[0])
-        assert lines["vmax_v"] == 1.5
-        assert lines["theta_vmax_deg"] == 25.0
-        assert lines["lead_upper_gd_v"] == 1.5
 
 
 # THE FFT AGAINST NGSPICE'S OWN FOURIER

@@ -30,3 +30,21 @@ def test_missing_figure_prints_none():
 def test_missing_run_folder_fails(tmp_path):
     with pytest.raises(ReportError, match="outphase at tt: can't read"):
         pa_cell_report.corner_figures(tmp_path, ["tt"])
+
+
+def test_stress_rows_print_the_device_in_words():
+    found = {bench: {"tt": {}} for bench in pa_cell_report.BENCHES}
+    found["stress"]["tt"] |= {"vmax_v": 1.38127, "theta_vmax_deg": 19.8754, "vmax_device": "lag upper ds", "runs": 42}
+    text = pa_cell_report.table(found, ["tt"], "abc1234")
+    assert "| greatest terminal voltage at rated + 1 dB (V) | 1.381 |" in text
+    assert "| its theta (deg) | 19.88 |" in text
+    assert "| its device and pair | lag upper ds |" in text
+    assert "| stress runs | 42 |" in text
+    assert "swing" not in text
+
+
+def test_folder_of_another_sweep_fails(tmp_path):
+    (tmp_path / "points.txt").write_text("search 0 available_dbm 4.24 f0_hz 1e10 load_ohm 50\n"
+                                         "point supply_h theta_deg offset_db\n1 0 90 0\n")
+    with pytest.raises(ReportError, match="holds a backoff sweep, not a stress sweep"):
+        pa_cell_report.bench_figures(tmp_path, "stress")

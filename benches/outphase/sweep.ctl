@@ -1,7 +1,7 @@
 * Outphasing sweep of the PA cell, inlined into the testbench's .control block by xschem.
 * Before it the testbench sets search and available_dbm, and the deck holds the parameters
-* theta, offset_db, supply_h and f0. Search 0 walks to the back-off crossing, 1 lowers the drive
-* for the gain, and 2 sweeps theta 1 dB above the rated drive for the devices' terminal voltages.
+* theta, offset_db, supply_h and f0. Search 0 walks to the back-off crossing, and 1 lowers the
+* drive for the gain.
 * Every run writes its last cycles to point_N.txt and a line to points.txt. The figures come
 * from the post script; what is reckoned here only chooses the next point.
 *
@@ -34,8 +34,6 @@ alterparam f0 = $f0
 set coarse = ( 10 30 50 70 90 110 130 150 170 )
 set coarse_step = 20
 set peak_halvings = 2
-set stress_halvings = 3
-set headroom_db = 1
 set backoff_bisections = 2
 set gain_step_db = 6
 set gain_brackets = 4
@@ -54,10 +52,6 @@ foreach supply_h 0.5e-9 0
   set queue = ( $coarse )
   set offset = 0
   set halvings_wanted = $peak_halvings
-  if $search = 2
-    set offset = $headroom_db
-    set halvings_wanted = $stress_halvings
-  end
   set results = ( )
 
   while $stage < 7
@@ -87,31 +81,13 @@ foreach supply_h 0.5e-9 0
       set measured = "$&output"
       let count = $n + 1
       set n = "$&count"
-      if $search = 2
-        let worst = 0
-        foreach branch lead lag
-          let gate = v(xdut.x{$branch}.gate_lower)[first,last]
-          let middle = v(xdut.x{$branch}.mid)[first,last]
-          let cascode = v(xdut.x{$branch}.gate_upper)[first,last]
-          let drain = v(xdut.drain_{$branch})[first,last]
-          let worst = max(worst, vecmax(abs(gate)))
-          let worst = max(worst, vecmax(abs(gate - middle)))
-          let worst = max(worst, vecmax(abs(middle)))
-          let worst = max(worst, vecmax(abs(cascode - middle)))
-          let worst = max(worst, vecmax(abs(cascode - drain)))
-          let worst = max(worst, vecmax(abs(drain - middle)))
-        end
-        set measured = "$&worst"
-        wrdata point_{$n}.txt v(out) v(supply) i(vsupply) v(in_lead) i(vin_lead) v(in_lag) i(vin_lag) v(xdut.xlead.gate_lower) v(xdut.xlead.mid) v(xdut.xlead.gate_upper) v(xdut.drain_lead) v(xdut.xlag.gate_lower) v(xdut.xlag.mid) v(xdut.xlag.gate_upper) v(xdut.drain_lag)
-      else
-        wrdata point_{$n}.txt v(out) v(supply) i(vsupply) v(in_lead) i(vin_lead) v(in_lag) i(vin_lag)
-      end
+      wrdata point_{$n}.txt v(out) v(supply) i(vsupply) v(in_lead) i(vin_lead) v(in_lag) i(vin_lag)
       echo $n $supply_h $theta $offset >> points.txt
       set results = ( $results $measured )
     else
       set acted = 0
 
-      * COARSE SWEEP DONE: THE GREATEST OUTPUT, OR STRESS
+      * COARSE SWEEP DONE: THE GREATEST OUTPUT
       if $stage = 1
         set coarse_power = ( $results )
         let index = 1
@@ -161,9 +137,6 @@ foreach supply_h 0.5e-9 0
             let above = $peak_theta + $half
             set queue = ( $&below $&above )
           else
-            if $search = 2
-              set stage = 7
-            end
             if $search = 1
               set stage = 5
               set high_db = 0

@@ -1,27 +1,36 @@
-"""Figures of the outphasing, gain and swing benches, read from the runs that benches/outphase/sweep.ctl wrote."""
+"""Figures of the outphasing, gain and stress benches, read from the runs that their decks wrote."""
 
 import math
 import os
+import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from . import measure
-from .branch import BACKOFF_DB, BRANCHES, HEADROOM_DB, PERIOD_DEG, STRESS_CYCLES
+from . import measure, simulate
+from .branch import (BACKOFF_DB, BRANCHES, HEADROOM_DB, PERIOD_DEG, RESOLUTION_DEG, STRESS_CYCLES,
+                     STRESS_NEAR)
 
 POINTS = "points.txt"
 POINT_FILE = "point_{}.txt"
+RUN_LOG = "run.log"
 HEADER = ("search", "available_dbm", "f0_hz", "load_ohm")
 COLUMNS = ("point", "supply_h", "theta_deg", "offset_db")
 
 WINDOW_CYCLES = 5             # the FFT window, and each of the two groups of row steady
 PERIODIC_CYCLES = 10          # the goal on v(t) - v(t - T)
 CROSSING_TIE_DEG = 5.0        # the sweep's last step about theta_max, plus measure.SAME_ANGLE_DEG (1e-6 deg)
-SEARCHES = {0: "backoff", 1: "gain", 2: "swing"}
+SEARCHES = {0: "backoff", 1: "gain", 2: "stress"}
 
-# (drain, gate, source) of each stack device, as the swing bench writes them
+# STRESS SWEEP, as benches/outphase/stress.ctl runs it
+STRESS_COARSE_DEG = (10.0, 30.0, 50.0, 70.0, 90.0, 110.0, 130.0, 150.0, 170.0)
+STRESS_STEP_DEG = 20.0
+SUPPLY_LEADS_H = (0.5e-9, 0.0)
+DECK_END = re.compile(r"^ran (\d+) points$", re.MULTILINE)
+
+# (drain, gate, source) of each stack device, as the stress bench writes them
 DEVICES = {f"{branch}_{device}": terminals for branch in BRANCHES for device, terminals in (
     ("lower", (f"v(xdut.x{branch}.mid)", f"v(xdut.x{branch}.gate_lower)", None)),
     ("upper", (f"v(xdut.drain_{branch})", f"v(xdut.x{branch}.gate_upper)", f"v(xdut.x{branch}.mid)")))}
@@ -34,7 +43,7 @@ class OutphaseError(ValueError):
 # READING THE RUNS
 @dataclass(frozen=True)
 class Header:
-    search: str               # backoff, gain or swing
+    search: str               # backoff, gain or stress
     available_dbm: float
     f0: float
     load_ohm: float
@@ -90,10 +99,13 @@ def read_points(folder):
         count, supply_h, theta, offset = (_number(word, where) for word in words)
         if count != len(runs) + 1:
             raise OutphaseError(f"{where}: run {count:g} where run {len(runs) + 1} comes next")
-        top = HEADROOM_DB if header.search == "swing" else 0.0
+        top = HEADROOM_DB if header.search == "stress" else 0.0
         if supply_h < 0 or offset > top:
             raise OutphaseError(f"{where}: supply lead {supply_h:g} H must be at least 0 and drive offset "
                                 f"{offset:g} dB at most {top:g}")
+        if header.search == "stress" and offset != HEADROOM_DB:
+            raise OutphaseError(f"{where}: the stress bench runs at {HEADROOM_DB:g} dB above the rated drive, "
+                                f"not {offset:g} dB")
         runs.append(Run(int(count), supply_h, theta, offset))
     if not runs:
         raise OutphaseError(f"{path} lists no run")
@@ -109,7 +121,11 @@ class Sample:
     input_w: float            # delivered into both input ports
     unsteady_pct: float
     periodic_pct: float
-    stress: tuple = ()        # measure.Stress of every device and pair, swing bench only
+    stress: tuple = ()        # measure.Stress of every device and pair, stress bench only
+
+    @property
+    def stress_v(self):
+        return abs(measure.worst_stress(self.stress).voltage)
 
     @property
     def efficiency_pct(self):
@@ -152,15 +168,34 @@ def measure_run(path, run, header):
     delivered = sum(-measure.average_power(time, waves[f"v(in_{branch})"], waves[f"i(vin_{branch})"], f0,
                                            WINDOW_CYCLES) for branch in BRANCHES)
     stress = ()
-    if header.search == "swing":
+    if header.search == "stress":
         devices = {name: tuple(0.0 if vector is None else waves[vector] for vector in terminals)
                    for name, terminals in DEVICES.items()}
         stress = measure.terminal_stress(time, devices, f0, STRESS_CYCLES)
     return Sample(run, output, supply, delivered, unsteady(time, out, f0), aperiodic(time, out, f0), stress)
 
 
+def check_log(folder, runs):
+    """The deck's own log must end its sweep with every listed run and hold no error."""
+    path = Path(folder) / RUN_LOG
+    try:
+        text = path.read_text(errors="replace")
+    except OSError as error:
+        raise OutphaseError(f"can't read {path}: {error.strerror}") from None
+    errors = [line.strip() for line in text.splitlines() if simulate.ERROR_LINE.search(line)]
+    if errors:
+        raise OutphaseError(f"{path}: ngspice reported {errors[0]!r}, so the run is void")
+    ends = DECK_END.findall(text)
+    if not ends:
+        raise OutphaseError(f"{path} has no line 'ran N points', so the deck did not finish its sweep")
+    if int(ends[-1]) != len(runs):
+        raise OutphaseError(f"{path}: the deck ran {ends[-1]} points, and {POINTS} lists {len(runs)}")
+
+
 def read_samples(folder):
     header, runs = read_points(folder)
+    if header.search == "stress":
+        check_log(folder, runs)
     samples = []
     for run in runs:
         path = Path(folder) / POINT_FILE.format(run.number)
@@ -185,6 +220,8 @@ class Case:
     missing: tuple = ()       # why a figure could not be taken
     unsteady_pct: float = 0.0
     periodic_pct: float = 0.0
+    peaks: tuple = ()         # coarse angles whose stress peak was refined, in deg
+    runs: int = 0
 
 
 def theta_sweep(samples, offset_db=0.0):
@@ -220,10 +257,43 @@ def greatest_stress(samples):
     return tuple(found[key] for key in sorted(found))
 
 
+def angle_from(centre, theta):
+    """Angle of theta from centre, folded into one period about it."""
+    return (theta - centre + PERIOD_DEG / 2) % PERIOD_DEG - PERIOD_DEG / 2
+
+
+def refined_peaks(samples):
+    """The coarse angles whose stress peaks the deck had to refine, each held to its bracket of RESOLUTION_DEG.
+
+    The runs of a supply case open with the coarse sweep. Every local maximum of the worst terminal voltage within
+    STRESS_NEAR of the greatest must then be narrowed, between its coarse neighbours, until the best run there has
+    runs on both sides no more than RESOLUTION_DEG apart.
+    """
+    lead = f"supply lead {samples[0].run.supply_h * 1e9:g} nH"
+    coarse = tuple(sample.run.theta_deg for sample in samples[:len(STRESS_COARSE_DEG)])
+    if coarse != STRESS_COARSE_DEG:
+        raise OutphaseError(f"{lead}: the runs open with {', '.join(f'{theta:g}' for theta in coarse)} deg, "
+                            f"not the coarse sweep {', '.join(f'{theta:g}' for theta in STRESS_COARSE_DEG)} deg")
+    chosen = measure.periodic_peaks([sample.stress_v for sample in samples[:len(coarse)]], STRESS_NEAR)
+    for index in chosen:
+        centre = coarse[index]
+        nearby = sorted((angle_from(centre, sample.run.theta_deg), sample.stress_v) for sample in samples
+                        if abs(angle_from(centre, sample.run.theta_deg)) <= STRESS_STEP_DEG + measure.SAME_ANGLE_DEG)
+        best = max(range(len(nearby)), key=lambda place: nearby[place][1])
+        if best == 0 or best == len(nearby) - 1:
+            raise OutphaseError(f"{lead}: the stress peak near {centre:g} deg lies at the edge of its bracket, "
+                                f"so it was not refined")
+        width = nearby[best + 1][0] - nearby[best - 1][0]
+        if width > RESOLUTION_DEG + measure.SAME_ANGLE_DEG:
+            raise OutphaseError(f"{lead}: the stress peak near {centre:g} deg is bracketed to {width:.4g} deg, "
+                                f"not {RESOLUTION_DEG:g} deg")
+    return tuple(coarse[index] for index in chosen)
+
+
 def case_figures(samples, header):
     if not samples:
         raise OutphaseError("no runs")
-    drive = HEADROOM_DB if header.search == "swing" else 0.0
+    drive = HEADROOM_DB if header.search == "stress" else 0.0
     sweep, angles = theta_sweep(samples, drive)
     power = [sample.output_w for sample in sweep]
     top = measure.peak(angles, power)
@@ -250,18 +320,23 @@ def case_figures(samples, header):
             figures["missing"].append(f"gain: {error}")
     else:
         figures["stress"] = greatest_stress(samples)
+        figures["peaks"] = refined_peaks(samples)
 
     figures["missing"] = tuple(figures["missing"])
     return Case(samples[0].run.supply_h, peak.run.theta_deg % PERIOD_DEG, measure.dbm(peak.output_w),
                 max(sample.efficiency_pct for sample in sweep), peak.added_pct,
                 unsteady_pct=max(sample.unsteady_pct for sample in samples),
-                periodic_pct=max(sample.periodic_pct for sample in samples), **figures)
+                periodic_pct=max(sample.periodic_pct for sample in samples), runs=len(samples), **figures)
 
 
 def cases(samples, header):
     groups = {}
     for sample in samples:
         groups.setdefault(sample.run.supply_h, []).append(sample)
+    if header.search == "stress" and sorted(groups) != sorted(SUPPLY_LEADS_H):
+        found = ", ".join(f"{lead * 1e9:g}" for lead in sorted(groups))
+        wanted = " and ".join(f"{lead * 1e9:g}" for lead in SUPPLY_LEADS_H)
+        raise OutphaseError(f"the stress runs have supply leads of {found} nH, not {wanted} nH")
     return [case_figures(group, header) for _, group in sorted(groups.items())]
 
 
@@ -274,11 +349,29 @@ def worse(found, pick):
     return pick(present, key=lambda item: item[0])
 
 
+def greatest_by_pair(all_cases):
+    """{(device, pair): ((theta, supply lead), stress)} over every case, the first case where two are equal."""
+    return measure.greatest_by_pair(((theta, case.supply_h), (stress,))
+                                    for case in all_cases for theta, stress in case.stress)
+
+
+def worst_stress(all_cases):
+    """(theta, supply lead, stress) of the greatest terminal voltage over every case."""
+    found = greatest_by_pair(all_cases)
+    if not found:
+        raise OutphaseError("no terminal voltages in the runs")
+    (theta, supply_h), stress = max(found.values(), key=lambda item: abs(item[1].voltage))
+    return theta, supply_h, stress
+
+
 def _case_note(case):
-    text = f"supply lead {case.supply_h * 1e9:g} nH: theta_max {case.theta_max_deg:.3f} deg, psat {case.psat_dbm:.3f} dBm"
+    lead = f"supply lead {case.supply_h * 1e9:g} nH"
     if case.stress:
         theta, stress = max(case.stress, key=lambda item: abs(item[1].voltage))
-        return text + f", greatest {stress.pair} {stress.voltage:.4f} V on {stress.device} at {theta:.3f} deg"
+        refined = ", ".join(f"{angle:g}" for angle in case.peaks)
+        return (f"{lead}: greatest {stress.pair} {stress.voltage:+.4f} V on {stress.device} at {theta:.3f} deg, "
+                f"{case.runs} runs, coarse peaks refined at {refined} deg")
+    text = f"{lead}: theta_max {case.theta_max_deg:.3f} deg, psat {case.psat_dbm:.3f} dBm"
     text += f", de_peak {case.de_peak_pct:.3f} %"
     if case.de_6db:
         text += f", de_6db {case.de_6db[1]:.3f} % at {case.de_6db[0] % PERIOD_DEG:.3f} deg"
@@ -296,12 +389,15 @@ def figures(all_cases, header):
         notes.append(_case_note(case))
         notes += [f"supply lead {case.supply_h * 1e9:g} nH: no {reason}" for reason in case.missing]
 
-    if header.search == "swing":
-        found = measure.greatest_by_pair((theta, (stress,)) for case in all_cases for theta, stress in case.stress)
-        theta, worst = max(found.values(), key=lambda item: abs(item[1].voltage))
+    if header.search == "stress":
+        theta, supply_h, worst = worst_stress(all_cases)
+        notes.append(f"vmax_v is {worst.device} {worst.pair}, {worst.voltage:+.4f} V at {theta:.3f} deg with the "
+                     f"{supply_h * 1e9:g} nH supply lead")
         lines.append(("vmax_v", abs(worst.voltage)))
         lines.append(("theta_vmax_deg", theta))
-        lines += sorted((f"{stress.device}_{stress.pair}_v", abs(stress.voltage)) for _, stress in found.values())
+        lines += sorted((f"{stress.device}_{stress.pair}_v", abs(stress.voltage))
+                        for _, stress in greatest_by_pair(all_cases).values())
+        lines.append(("runs", sum(case.runs for case in all_cases)))
     else:
         psat = worse([(case.psat_dbm, case) for case in all_cases], min)
         lines.append(("psat_dbm", psat[0]))
@@ -332,7 +428,7 @@ def report(folder):
 
 
 # POST SCRIPT
-HELP = "print the figures of an outphasing, gain or swing bench run from the folder that its deck wrote"
+HELP = "print the figures of an outphasing, gain or stress bench run from the folder that its deck wrote"
 
 
 def add_arguments(parser):

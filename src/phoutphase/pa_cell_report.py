@@ -6,12 +6,12 @@ from pathlib import Path
 
 from . import corners, measure, outphase
 
-BENCHES = ("outphase", "gain", "swing")
+BENCHES = {"outphase": "backoff", "gain": "gain", "stress": "stress"}     # bench and its search
 BLOCK = "corners"
 PLOT = "theta_{}.svg"
 COMMAND = "phoutphase pa-cell-report"
 
-# (bench, figure, label, digits) in the order of the table
+# (bench, figure, label, digits) in the order of the table; a figure without digits is words
 ROWS = (
     ("outphase", "psat_dbm", "psat (dBm)", 2),
     ("outphase", "theta_max_deg", "theta_max (deg)", 1),
@@ -25,28 +25,45 @@ ROWS = (
     ("outphase", "pae_psat_pct", "PAE at Psat (%)", 2),
     ("outphase", "pae_6db_pct", "PAE at Psat - 6 dB (%)", 2),
     ("outphase", "gain_6db_db", "gain at Psat - 6 dB under outphasing (dB)", 2),
-    ("swing", "vmax_v", "greatest terminal voltage at rated + 1 dB (V)", 3),
-    ("swing", "theta_vmax_deg", "its theta (deg)", 1),
-) + tuple(("swing", f"{branch}_{device}_{pair}_v", f"{branch} {device} {pair} (V)", 3)
-          for branch in outphase.BRANCHES for device in ("lower", "upper") for pair in ("gs", "gd", "ds"))
+    ("stress", "vmax_v", "greatest terminal voltage at rated + 1 dB (V)", 3),
+    ("stress", "theta_vmax_deg", "its theta (deg)", 2),
+    ("stress", "vmax_device", "its device and pair", None),
+) + tuple(("stress", f"{branch}_{device}_{pair}_v", f"{branch} {device} {pair} (V)", 3)
+          for branch in outphase.BRANCHES for device in ("lower", "upper") for pair in ("gs", "gd", "ds")) + (
+    ("stress", "unsteady_pct", "steady, stress runs (%)", 3),
+    ("stress", "runs", "stress runs", 0),
+)
 
 
 class ReportError(RuntimeError):
     pass
 
 
+def bench_figures(folder, search):
+    """{figure: value} of one run folder, whose deck must have run the search given."""
+    found = outphase.read_points(folder)[0].search
+    if found != search:
+        raise ReportError(f"{folder} holds a {found} sweep, not a {search} sweep")
+    header, samples = outphase.read_samples(folder)
+    all_cases = outphase.cases(samples, header)
+    figures = dict(outphase.figures(all_cases, header)[0])
+    if search == "stress":
+        stress = outphase.worst_stress(all_cases)[2]
+        figures["vmax_device"] = f"{stress.device.replace('_', ' ')} {stress.pair}"
+    return figures
+
+
 def corner_figures(run, corner_names):
     """{bench: {corner: {figure: value}}} read again from each bench's run folders."""
     found = {}
-    for bench in BENCHES:
+    for bench, search in BENCHES.items():
         found[bench] = {}
         for name in corner_names:
             folder = Path(run) / "spec" / bench / name
             try:
-                lines, _ = outphase.report(folder)
+                found[bench][name] = bench_figures(folder, search)
             except (outphase.OutphaseError, measure.MeasureError) as error:
                 raise ReportError(f"{bench} at {name}: {error}") from None
-            found[bench][name] = dict(lines)
     return found
 
 
@@ -59,7 +76,12 @@ def table(found, corner_names, commit):
         cells = []
         for name in corner_names:
             value = found[bench][name].get(figure)
-            cells.append("none" if value is None else f"{value:.{digits}f}")
+            if value is None:
+                cells.append("none")
+            elif digits is None:
+                cells.append(str(value))
+            else:
+                cells.append(f"{value:.{digits}f}")
         lines.append(f"| {label} | " + " | ".join(cells) + " |")
     return "\n".join(lines) + "\n"
 

@@ -42,7 +42,7 @@ The Makefile calls the package's command line, `phoutphase`, which `.venv` insta
 | `phoutphase check-fingers GDS CELL DESIGN` | the finger count |
 | `phoutphase ideal-switch` | the ideal-switch comparison; `--deck` and `--ratios` run it on another deck |
 | `phoutphase combiner-report DOC` | writes the combiner tables into DOC |
-| `phoutphase outphase [FOLDER]` | the post script of the outphase, gain and swing benches: figures from the runs in FOLDER or `$SIGNOFF_DIR` |
+| `phoutphase outphase [FOLDER]` | the post script of the outphase, gain and stress benches: figures from the runs in FOLDER or `$SIGNOFF_DIR` |
 | `phoutphase pa-cell-report RUN DOC --commit C` | the corner table of `doc/pa_cell.md` and its theta plots from a signoff run's folders |
 
 ## Sign-off
@@ -74,6 +74,6 @@ Every Python package listed in `pyproject.toml` is served by PyPI under its own 
 | `pa_combiner` | Lc, Cc and the output DC block | `drain_lead`, `drain_lag`, `out`, `vss` |
 | `pa_bias` | the replica gate bias and the upper gates' diode stack | `vdd`, `vbias`, `upper`, `vss` |
 
-The outphasing testbench `xschem/tb_outphase.sch` is netlisted into the decks of signoff's benches `outphase`, `gain` and `swing`.
+The outphasing testbench `xschem/tb_outphase.sch` is netlisted into the decks of signoff's benches `outphase`, `gain` and `stress`.
 
 The design notes are in `doc/`, and the findings of the design review with the runs that cover them are in `doc/design_review.rst`.
