@@ -11,7 +11,9 @@ from phoutphase import branch, corners, measure, outphase, simulate
 from phoutphase.outphase import Case, OutphaseError, Run, Sample
 
 ROOT = Path(__file__).resolve().parents[1]
+FIXTURES = Path(__file__).resolve().parent / "fixtures"
 COARSE = outphase.STRESS_COARSE_DEG
+TIE = outphase.STRESS_TIE_V
 STRESS = outphase.Header("stress", 4.24, 10e9, 50.0)
 
 
@@ -39,6 +41,13 @@ def test_peak_at_either_end_of_the_grid_wraps_round():
     assert measure.periodic_peaks(coarse_values(a10=1.45, a170=1.5, a150=1.2), branch.STRESS_NEAR) == [8]
     # 10 deg lies above 30 deg but below 170 deg, its neighbour across the end, so it is no peak.
     assert measure.periodic_peaks(coarse_values(a10=1.45, a170=1.5, a30=1.4), branch.STRESS_NEAR) == [8]
+
+
+@pytest.mark.parametrize("margin, chosen", [(0.0, [1, 6]), (0.0099, [1, 6]), (0.0101, [1]), (0.0999, [1]), (0.1001, [])])
+def test_peaks_that_must_beat_their_neighbours_by_a_margin(margin, chosen):
+    # 1.5 V tops its neighbours by 0.1 V, and 1.36 V lies 0.01 V above 0.9 x 1.5 V.
+    values = coarse_values(a10=1.4, a30=1.5, a50=1.4, a130=1.36)
+    assert measure.periodic_peaks(values, branch.STRESS_NEAR, margin) == chosen
 
 
 @pytest.mark.parametrize("values", [[1.0, 2.0], [1.0, float("nan"), 0.5], [1.0, -0.1, 0.5]])
@@ -91,11 +100,32 @@ def test_refinement_across_the_end_of_the_period():
     assert outphase.refined_peaks(samples) == (170.0,)
 
 
-def test_peak_at_the_edge_of_its_bracket_fails():
-    # Equal coarse values at 10 and 30 deg are both maxima, and the better run about 30 deg is its edge.
-    samples = swept(coarse_values(a10=1.4, a30=1.4), [(9.9, 1.39), (10.1, 1.39)])
-    with pytest.raises(OutphaseError, match="near 30 deg lies at the edge of its bracket"):
+def test_runs_within_the_tie_may_rank_either_way():
+    # The deck kept 167.082 deg, bracketed by 166.982 and 167.144 deg, and 166.819 deg reads 2.1 uV more.
+    rows = [line.split() for line in (FIXTURES / "stress_ss_hot_0nh.txt").read_text().splitlines()
+            if not line.startswith("#")][1:]
+    samples = [stress_sample(float(theta), float(volts), supply_h=0.0) for theta, volts in rows]
+    assert outphase.refined_peaks(samples) == (170.0,)
+
+
+@pytest.mark.parametrize("above, passes", [(0.5 * TIE, True), (2 * TIE, False)])
+def test_run_above_the_refined_one_by_more_than_the_tie_fails(above, passes):
+    samples = swept(coarse_values(a30=1.4), [(29.9, 1.39), (30.1, 1.39), (35.0, 1.4 + above)])
+    if passes:
+        assert outphase.refined_peaks(samples) == (30.0,)
+    else:
+        with pytest.raises(OutphaseError, match="near 30 deg is bracketed to 19.9 deg"):
+            outphase.refined_peaks(samples)
+
+
+@pytest.mark.parametrize("above, passes", [(0.5 * TIE, True), (2 * TIE, False)])
+def test_peak_within_the_tie_of_a_tenth_below_need_not_be_refined(above, passes):
+    samples = swept(coarse_values(a30=1.4, a130=0.9 * 1.4 + above), [(29.9, 1.39), (30.1, 1.39)])
+    if passes:
         outphase.refined_peaks(samples)
+    else:
+        with pytest.raises(OutphaseError, match="near 130 deg is bracketed to 40 deg"):
+            outphase.refined_peaks(samples)
 
 
 def test_runs_that_do_not_open_with_the_coarse_sweep_fail():

@@ -373,11 +373,12 @@ def worst_stress(stresses):
     return max(stresses, key=lambda stress: abs(stress.voltage))
 
 
-def periodic_peaks(values, near):
+def periodic_peaks(values, near, margin=0.0):
     """Indices of the local maxima of values that are at least near times the greatest.
 
     The values sample one period, so the first and the last are neighbours. A value equal to a neighbour
-    still counts as a maximum.
+    still counts as a maximum. With a margin, a value must beat both neighbours and near times the greatest
+    by that much.
     """
     values = [float(value) for value in values]
     if len(values) < 3:
@@ -387,4 +388,4 @@ def periodic_peaks(values, near):
     greatest = max(values)
     size = len(values)
     return [index for index, value in enumerate(values)
-            if value >= values[index - 1] and value >= values[(index + 1) % size] and value >= near * greatest]
+            if value - margin >= max(values[index - 1], values[(index + 1) % size], near * greatest)]

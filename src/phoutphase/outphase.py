@@ -28,6 +28,9 @@ SEARCHES = {0: "backoff", 1: "gain", 2: "stress"}
 STRESS_COARSE_DEG = (10.0, 30.0, 50.0, 70.0, 90.0, 110.0, 130.0, 150.0, 170.0)
 STRESS_STEP_DEG = 20.0
 SUPPLY_LEADS_H = (0.5e-9, 0.0)
+# The deck ranks stresses as ngspice substitutes them into its variables, to six significant digits, so two
+# runs this close may rank either way there.
+STRESS_TIE_V = 2e-5
 DECK_END = re.compile(r"^ran (\d+) points$", re.MULTILINE)
 
 # (drain, gate, source) of each stack device, as the stress bench writes them
@@ -263,31 +266,31 @@ def angle_from(centre, theta):
 
 
 def refined_peaks(samples):
-    """The coarse angles whose stress peaks the deck had to refine, each held to its bracket of RESOLUTION_DEG.
+    """The coarse angles whose stress peaks the deck refines, after holding every one that it had to.
 
     The runs of a supply case open with the coarse sweep. Every local maximum of the worst terminal voltage within
-    STRESS_NEAR of the greatest must then be narrowed, between its coarse neighbours, until the best run there has
-    runs on both sides no more than RESOLUTION_DEG apart.
+    STRESS_NEAR of the greatest, by more than STRESS_TIE_V, must then be narrowed between its coarse neighbours
+    until a run there within STRESS_TIE_V of the best has runs on both sides no more than RESOLUTION_DEG apart.
     """
     lead = f"supply lead {samples[0].run.supply_h * 1e9:g} nH"
     coarse = tuple(sample.run.theta_deg for sample in samples[:len(STRESS_COARSE_DEG)])
     if coarse != STRESS_COARSE_DEG:
         raise OutphaseError(f"{lead}: the runs open with {', '.join(f'{theta:g}' for theta in coarse)} deg, "
                             f"not the coarse sweep {', '.join(f'{theta:g}' for theta in STRESS_COARSE_DEG)} deg")
-    chosen = measure.periodic_peaks([sample.stress_v for sample in samples[:len(coarse)]], STRESS_NEAR)
-    for index in chosen:
+
+    values = [sample.stress_v for sample in samples[:len(coarse)]]
+    for index in measure.periodic_peaks(values, STRESS_NEAR, STRESS_TIE_V):
         centre = coarse[index]
         nearby = sorted((angle_from(centre, sample.run.theta_deg), sample.stress_v) for sample in samples
                         if abs(angle_from(centre, sample.run.theta_deg)) <= STRESS_STEP_DEG + measure.SAME_ANGLE_DEG)
-        best = max(range(len(nearby)), key=lambda place: nearby[place][1])
-        if best == 0 or best == len(nearby) - 1:
-            raise OutphaseError(f"{lead}: the stress peak near {centre:g} deg lies at the edge of its bracket, "
-                                f"so it was not refined")
-        width = nearby[best + 1][0] - nearby[best - 1][0]
+        # The centre tops both ends by the tie, so the greatest run lies inside the bracket.
+        greatest = max(value for _, value in nearby)
+        best = [place for place, (_, value) in enumerate(nearby[1:-1], start=1) if value >= greatest - STRESS_TIE_V]
+        width = min(nearby[place + 1][0] - nearby[place - 1][0] for place in best)
         if width > RESOLUTION_DEG + measure.SAME_ANGLE_DEG:
             raise OutphaseError(f"{lead}: the stress peak near {centre:g} deg is bracketed to {width:.4g} deg, "
                                 f"not {RESOLUTION_DEG:g} deg")
-    return tuple(coarse[index] for index in chosen)
+    return tuple(coarse[index] for index in measure.periodic_peaks(values, STRESS_NEAR))
 
 
 def case_figures(samples, header):
