@@ -1,12 +1,11 @@
-* Stress sweep of the PA cell 1 dB above the rated drive, inlined into the testbench's .control
-* block by xschem. Before it the testbench sets search and available_dbm, and the deck holds the
-* parameters theta, offset_db, supply_h and f0. Every run writes its last cycles to point_N.txt
-* and a line to points.txt; the figures come from the post script.
+* Stress sweep of the PA cell, inlined into the testbench's .control block by xschem.
 *
 * ngspice 45 takes a 'continue' inside an if as leaving the outer foreach, so the loop below has
 * none: each pass either runs the head of the queue or takes one decision.
 * The decisions' vectors live in the last run's plot, so a plot is destroyed only before a run.
 * Inside brackets a variable's name ends at an underscore, so the indices are single words.
+* A stress reaches the decisions through $&, which keeps six significant digits, so runs closer
+* than that rank as equal here; the post script allows for it.
 
 set num_threads=1
 set wr_singlescale
