@@ -19,7 +19,7 @@ First review
      - high
      - One common-source device swings its drain to about twice VDD. A 400 um device reached 1.92 V at ss, 1.08 V, 125 C and 2.45 V at ff, 1.32 V, -40 C, with gate-drain up to 2.8 V, against the model limit of 1.6 V and the 2.0 V breakdown of the process.
      - Each branch is a stack of two ``sg13_lv_nmos`` with the upper gate on a capacitor (cell ``pa_core``). Row soa holds every gate-source, gate-drain and drain-source voltage to 1.6 V at 1 dB above the rated drive over the whole theta sweep.
-     - Not yet: the stress bench and row soa do not exist (``pa_cell:spec:soa``).
+     - Signoff's stress bench holds row soa on the schematic at every corner, 1.578 V at ff_hot at worst (``doc/pa_cell.md``). Not yet: row soa on the extracted cell (``pa_cell:spec:soa``).
    * - DR2
      - high
      - With no gate resistance in either netlist the first-cut branch had mu of -0.6 to -0.95 near 12 to 14 GHz. The trap acts only near 2.5 GHz.
@@ -54,7 +54,7 @@ First review
      - medium
      - Under a layout fault only nets labelled in the top cell can be probed, so a bench that reads drain nodes voids every run.
      - Benches aimed at by layout faults read ports only.
-     - The outphase and gain benches read ``out``, the inputs and the supply only (``xschem/tb_outphase.sch``, ``benches/outphase/sweep.ctl``); the swing bench, which probes the stack's nets, feeds no row. Not yet: the fault entries on the outphase and S-parameter benches (``pa_cell:faults``).
+     - The outphase and gain benches read ``out``, the inputs and the supply only (``xschem/tb_outphase.sch``, ``benches/outphase/sweep.ctl``); the stress bench probes the stack's nets and feeds row soa only, which no layout fault is aimed at. Not yet: the fault entries on the outphase and S-parameter benches (``pa_cell:faults``).
    * - DR9
      - medium
      - The lock paired capacitor bcs only with -40 C. At 125 C with capacitor bcs the ideal model lost 0.8 dB of Psat and 7 points of de_6db against ss_hot.
@@ -69,7 +69,7 @@ First review
      - medium
      - Repeating a drive search for every mismatch sample and every de_6db fault took 52 to 78 minutes of CI on 2 cores.
      - The phase and stress benches run at the design's drive from ``design/pa_cell.toml``, and sweeps are coarse and then bisected. The stress bench applies 1 dB above the rated drive at its own corner (F1, L1).
-     - Not yet: the CI time of those benches is not recorded because they do not exist. The CI stage times of the present cells are in each closing note.
+     - The stress bench takes 40 to 42 runs a corner, 317 to 347 s on one core each (``doc/pa_cell.md``). Not yet: the phase bench and its CI time. The CI stage times of the present cells are in each closing note.
    * - DR12
      - medium
      - 200 optimiser trials at 405 corners take 84 to 129 hours, and at 5 corners 62 to 96 minutes.
@@ -94,7 +94,7 @@ These cases were found by reading the plan and the specification. Each held for 
      - high
      - The stress bench takes full drive from one stored value. With a 0.35 V knee the drain swing at compression is 0.85 V at 1.2 V and 0.97 V at 1.32 V, so full drive at ff_hot is about 1.1 dB higher than the stored tt value and a gate-drain voltage read as 1.55 V is really about 1.64 V.
      - Every bench applies the rated drive, an available input power stated in ``design/pa_cell.toml`` and the same at every corner. The stress bench applies 1 dB above it at its own corner, so the gate amplitude is the one that the corner's input match gives and no stored tt amplitude is reused (F1, L1).
-     - Not yet: the stress bench (``pa_cell:spec:soa``).
+     - The stress bench runs 1 dB above the design file's available power at its own corner (``benches/outphase/stress.ctl``, ``test_deck_constants_match_the_post_script`` in ``tests/test_stress.py``). On the schematic the worst terminal is 1.578 V at ff_hot and 1.572 V at ff_cold (``doc/pa_cell.md``). Not yet: the extracted cell (``pa_cell:spec:soa``).
    * - R2-2
      - medium
      - A series R fixed at its 10 GHz skin-effect value (about 3.4 times DC for 3.0 um TopMetal2, skin depth 0.91 um) is used down to 0.1 GHz. At 2.5 GHz the real figure is about 2.0 times DC, so near the Lu-Cu resonance each spiral carries about 1.7 times its real resistance and mu reads optimistic.
@@ -109,7 +109,7 @@ These cases were found by reading the plan and the specification. Each held for 
      - medium
      - No bench gives ``vdd`` a source impedance, so the supply bypass can be removed without any row failing. A 0.5 nH lead with 10 pF of bypass resonates at 2.25 GHz, close to the Lu-Cu resonance.
      - The ports table states the greatest supply inductance allowed. The S-parameter, outphase and stress benches run with it in series with ``vdd`` and without it, and report the worse figure.
-     - The sizing sizes a damped VDD decap that puts 0.5 nH in resonance with all the supply capacitance at half the Lu-Cu resonance or lower (``test_supply_decoupling_by_hand``). ``phoutphase stability`` runs with and without 0.5 nH in series with ``vdd`` and keeps the worse mu. The outphase, gain and swing benches run with 0.5 nH and with none and print the worse figure (``test_worse_case_in_both_orders`` in ``tests/test_outphase.py``); in the signoff run at commit 177da91 the lead cost at most 0.04 dB of Psat (ss_hot_cap_low) and 0.54 points of de_6db (ff_cold, where the two cases' crossings lie on opposite sides of theta_max) on the schematic. Not yet: signoff's S-parameter and stress benches with it (``release1:part:benches``).
+     - The sizing sizes a damped VDD decap that puts 0.5 nH in resonance with all the supply capacitance at half the Lu-Cu resonance or lower (``test_supply_decoupling_by_hand``). ``phoutphase stability`` runs with and without 0.5 nH in series with ``vdd`` and keeps the worse mu. The outphase, gain and stress benches run with 0.5 nH and with none and print the worse figure (``test_worse_case_in_both_orders`` in ``tests/test_outphase.py``, ``test_greatest_of_each_pair_over_both_cases_in_both_orders`` in ``tests/test_stress.py``); in the signoff run at commit 177da91 the lead cost at most 0.04 dB of Psat (ss_hot_cap_low) and 0.54 points of de_6db (ff_cold, where the two cases' crossings lie on opposite sides of theta_max) on the schematic. The worst terminal came with the lead at ff_hot only, 2.6 mV above the case without it. Not yet: signoff's S-parameter bench with it (``release1:part:benches``).
 
 Feasibility simulations of the branch
 -------------------------------------
@@ -129,7 +129,7 @@ Two simulations of the two-branch PA with ideal passives (Q 10) and the kit's tr
      - high
      - Full drive by 3 dB gain compression at theta = 90 deg put the lower gate at 1.76 V amplitude (400 um devices) and its gate-drain voltage at 2.2 to 2.5 V, because at low drive the class-B branches are current sources whose outputs cancel at 90 deg.
      - The design's drive is the rated drive, an available input power in the design file, the same at every corner, chosen by the sizing as the greatest that keeps every terminal within 1.6 V at 1 dB above it. The locked rows psat, de_peak and soa say so.
-     - The lock's words, held by ``signoff lock``. The branch study's rated drive search (``phoutphase branch-study POINT --rate``; ``test_allowed_drive_by_bisection`` and ``test_rated_drive_is_the_least_over_corners`` in ``tests/test_branch.py``) found 3.47 dBm for the best known point on its first gate feed, set by ff_hot, and 3.56 dBm for the design point, set by ff_cold (``doc/branch_study.md``). Not yet: signoff's stress bench (``pa_cell:spec:soa``).
+     - The lock's words, held by ``signoff lock``. The branch study's rated drive search (``phoutphase branch-study POINT --rate``; ``test_allowed_drive_by_bisection`` and ``test_rated_drive_is_the_least_over_corners`` in ``tests/test_branch.py``) found 3.47 dBm for the best known point on its first gate feed, set by ff_hot, and 3.56 dBm for the design point, set by ff_cold (``doc/branch_study.md``). Signoff's stress bench holds the PA cell's schematic within 1.6 V at every corner, 1.578 V at ff_hot at worst (``doc/pa_cell.md``). Not yet: the extracted cell (``pa_cell:spec:soa``).
    * - F2
      - high
      - Within 1.6 V the drive is capped near 0.7 V. With 1200 um devices and Xc = RL, ss_hot gave Psat 12.1 dBm, peak drain efficiency 28.3 % and gain 10.3 dB, but the output changed only 3.8 dB over theta from 10 to 90 deg, so de_6db had no crossing. The drains' phase difference was 2 theta plus 5 to 80 deg.
@@ -139,7 +139,7 @@ Two simulations of the two-branch PA with ideal passives (Q 10) and the kit's tr
      - medium
      - The worst terminal voltage lies at theta of 10 to 30 deg, not at 90 deg, so a stress check at theta_max alone reads low.
      - The stress bench sweeps the whole theta range.
-     - The branch study sweeps theta over 0 to 180 deg and refines the stress peak (``test_refined_stress_beats_the_coarse_grid``, ``test_stress_peak_misranked_by_the_grid_is_found``); the worst terminal of the best known point lay at 167.4 deg at ff_cold. On the PA cell's schematic the swing bench sweeps 7.5 to 172.5 deg and refines the greatest stress three times; it lay at 20 deg at tt (``doc/pa_cell.md``). Not yet: signoff's stress bench (``pa_cell:spec:soa``).
+     - The branch study sweeps theta over 0 to 180 deg and refines the stress peak (``test_refined_stress_beats_the_coarse_grid``, ``test_stress_peak_misranked_by_the_grid_is_found``); the worst terminal of the best known point lay at 167.4 deg at ff_cold. On the PA cell's schematic signoff's stress bench sweeps one whole period of theta and refines every coarse maximum near the greatest; the worst terminal lay at 10.0 to 22.3 deg at four corners and at 166.8 and 160.8 deg at ss_hot and ff_hot (``doc/pa_cell.md``).
 
 Review of the change to the rated drive
 ---------------------------------------
@@ -157,12 +157,12 @@ Review of the change to the rated drive
      - high
      - With the drive chosen as the greatest within 1.6 V, row soa passes by construction at the corner that chose it, while the lock still defined full drive by 3 dB compression, where F1 found 2.2 to 2.5 V.
      - The lock now says rated drive. Row soa is judged at 1 dB above the rated drive at every corner on the extracted cell, so it fails wherever a corner, extraction or mismatch moves the stress.
-     - The lock's words (``signoff lock``). The branch study reads the stress 1 dB above the drive at every corner. Not yet: signoff's stress bench on the extracted cell (``pa_cell:spec:soa``).
+     - The lock's words (``signoff lock``). The branch study and signoff's stress bench read the stress 1 dB above the drive at every corner. Not yet: the stress bench on the extracted cell (``pa_cell:spec:soa``).
    * - L2
      - high
      - A 12-point theta grid reads the stress peak near 19 deg 3.9 % low (0.06 V at 1.5 V), and a drive set at one corner meets a detuned input match at another (0.57 dB).
      - The stress angle is refined in fine steps, and the rated drive is the least of every corner's allowed drive, with the 1 dB in hand.
-     - The branch study refines each stress peak to 0.25 deg and takes the least allowed drive over the six corners (``test_stress_peak_misranked_by_the_grid_is_found``, ``test_rated_drive_is_the_least_over_corners``). Not yet: signoff's stress bench.
+     - The branch study refines each stress peak to 0.25 deg and takes the least allowed drive over the six corners (``test_stress_peak_misranked_by_the_grid_is_found``, ``test_rated_drive_is_the_least_over_corners``). Signoff's stress bench golden-sections every coarse maximum within 10 % of the greatest down to 0.25 deg and its post script refuses a sweep that left one out (``tests/test_stress.py``).
    * - L3
      - medium
      - A 12 GHz oscillation repeats within each five-cycle group, so row steady reads 0 %. A -30 dBc tone at 12.2 GHz reads 0.17 %.
@@ -172,7 +172,7 @@ Review of the change to the rated drive
      - medium
      - A slip in the conversion from dBm to source amplitude (sqrt(2 x 50 x P) for sqrt(8 x 50 x P)) runs every bench 6 dB under the rating while the benches agree with each other.
      - A hand-worked test of the conversion (0 dBm from 50 ohm is 0.632 V open-circuit and 1.00 mW into a matched load). The stress measure gets peaks of both signs and a 1.61 V case.
-     - ``test_zero_dbm_from_fifty_ohm_by_hand`` in ``tests/test_measure.py`` (0.6325 V and 1.00 mW), and ``test_stress_just_past_the_model_limit`` (1.61 V against 1.6 V) and ``test_stress_keeps_the_sign_of_a_negative_peak``.
+     - ``test_zero_dbm_from_fifty_ohm_by_hand`` in ``tests/test_measure.py`` (0.6325 V and 1.00 mW), and ``test_stress_just_past_the_model_limit`` (1.61 V against 1.6 V) and ``test_stress_keeps_the_sign_of_a_negative_peak``. The stress bench's post script prints 1.61 V for a peak of either sign (``test_stress_just_past_the_row_in_both_signs`` in ``tests/test_stress.py``).
    * - L5
      - medium
      - At 1200 um with 5 um fingers (240), one dropped finger is -0.42 %, inside signoff's 1 % width match, so the lvs fault entry escapes.
@@ -319,7 +319,7 @@ A reading of the outphase, gain and swing benches against the specification tabl
      - low
      - The swing bench refines only the angle of the greatest stress, so the other devices' figures come from the 15 deg grid (tt: lead upper ds 1.3541 V printed, 1.3566 V at 162 to 168 deg).
      - None here. The swing bench feeds no row, and row soa's own stress bench refines every device.
-     - Not yet (``pa_cell:spec:soa``).
+     - In part. The stress bench refines the peaks of the worst terminal voltage only, so each device's figure is the greatest over the runs taken. At tt with the 0.5 nH lead those lay up to 8.7 mV below a sweep in 5 deg steps (lead lower ds, whose peak lies at 0 deg), while that case's greatest voltage lay 0.3 mV above it (``doc/pa_cell.md``).
    * - O6
      - low
      - ``doc/pa_cell.md`` said that the output after 120 cycles lies 0.02 dB below its value after 300 cycles. That holds at tt; at ss_hot_cap_low it lies 0.062 dB below (8.343 against 8.405 dBm).
@@ -354,7 +354,7 @@ One reviewer read the requirements, the lock and the plan as changed after the b
      - high
      - The rating puts the worst terminal at 1.6 V at 1 dB above the rated drive, within the bisection's 0.03 dB, so soa's margin is about 0 in every trial and a score would rank trials by bisection residue. The stress moved by 23 to 28 mV between the branch bench and the cell's schematic, so extraction can fail soa.
      - Row soa is out of the optimiser's score. It is the rating's constraint, rated to 1.55 V at 1 dB above the drive, which keeps 50 mV for extraction.
-     - Not yet: the optimiser (``release1:part:optimiser``). The branch study's rating still rates to the model limit of 1.6 V (``MODEL_LIMIT_V`` in ``src/phoutphase/branch.py``), and signoff's stress bench does not exist (``pa_cell:spec:soa``).
+     - Not yet: the optimiser (``release1:part:optimiser``). The branch study's rating still rates to the model limit of 1.6 V (``MODEL_LIMIT_V`` in ``src/phoutphase/branch.py``), and signoff's stress bench runs on the schematic only (``pa_cell:spec:soa``).
    * - P3
      - high
      - A tie-break on de_6db never acts on a float score, and the tanks' tuning angle trades de_6db away for peak DE (attempt 3: +0.17 points of peak DE, -1.1 points at the nearer crossing at ss_hot).
@@ -364,7 +364,7 @@ One reviewer read the requirements, the lock and the plan as changed after the b
      - medium
      - The budget counted on 60 cycles once the bias settles within 5 ns, but at tt the bias settles with about 4 ns and row steady reads 0.35 % at 60 cycles. The listed stage times added to 40.7 min, not 37, and the stress bench at 0.25 deg refinement takes about 10 min, not part of 5.
      - The budget is stated at 120 cycles from run counts. The benches drop to fewer cycles only after every corner shows row steady met with a bias that settles in about 2 ns. Each closing note states its stage times.
-     - The outphase, gain and swing decks run 120 cycles (``set cycles = 120`` in ``benches/outphase/sweep.ctl``, ``doc/pa_cell.md``). The stage times of each CI run are in the closing notes.
+     - The outphase, gain and stress decks run 120 cycles (``set cycles = 120`` in ``benches/outphase/sweep.ctl`` and ``benches/outphase/stress.ctl``, ``doc/pa_cell.md``). The stress bench at 0.25 deg takes 317 to 347 s a corner on one core (``doc/pa_cell.md``). The stage times of each CI run are in the closing notes.
    * - P5
      - high
      - A staged trial of about 60 runs of 1.3 s took the branch bench's 40-cycle run, but the cell's schematic takes 3.5 s a run and the branch study's rating about 350 runs a corner, so 200 trials were 2.5 to 19 hours. A fixed "wide miss" prune at the slow corners prunes the seed's whole neighbourhood, since the seed misses de_peak by 7.7 points, and leaves no completed trial.

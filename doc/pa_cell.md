@@ -36,17 +36,17 @@ The pictures, this one and the testbench's below, are made by `make pictures` wi
 
 ![tb_outphase](pa_cell/tb_outphase.svg)
 
-The Makefile netlists the same schematic into three decks, which differ only in what the sweep searches (`benches/outphase/sweep.ctl`, inlined into the control block):
+The Makefile netlists the same schematic into three decks, which differ only in the control script that xschem inlines into the control block:
 
-| deck | signoff bench | search |
-| --- | --- | --- |
-| `build/netlist/tb_outphase.spice` | `outphase` | theta_max, then the back-off crossing on both sides of it |
-| `build/netlist/tb_gain.spice` | `gain` | theta_max, then the drive at which the output is Psat - 6 dB |
-| `build/netlist/tb_swing.spice` | `swing` | the stack's greatest terminal voltage over theta at 1 dB above the rated drive |
+| deck | signoff bench | control script | search |
+| --- | --- | --- | --- |
+| `build/netlist/tb_outphase.spice` | `outphase` | `benches/outphase/sweep.ctl` | theta_max, then the back-off crossing on both sides of it |
+| `build/netlist/tb_gain.spice` | `gain` | `benches/outphase/sweep.ctl` | theta_max, then the drive at which the output is Psat - 6 dB |
+| `build/netlist/tb_stress.spice` | `stress` | `benches/outphase/stress.ctl` | every stack device's greatest terminal voltage over theta at 1 dB above the rated drive (see [Stress bench](#stress-bench)) |
 
-Each run is 120 cycles of 10 GHz at a fixed 0.5 ps step with Gear integration, and the last 12 cycles are written out. At 1 ps the output read 0.13 to 0.22 dB low and the gain 0.08 dB high against finer steps, while 0.5, 0.25 and 0.125 ps agree within about 0.06 dB (review case O2). The sweep is coarse and then refined. Nine angles from 10 to 170 deg in 20 deg steps come first. The greatest output is then refined twice by halving the step (10 and 5 deg) around it. The output repeats every 180 deg of theta, so the walk from the peak to the first coarse angle below Psat - 6 dB wraps around, and each side's bracket is bisected twice, to 5 deg, before the interpolation. The gain deck lowers the drive at theta_max in 6 dB steps until the output lies below Psat - 6 dB and bisects that bracket three times, to 0.75 dB. The swing deck refines the angle of greatest stress three times, to 2.5 deg. For each supply case a corner takes 17 runs of the outphase deck, 18 of the gain deck and 15 of the swing deck.
+Each run is 120 cycles of 10 GHz at a fixed 0.5 ps step with Gear integration, and the last 12 cycles are written out. At 1 ps the output read 0.13 to 0.22 dB low and the gain 0.08 dB high against finer steps, while 0.5, 0.25 and 0.125 ps agree within about 0.06 dB (review case O2). The sweep is coarse and then refined. Nine angles from 10 to 170 deg in 20 deg steps come first. The greatest output is then refined twice by halving the step (10 and 5 deg) around it. The output repeats every 180 deg of theta, so the walk from the peak to the first coarse angle below Psat - 6 dB wraps around, and each side's bracket is bisected twice, to 5 deg, before the interpolation. The gain deck lowers the drive at theta_max in 6 dB steps until the output lies below Psat - 6 dB and bisects that bracket three times, to 0.75 dB. For each supply case a corner takes 17 runs of the outphase deck and 18 of the gain deck.
 
-`phoutphase outphase` is the post script of all three. It takes each run's output fundamental from an FFT over the last five cycles, the supply power from the mean of V I over the same cycles, and the power that the input ports take in the same way.
+`phoutphase outphase` is the post script of all three. The figures of the outphase and gain benches are below, and those of the stress bench are in its own section. It takes each run's output fundamental from an FFT over the last five cycles, the supply power from the mean of V I over the same cycles, and the power that the input ports take in the same way.
 
 | figure | how it is taken |
 | --- | --- |
@@ -57,11 +57,10 @@ Each run is 120 cycles of 10 GHz at a fixed 0.5 ps step with Gear integration, a
 | `unsteady_pct` | the change of the output phasor between the last five cycles and the five before, over its last value, the greatest over every run |
 | `periodic_pct` | the greatest abs(v(t) - v(t - T)) of the output over the last ten cycles against the fundamental's amplitude, the greatest over every run; the last sample is left out, because ngspice reaches it with a shortened step |
 | `pae_psat_pct`, `pae_6db_pct`, `gain_6db_db` | for the datasheet: the added efficiency at theta_max and at the crossing, and the gain under outphasing at the crossing |
-| `vmax_v`, `theta_vmax_deg` and one figure for each device and pair | swing deck: the greatest gate-source, gate-drain and drain-source voltage of every stack device over the last ten cycles |
 
 An output that is not steady still gives every figure, and row steady fails. A crossing that the sweep does not find leaves `de_6db_pct` out with a line that names the supply case, so the row fails as unmeasured.
 
-Row steady compares groups of five cycles, so an oscillation whose period divides five drive cycles leaves it unmoved. The project's stretch row `periodic` prints `periodic_pct`, and a goal bounds it to 0.2 % through that row, because signoff's goals reach only the rows' figures. Rows `steady_gain` and `periodic_gain` do the same for the gain bench's runs, whose lowered drives feed row gain. The stack's terminal voltages are printed through the stretch row `swing` until row soa has its own bench. The swing bench refines only the angle of the greatest voltage, so the other devices' figures come from the 20 deg grid.
+Row steady compares groups of five cycles, so an oscillation whose period divides five drive cycles leaves it unmoved. The project's stretch row `periodic` prints `periodic_pct`, and a goal bounds it to 0.2 % through that row, because signoff's goals reach only the rows' figures. Rows `steady_gain` and `periodic_gain` do the same for the gain bench's runs, whose lowered drives feed row gain.
 
 The FFT power was held against ngspice's own `fourier` of the same waveform at theta 75 deg at tt with the 0.5 nH lead (`test_fft_power_against_ngspice_fourier`, which allows 1 %): 12.207 mW against 12.211 mW, 0.03 % apart. ngspice's `fourier` takes the last cycle only.
 
@@ -78,10 +77,78 @@ The lower gates' bias settles slowly. When the drive starts, the gate's mean vol
 
 The bench therefore runs 120 cycles. Its figures lie up to about 0.05 dB below the settled output, on the safe side for psat. Review case B2 stands, since the bias network's time constant is still above the plan's 5 ns at five corners.
 
+## Stress bench
+
+The stress bench holds row soa. Its deck, `build/netlist/tb_stress.spice`, is the outphasing testbench with its own control script, `benches/outphase/stress.ctl`. Every run applies 1 dB above the rated drive (5.24 dBm available a branch from 50 ohm) at the bench's own corner, so each gate sees the amplitude that the corner's input match gives. The record is that of the other benches, 120 cycles at 0.5 ps with the last 12 written out, and the sweep runs once with 0.5 nH in series with `vdd` and once without. The worst terminal voltage of a run is the greatest abs(v) over the last ten cycles of the gate-source, gate-drain and drain-source voltages of the four stack devices.
+
+For each supply case the deck runs:
+
+- the nine coarse angles from 10 to 170 deg in 20 deg steps, which cover one period, since the stress repeats every 180 deg of theta;
+- for every coarse local maximum of the worst terminal voltage within 10 % of the greatest coarse value, a golden-section search between its two coarse neighbours (40 deg), one run a step, until the best angle is bracketed to 0.25 deg.
+
+The first and last coarse angles are neighbours, so a peak near 0 deg is found from either end, and a bracket may run past 0 or 180 deg. A 40 deg bracket takes 11 or 12 golden-section runs, and the deck gives up a search after 14, which the post script then refuses. Nine angles over a period hold at most four local maxima, so a supply case takes 9 + 12 k runs at most, with k from 1 to 4. In the runs below a single coarse maximum qualified in every supply case, and a corner took 40 to 42 runs.
+
+`phoutphase outphase` prints the bench's figures:
+
+| figure | how it is taken |
+| --- | --- |
+| `vmax_v` | the greatest terminal voltage in size over every run of both supply cases, which row soa bounds to 1.6 V |
+| `theta_vmax_deg` | its angle, folded into 0 to 180 deg |
+| `lead_lower_gs_v` to `lag_upper_ds_v` | the greatest gate-source, gate-drain and drain-source voltage in size of each stack device over every run of both supply cases |
+| `runs` | the runs of both supply cases |
+| `unsteady_pct`, `periodic_pct` | as for the outphase bench, over the stress runs |
+
+A note line gives the device, pair, sign and supply case of `vmax_v`, and one line a supply case gives its greatest voltage, its runs and the coarse angles that were refined. The post script fails with a message and prints no figure when:
+
+- `run.log` holds an ngspice error, or does not end the sweep with the deck's `ran N points` for the N runs that `points.txt` lists;
+- a listed run has no waveform file, a stack node is missing from it, or a value is not a number;
+- a run lies at another drive than 1 dB above the rated one, or a supply case is missing;
+- a supply case does not open with the coarse sweep, or a coarse maximum that had to be refined is not bracketed to 0.25 deg.
+
+The deck ranks stresses as ngspice substitutes them into its variables, to six significant digits. Two runs within a unit of the sixth digit may therefore rank either way, and at ss_hot without the lead the search kept 167.082 deg while 166.819 deg read 2 uV more. The post script takes runs within 2e-5 V of the best as equal, and it holds the refinement of a maximum only where that maximum beats both neighbours and the 10 % line by 2e-5 V. Near its peak the stress moves by less than 0.3 mV over several degrees, and at ss_cold it has two shallow maxima 0.08 mV apart (10.0 and 12.9 deg), so the search settles on either.
+
+Only the worst terminal voltage is refined, so the other devices' figures are the greatest over the runs taken (review case O5). A sweep in 5 deg steps at tt with the 0.5 nH lead, run with the deck's control script, a 5 deg grid and no refinement from a scratch script outside the project, put the bench's device figures for that case up to 8.7 mV below it (lead lower ds, whose peak lies at 0 deg, between two coarse angles) and the case's greatest voltage 0.3 mV above it. The bench reads the four stack devices only. The three devices of `pa_bias` are not read. Each is diode-connected, so its gate-drain voltage is 0 V. One run at the bench's worst point (ff_hot, theta 160.821 deg, 0.5 nH lead), from a scratch deck outside the project built on the bench's own run deck, put their gate-source voltages at 0.357 V (replica), 0.748 V (upper diode of the stack) and 0.678 V (lower diode) at most.
+
+### Figures
+
+The table comes from `signoff sim signoff/pa_cell.toml stress --schematic --corner C --out build/signoff/stress_C` at commit fe0c5b1, one corner to a core, three at a time. The wall time is that of the whole command, at 8.2 s a run on average. Each device's figures are in the corner table below.
+
+| corner | vmax_v (V) | device and pair | voltage (V) | theta (deg) | supply lead | runs | wall time (s) |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 1.380 | lag upper ds | +1.3804 | 20.19 | none | 40 | 344 |
+| ss_hot | 1.182 | lead upper ds | +1.1819 | 166.82 | none | 41 | 327 |
+| ss_hot_cap_low | 1.146 | lag upper ds | +1.1458 | 12.07 | none | 42 | 317 |
+| ss_cold | 1.243 | lag upper ds | +1.2429 | 10.00 | none | 40 | 332 |
+| ff_cold | 1.572 | lag upper ds | +1.5724 | 22.26 | none | 41 | 346 |
+| ff_hot | 1.578 | lead lower gd | -1.5775 | 160.82 | 0.5 nH | 41 | 347 |
+
+Row soa is met on the schematic at every corner, with 22.5 mV in hand at ff_hot. The six corners took 2013 s on one core each, 245 runs in all. The swing deck that the bench replaces took 30 runs a corner (246 s at tt on the same machine), so the stress bench adds about 65 runs to a CI run, which is 2 to 4.5 minutes on 2 cores at the 3.5 to 8 s a run seen there. The record stays at 120 cycles, and no shorter one was tried. The whole `signoff run signoff/pa_cell.toml` at commit 37b1c48 took 3286 s on three cores of the same machine, 1761 s of it in the specification rows and 1523 s in the faults.
+
+### Reading against ngspice's meas
+
+`test_stress_reading_against_ngspice_meas` runs one point of the stress deck's circuit at tt, theta 20 deg, with the 0.5 nH lead and 1 dB above the rated drive. In the same run ngspice's `meas tran max` and `min` take each of the twelve differences over the same ten cycles, and the test holds the post script's reading against whichever of the two is larger in size, within 2 mV. A swapped terminal negates the reading, which then lies at least 0.198 V from ngspice's extreme of that sign (lead upper gd), and a factor of 2 moves every reading by at least 0.32 V.
+
+| device and pair | reading (V) | meas max (V) | meas min (V) | difference (mV) |
+| --- | --- | --- | --- | --- |
+| lead lower gs | +0.91384 | +0.91388 | -0.15799 | -0.036 |
+| lead lower gd | -1.26697 | +0.90381 | -1.26708 | +0.109 |
+| lead lower ds | +1.16740 | +1.16750 | +0.00425 | -0.101 |
+| lead upper gs | +0.64670 | +0.64671 | +0.47221 | -0.009 |
+| lead upper gd | -0.74216 | +0.54461 | -0.74226 | +0.099 |
+| lead upper ds | +1.30163 | +1.30175 | +0.01591 | -0.121 |
+| lag lower gs | +0.91801 | +0.91802 | -0.14955 | -0.006 |
+| lag lower gd | -1.32195 | +0.89542 | -1.32199 | +0.044 |
+| lag lower ds | +1.17608 | +1.17619 | +0.01290 | -0.115 |
+| lag upper gs | +0.67636 | +0.67638 | +0.37389 | -0.023 |
+| lag upper gd | -0.80159 | +0.49592 | -0.80173 | +0.144 |
+| lag upper ds | +1.37135 | +1.37153 | +0.06953 | -0.180 |
+
+The reading comes from the waveform that `linearize` puts on the 0.5 ps grid, and `meas` works on ngspice's own time points, so the reading lies up to 0.18 mV inside the extreme.
+
 ## Figures at every corner
 
 <!-- begin corners, made by `phoutphase pa-cell-report` -->
-Figures of `signoff run signoff/pa_cell.toml` on the schematic at commit 177da91, the worse of the two supply cases at each corner.
+Figures of `signoff run signoff/pa_cell.toml` on the schematic at commit 37b1c48, the worse of the two supply cases at each corner.
 
 | figure | tt | ss_hot | ss_hot_cap_low | ss_cold | ff_cold | ff_hot |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -98,20 +165,25 @@ Figures of `signoff run signoff/pa_cell.toml` on the schematic at commit 177da91
 | PAE at Psat - 6 dB (%) | -2.50 | -7.85 | -9.22 | -6.89 | 0.91 | -0.74 |
 | gain at Psat - 6 dB under outphasing (dB) | -1.79 | -3.86 | -4.72 | -3.83 | -0.59 | -0.93 |
 | greatest terminal voltage at rated + 1 dB (V) | 1.380 | 1.182 | 1.146 | 1.243 | 1.572 | 1.577 |
-| its theta (deg) | 20.0 | 165.0 | 12.5 | 10.0 | 22.5 | 162.5 |
+| its theta (deg) | 20.19 | 166.82 | 12.07 | 10.00 | 22.26 | 160.82 |
+| its device and pair | lag upper ds | lead upper ds | lag upper ds | lag upper ds | lag upper ds | lead lower gd |
 | lead lower gs (V) | 0.920 | 0.897 | 0.891 | 1.011 | 0.906 | 0.802 |
-| lead lower gd (V) | 1.318 | 1.128 | 1.105 | 1.010 | 1.507 | 1.577 |
-| lead lower ds (V) | 1.200 | 0.992 | 0.966 | 0.950 | 1.397 | 1.380 |
+| lead lower gd (V) | 1.318 | 1.127 | 1.105 | 1.010 | 1.507 | 1.577 |
+| lead lower ds (V) | 1.192 | 0.985 | 0.966 | 0.950 | 1.397 | 1.383 |
 | lead upper gs (V) | 0.691 | 0.677 | 0.666 | 0.736 | 0.681 | 0.618 |
-| lead upper gd (V) | 0.791 | 0.631 | 0.540 | 0.543 | 0.945 | 1.044 |
+| lead upper gd (V) | 0.791 | 0.632 | 0.539 | 0.543 | 0.945 | 1.044 |
 | lead upper ds (V) | 1.356 | 1.182 | 1.094 | 1.193 | 1.513 | 1.495 |
 | lag lower gs (V) | 0.919 | 0.898 | 0.891 | 1.012 | 0.906 | 0.802 |
-| lag lower gd (V) | 1.329 | 1.125 | 1.130 | 1.040 | 1.535 | 1.562 |
-| lag lower ds (V) | 1.189 | 0.969 | 0.980 | 0.964 | 1.414 | 1.358 |
+| lag lower gd (V) | 1.329 | 1.125 | 1.130 | 1.040 | 1.536 | 1.562 |
+| lag lower ds (V) | 1.187 | 0.969 | 0.981 | 0.964 | 1.412 | 1.358 |
 | lag upper gs (V) | 0.698 | 0.682 | 0.673 | 0.743 | 0.691 | 0.624 |
 | lag upper gd (V) | 0.813 | 0.627 | 0.588 | 0.590 | 0.999 | 1.025 |
 | lag upper ds (V) | 1.380 | 1.176 | 1.146 | 1.243 | 1.572 | 1.476 |
+| steady, stress runs (%) | 0.102 | 0.184 | 0.122 | 0.181 | 0.062 | 0.089 |
+| stress runs | 40 | 41 | 42 | 40 | 41 | 41 |
 <!-- end corners -->
+
+The outphase and gain figures are those of the run at commit 177da91 to the last digit printed, and the theta plots differ from that run's only in the commit they name, since taking out the swing deck left both decks' sweeps as they were. The stress rows take the place of the swing deck's. Lead lower ds at tt reads 1.192 V against the swing deck's 1.200 V, because its peak lies at 0 deg between two coarse angles and is not refined (review case O5).
 
 At every corner the drain efficiency at back-off is far below 18 %, as the branch study's analysis predicts for a class-B stack held within 1.6 V. Peak efficiency is met only at ff_cold, and the gain misses at the three slow corners. Psat is met at every corner, with 0.53 dB to spare at ss_hot_cap_low. Row steady is met with little margin (0.182 % at ss_hot); a run at commit 3621c98, whose 15 deg grid sampled theta 146 deg at ss_cold, read 0.227 % there.
 
