@@ -371,3 +371,21 @@ def worst_stress(stresses):
     if not stresses:
         raise MeasureError("no terminal voltages to pick from")
     return max(stresses, key=lambda stress: abs(stress.voltage))
+
+
+def periodic_peaks(values, near, margin=0.0):
+    """Indices of the local maxima of values that are at least near times the greatest.
+
+    The values sample one period, so the first and the last are neighbours. A value equal to a neighbour
+    still counts as a maximum. With a margin, a value must beat both neighbours and near times the greatest
+    by that much.
+    """
+    values = [float(value) for value in values]
+    if len(values) < 3:
+        raise MeasureError(f"{len(values)} values are too few to find a local maximum over a period")
+    if not all(math.isfinite(value) and value >= 0 for value in values):
+        raise MeasureError("a value is negative or not finite")
+    greatest = max(values)
+    size = len(values)
+    return [index for index, value in enumerate(values)
+            if value - margin >= max(values[index - 1], values[(index + 1) % size], near * greatest)]
