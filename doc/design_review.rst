@@ -44,7 +44,7 @@ First review
      - medium
      - At quiescent bias, shorting the trap resistor moved mu only from 1.30 to 1.28, so the trap fault was not caught. At 0.6 and 0.75 V of gate bias mu fell to 0.94 and 0.82.
      - mu is the least over frequency and over gate bias from quiescent to 0.3 V above it, forced through the port ``vbias``.
-     - ``phoutphase stability`` forces ``vbias`` at the quiescent bias and 0.3 V above it and keeps the least mu of both (``tests/test_stability.py``). Signoff's bench ``sparam`` takes the least mu over ``vbias`` left open at its quiescent value and forced 0.15 and 0.3 V above it (``xschem/tb_sparam.sch``, ``tests/test_sparam.py``). Not yet: the trap fault (``release1:fault:trap_resistor_shorted``).
+     - ``phoutphase stability`` forces ``vbias`` at the quiescent bias and 0.3 V above it and keeps the least mu of both (``tests/test_stability.py``). Signoff's bench ``sparam`` takes the least mu over ``vbias`` left open at its quiescent value and forced 0.15 and 0.3 V above it (``xschem/tb_sparam.sch``, ``tests/test_sparam.py``). The fault entry ``trap_resistor_shorted`` runs on the schematic in every CI run and does not catch its patch: on this cell the least mu lies at the band's edges, where both cases agree to four figures, and the forced bias moves it by less than 0.001 (S3 below, ``pa_cell:faults:trap_resistor_shorted``).
    * - DR7
      - medium
      - A shunt spiral from gate to ground pulls the gate bias to 0 V, and a series capacitor alone can't match 25 - j140 ohm. Operating-point capacitances read low (Cgd 120 fF against 170 fF from ``.ac``).
@@ -420,3 +420,38 @@ A new user's ``.ci/run`` on a fresh clone of main at commit 883a3d5, with an emp
      - ``frequency.size < 2`` to ``<= 2`` in the trap's resonance finder survived: no test held the shortest sweep that the finder accepts.
      - None needed in the product. The case was missing.
      - ``test_shortest_sweep_is_two_frequencies`` in ``tests/test_trap.py`` (two frequencies, and one, which fails).
+
+Review of the S-parameter and stress benches
+--------------------------------------------
+
+Building the two benches and running them at the six locked corners on the PA cell's schematic found these.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 40 30 26
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - S1
+     - medium
+     - The stress bench read the four stack devices only, where row soa bounds every MOS device. The three diode-connected devices of ``pa_bias`` went unread.
+     - The bench writes ``vbias``, ``upper`` and the diode stack's middle node too, and the post script prints the bias devices' figures and takes them into ``vmax_v``. The deck's refinement still ranks the stack devices only, since the bias devices sit far below them.
+     - ``test_deck_writes_every_device_node`` and ``test_stress_reading_against_ngspice_meas`` (all 21 device pairs against ngspice's ``meas``) in ``tests/test_stress.py``; the figures in ``doc/pa_cell.md``.
+   * - S2
+     - low
+     - The stress deck ranks runs by values that ngspice substitutes into its variables to six significant digits. At ss_hot without the supply lead two runs 2 uV apart ranked the other way round, and a post script that held the refinement exactly refused the corner.
+     - Runs within 2e-5 V of the best count as equal, and a coarse maximum must beat its neighbours and the 10 % line by that much before its refinement is held.
+     - ``tests/cases/stress_ss_hot_0nh.txt`` and its case in ``tests/test_stress.py``.
+   * - S3
+     - medium
+     - The least mu of either branch lies at the band's edges (0.1 GHz at five corners, 40.7 GHz at ss_hot), where each two-port is nearly passive and mu tends to 1, and the bias cases move it by less than 0.001. Neither the leading trap resistor replaced by metal nor Lu doubled moves mu_lead at any corner to four figures, and the faulted branch's least within 0.5 to 35 GHz is still 1.08. Review case DR6 expected forced bias to lower mu, which this cell does not show.
+     - None in the design, which is not weakened to catch a fault. Both fault entries stay in and are listed misses.
+     - Fault entries ``trap_resistor_shorted`` and ``unilateral_inductor_doubled_mu`` in ``signoff/pa_cell.toml``, which run in every CI run; ``pa_cell:faults:trap_resistor_shorted`` and ``pa_cell:faults:unilateral_inductor_doubled_mu`` on ``signoff/pending``.
+   * - S4
+     - low
+     - ``.gitignore`` named ``/.venv/``, which matches a folder only, so a ``.venv`` that is a link to a shared environment showed as untracked and could be committed.
+     - ``.gitignore`` names ``/.venv``.
+     - ``git status`` in a work tree whose ``.venv`` is a link.

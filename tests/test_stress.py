@@ -376,11 +376,11 @@ def test_deck_constants_match_the_post_script(netlists):
     assert [tuple(float(word) for word in found.split()) for found in leads] == [outphase.SUPPLY_LEADS_H]
 
 
-def test_deck_writes_every_stack_node(netlists):
+def test_deck_writes_every_device_node(netlists):
     written = re.findall(r"^\s*wrdata point_\{\$n\}\.txt (.+)$", netlists["tb_stress"], re.MULTILINE)
     assert len(written) == 1
     vectors = written[0].split()
-    for terminals in outphase.DEVICES.values():
+    for terminals in (outphase.DEVICES | outphase.BIAS_DEVICES).values():
         assert {terminal for terminal in terminals if terminal} <= set(vectors)
 
 
@@ -404,13 +404,14 @@ def meas_point(folder, netlists, theta):
     assert "theta=90 offset_db=0 " in circuit
     circuit = circuit.replace("theta=90 offset_db=0 ", f"theta={theta:g} offset_db={branch.HEADROOM_DB:g} ")
     measures = []
-    for device, terminals in outphase.DEVICES.items():
+    for device, terminals in (outphase.DEVICES | outphase.BIAS_DEVICES).items():
         for pair, plus, minus in measure.PAIRS:
             difference = " - ".join(terminals[index] or "0" for index in (plus, minus))
             measures += [f"let {device}_{pair} = {difference}",
                          f"meas tran {device}_{pair}_max max {device}_{pair} from=11n to=11.9995n",
                          f"meas tran {device}_{pair}_min min {device}_{pair} from=11n to=11.9995n"]
-    nodes = dict.fromkeys(terminal for terminals in outphase.DEVICES.values() for terminal in terminals if terminal)
+    nodes = dict.fromkeys(terminal for terminals in (outphase.DEVICES | outphase.BIAS_DEVICES).values()
+                          for terminal in terminals if terminal)
     vectors = " ".join(["v(out)", "v(supply)", "i(vsupply)", "v(in_lead)", "i(vin_lead)", "v(in_lag)", "i(vin_lag)",
                         *nodes])
     deck = "\n".join([
@@ -431,7 +432,7 @@ def meas_point(folder, netlists, theta):
 
 def test_stress_reading_against_ngspice_meas(tmp_path, netlists):
     sample, found = meas_point(tmp_path, netlists, MEAS_THETA_DEG)
-    assert len(found) == 2 * len(sample.stress) == 24
+    assert len(found) == 2 * len(sample.stress) == 42
     for stress in sample.stress:
         name = f"{stress.device}_{stress.pair}"
         largest, least = found[f"{name}_max"], found[f"{name}_min"]

@@ -29,7 +29,7 @@ C {devices/lab_pin.sym} 220 180 0 0 {name=l12 lab=in_lag}
 C {pa_cell.sym} 660 0 0 0 {name=xdut}
 C {devices/lab_pin.sym} 560 -60 0 0 {name=l13 lab=in_lead}
 C {devices/lab_pin.sym} 560 60 0 0 {name=l14 lab=in_lag}
-C {devices/noconn.sym} 560 0 0 0 {name=l15}
+C {devices/lab_pin.sym} 560 0 0 0 {name=l15 lab=vbias}
 C {devices/lab_pin.sym} 660 -100 0 0 {name=l16 lab=vdd}
 C {devices/gnd.sym} 660 100 0 0 {name=l17 lab=0}
 C {devices/lab_pin.sym} 760 0 0 1 {name=l18 lab=out}

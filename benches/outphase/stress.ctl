@@ -82,7 +82,7 @@ foreach supply_h 0.5e-9 0
       end
       let count = $n + 1
       set n = "$&count"
-      wrdata point_{$n}.txt v(out) v(supply) i(vsupply) v(in_lead) i(vin_lead) v(in_lag) i(vin_lag) v(xdut.xlead.gate_lower) v(xdut.xlead.mid) v(xdut.xlead.gate_upper) v(xdut.drain_lead) v(xdut.xlag.gate_lower) v(xdut.xlag.mid) v(xdut.xlag.gate_upper) v(xdut.drain_lag)
+      wrdata point_{$n}.txt v(out) v(supply) i(vsupply) v(in_lead) i(vin_lead) v(in_lag) i(vin_lag) v(xdut.xlead.gate_lower) v(xdut.xlead.mid) v(xdut.xlead.gate_upper) v(xdut.drain_lead) v(xdut.xlag.gate_lower) v(xdut.xlag.mid) v(xdut.xlag.gate_upper) v(xdut.drain_lag) v(vbias) v(xdut.upper) v(xdut.xbias.stack_mid)
       echo $n $supply_h $theta $headroom_db >> points.txt
       set results = ( $results $&worst )
     else

@@ -38,6 +38,13 @@ DEVICES = {f"{branch}_{device}": terminals for branch in BRANCHES for device, te
     ("lower", (f"v(xdut.x{branch}.mid)", f"v(xdut.x{branch}.gate_lower)", None)),
     ("upper", (f"v(xdut.drain_{branch})", f"v(xdut.x{branch}.gate_upper)", f"v(xdut.x{branch}.mid)")))}
 
+# the bias generator's diode-connected devices, read too because row soa covers every MOS device
+BIAS_DEVICES = {
+    "bias_replica": ("v(vbias)", "v(vbias)", None),
+    "bias_top": ("v(xdut.upper)", "v(xdut.upper)", "v(xdut.xbias.stack_mid)"),
+    "bias_bottom": ("v(xdut.xbias.stack_mid)", "v(xdut.xbias.stack_mid)", None),
+}
+
 
 class OutphaseError(ValueError):
     pass
@@ -173,7 +180,7 @@ def measure_run(path, run, header):
     stress = ()
     if header.search == "stress":
         devices = {name: tuple(0.0 if vector is None else waves[vector] for vector in terminals)
-                   for name, terminals in DEVICES.items()}
+                   for name, terminals in (DEVICES | BIAS_DEVICES).items()}
         stress = measure.terminal_stress(time, devices, f0, STRESS_CYCLES)
     return Sample(run, output, supply, delivered, unsteady(time, out, f0), aperiodic(time, out, f0), stress)
 

@@ -17,7 +17,8 @@ def deck(lead, lag):
     """The stress deck's control script around a stub of the testbench.
 
     Each branch's lower gate is a sine whose amplitude follows theta as lead or lag gives it, and every other
-    stack node is held at 0 V, so the worst terminal voltage at an angle is known beforehand.
+    stack node and every bias generator node is held at 0 V, so the worst terminal voltage at an angle is known
+    beforehand.
     """
     control = CONTROL.read_text()
     for old, new in (("set cycles = 120\n", f"set cycles = {CYCLES}\n"), ("set step = 0.5e-12\n", f"set step = {STEP}\n")):
@@ -43,9 +44,15 @@ Vmid mid 0 0
 Vupper gate_upper 0 0
 Vdrain drain 0 0
 .ends
+Vbias vbias 0 0
+.subckt stub_bias
+Vstack stack_mid 0 0
+.ends
 .subckt stub_cell
 xlead drain_lead stub_branch amp={{amp_lead}}
 xlag drain_lag stub_branch amp={{amp_lag}}
+Vupper upper 0 0
+xbias stub_bias
 .ends
 .control
 set search = 2

@@ -95,6 +95,7 @@ The first and last coarse angles are neighbours, so a peak near 0 deg is found f
 | `vmax_v` | the greatest terminal voltage in size over every run of both supply cases, which row soa bounds to 1.6 V |
 | `theta_vmax_deg` | its angle, folded into 0 to 180 deg |
 | `lead_lower_gs_v` to `lag_upper_ds_v` | the greatest gate-source, gate-drain and drain-source voltage in size of each stack device over every run of both supply cases |
+| `bias_replica_gs_v` to `bias_top_ds_v` | the same for the three devices of `pa_bias` |
 | `runs` | the runs of both supply cases |
 | `unsteady_pct`, `periodic_pct` | as for the outphase bench, over the stress runs |
 
@@ -107,7 +108,7 @@ A note line gives the device, pair, sign and supply case of `vmax_v`, and one li
 
 The deck ranks stresses as ngspice substitutes them into its variables, to six significant digits. Two runs within a unit of the sixth digit may therefore rank either way, and at ss_hot without the lead the search kept 167.082 deg while 166.819 deg read 2 uV more. The post script takes runs within 2e-5 V of the best as equal, and it holds the refinement of a maximum only where that maximum beats both neighbours and the 10 % line by 2e-5 V. Near its peak the stress moves by less than 0.3 mV over several degrees, and at ss_cold it has two shallow maxima 0.08 mV apart (10.0 and 12.9 deg), so the search settles on either.
 
-Only the worst terminal voltage is refined, so the other devices' figures are the greatest over the runs taken (review case O5). A sweep in 5 deg steps at tt with the 0.5 nH lead, run with the deck's control script, a 5 deg grid and no refinement from a scratch script outside the project, put the bench's device figures for that case up to 8.7 mV below it (lead lower ds, whose peak lies at 0 deg, between two coarse angles) and the case's greatest voltage 0.3 mV above it. The bench reads the four stack devices only. The three devices of `pa_bias` are not read. Each is diode-connected, so its gate-drain voltage is 0 V. One run at the bench's worst point (ff_hot, theta 160.821 deg, 0.5 nH lead), from a scratch deck outside the project built on the bench's own run deck, put their gate-source voltages at 0.357 V (replica), 0.748 V (upper diode of the stack) and 0.678 V (lower diode) at most.
+Only the worst terminal voltage is refined, so the other devices' figures are the greatest over the runs taken (review case O5). A sweep in 5 deg steps at tt with the 0.5 nH lead, run with the deck's control script, a 5 deg grid and no refinement from a scratch script outside the project, put the bench's device figures for that case up to 8.7 mV below it (lead lower ds, whose peak lies at 0 deg, between two coarse angles) and the case's greatest voltage 0.3 mV above it. The bench also reads the three diode-connected devices of `pa_bias` (the replica and the two devices of the upper gates' stack), whose gate-drain voltage is 0 V, and takes them into `vmax_v`. The deck ranks runs by the stack devices only, because the bias devices sit far below them. Run with `signoff sim signoff/pa_cell.toml stress --schematic --corner C` on the work tree after commit 285cb51, with the bias nodes added to the deck, they read at most 0.454 V (replica), 0.754 V (upper diode) and 0.686 V (lower diode) at tt, 0.456, 0.812 and 0.736 V at ff_cold, and 0.358, 0.762 and 0.691 V at ff_hot, where `vmax_v` and its angle came out as before. The other three corners were not run again.
 
 ### Figures
 
@@ -126,7 +127,7 @@ Row soa is met on the schematic at every corner, with 22.5 mV in hand at ff_hot.
 
 ### Reading against ngspice's meas
 
-`test_stress_reading_against_ngspice_meas` runs one point of the stress deck's circuit at tt, theta 20 deg, with the 0.5 nH lead and 1 dB above the rated drive. In the same run ngspice's `meas tran max` and `min` take each of the twelve differences over the same ten cycles, and the test holds the post script's reading against whichever of the two is larger in size, within 2 mV. A swapped terminal negates the reading, which then lies at least 0.198 V from ngspice's extreme of that sign (lead upper gd), and a factor of 2 moves every reading by at least 0.32 V.
+`test_stress_reading_against_ngspice_meas` runs one point of the stress deck's circuit at tt, theta 20 deg, with the 0.5 nH lead and 1 dB above the rated drive. In the same run ngspice's `meas tran max` and `min` take each of the 21 differences of the seven devices over the same ten cycles, and the test holds the post script's reading against whichever of the two is larger in size, within 2 mV. A swapped terminal negates the reading, which then lies at least 0.198 V from ngspice's extreme of that sign (lead upper gd), and a factor of 2 moves every reading by at least 0.32 V.
 
 | device and pair | reading (V) | meas max (V) | meas min (V) | difference (mV) |
 | --- | --- | --- | --- | --- |
@@ -264,6 +265,10 @@ The figures below come from `signoff sim signoff/pa_cell.toml sparam --schematic
 | ff_hot | 0.3536 | 1.04861 | 0.1 | +0.3 V, 0 nH | 1.04880 | 0.1 | quiescent, 0 nH | 6.9 |
 
 Both rows are met on the schematic at every corner, with 0.022 to spare at ss_cold and ff_cold. The least lies at 0.1 GHz at five corners and at the top of the sweep at ss_hot. At 0.1 GHz the input's series capacitor and the output's DC block leave each two-port nearly passive, and mu of a lossless passive two-port is exactly 1, so the margin there measures the loss at the band's low edge rather than the devices' gain. The six cases move mu at 0.1 GHz by less than 0.001 in either branch. Away from the band's edges the least mu in the 1000-point runs is 1.184, at 8.13 GHz at ff_cold in the leading branch with `vbias` forced 0.15 V above quiescent and no supply lead. The cell is not laid out yet, so both rows stay on `signoff/pending` until the extracted cell is run.
+
+### Planted faults on mu_lead
+
+Two fault entries are aimed at row mu_lead. `trap_resistor_shorted` replaces the leading trap's `rppd` by metal in the schematic (`tests/faults/trap_resistor_shorted.patch`), and `unilateral_inductor_doubled_mu` gives Lu the geometry of a spiral of twice its inductance, the patch that the psat entry also uses. We ran the bench on each patched copy at the six corners. Neither patch moves mu_lead at any corner to four figures, because the least lies at the band's edges, and with the trap shorted the leading branch's least from 0.5 to 35 GHz is still 1.08 (ff_cold, 34.7 GHz). Both entries stay in signoff's configuration and run in every CI run, and both are listed misses on `signoff/pending`.
 
 ## Sizing against simulation
 
