@@ -2,6 +2,7 @@ import pytest
 
 from phoutphase import pa_cell_report
 from phoutphase.pa_cell_report import ReportError
+from phoutphase.sparam import SparamError
 
 BEGIN = "<!-- begin corners, made by `phoutphase pa-cell-report` -->\n"
 END = "<!-- end corners -->"
@@ -48,3 +49,25 @@ def test_folder_of_another_sweep_fails(tmp_path):
                                          "point supply_h theta_deg offset_db\n1 0 90 0\n")
     with pytest.raises(ReportError, match="holds a backoff sweep, not a stress sweep"):
         pa_cell_report.bench_figures(tmp_path, "stress")
+
+
+def test_sparam_rows_print_mu_and_its_frequency_in_ghz():
+    found = {bench: {"tt": {}} for bench in pa_cell_report.BENCHES}
+    found["sparam"]["tt"] |= {"mu_lead_min": 1.032574, "mu_lead_min_hz": 1e8, "mu_lag_min": 1.0327,
+                              "mu_lag_min_hz": 40.738e9}
+    text = pa_cell_report.table(found, ["tt"], "abc1234")
+    assert "| least mu, leading branch | 1.0326 |" in text
+    assert text.count("| its frequency (GHz) |") == 2
+    assert "| its frequency (GHz) | 0.10 |" in text
+    assert "| its frequency (GHz) | 40.74 |" in text
+
+
+def test_bias_devices_have_rows():
+    text = pa_cell_report.table({bench: {"tt": {}} for bench in pa_cell_report.BENCHES}, ["tt"], "abc1234")
+    assert "| bias replica gs (V) | none |" in text
+    assert "| bias top ds (V) | none |" in text
+
+
+def test_missing_sparam_folder_fails(tmp_path):
+    with pytest.raises(SparamError, match="can't read .*runs.txt"):
+        pa_cell_report.bench_figures(tmp_path, None)

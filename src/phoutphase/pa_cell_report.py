@@ -4,14 +4,15 @@ import re
 import sys
 from pathlib import Path
 
-from . import corners, measure, outphase
+from . import corners, measure, outphase, sparam
 
-BENCHES = {"outphase": "backoff", "gain": "gain", "stress": "stress"}     # bench and its search
+BENCHES = {"outphase": "backoff", "gain": "gain", "stress": "stress", "sparam": None}   # bench and its search
 BLOCK = "corners"
 PLOT = "theta_{}.svg"
 COMMAND = "phoutphase pa-cell-report"
 
-# (bench, figure, label, digits) in the order of the table; a figure without digits is words
+# (bench, figure, label, digits) in the order of the table; a figure without digits is words, and negative
+# digits scale it by that power of ten before two decimals
 ROWS = (
     ("outphase", "psat_dbm", "psat (dBm)", 2),
     ("outphase", "theta_max_deg", "theta_max (deg)", 1),
@@ -29,9 +30,15 @@ ROWS = (
     ("stress", "theta_vmax_deg", "its theta (deg)", 2),
     ("stress", "vmax_device", "its device and pair", None),
 ) + tuple(("stress", f"{branch}_{device}_{pair}_v", f"{branch} {device} {pair} (V)", 3)
-          for branch in outphase.BRANCHES for device in ("lower", "upper") for pair in ("gs", "gd", "ds")) + (
+          for branch in outphase.BRANCHES for device in ("lower", "upper") for pair in ("gs", "gd", "ds")) + tuple(
+    ("stress", f"{device}_{pair}_v", f"{device.replace('_', ' ')} {pair} (V)", 3)
+    for device in outphase.BIAS_DEVICES for pair in ("gs", "ds")) + (
     ("stress", "unsteady_pct", "steady, stress runs (%)", 3),
     ("stress", "runs", "stress runs", 0),
+    ("sparam", "mu_lead_min", "least mu, leading branch", 4),
+    ("sparam", "mu_lead_min_hz", "its frequency (GHz)", -9),
+    ("sparam", "mu_lag_min", "least mu, lagging branch", 4),
+    ("sparam", "mu_lag_min_hz", "its frequency (GHz)", -9),
 )
 
 
@@ -40,7 +47,9 @@ class ReportError(RuntimeError):
 
 
 def bench_figures(folder, search):
-    """{figure: value} of one run folder, whose deck must have run the search given."""
+    """{figure: value} of one run folder, whose deck must have run the search given (None for sparam)."""
+    if search is None:
+        return dict(sparam.report(folder)[0])
     found = outphase.read_points(folder)[0].search
     if found != search:
         raise ReportError(f"{folder} holds a {found} sweep, not a {search} sweep")
@@ -62,7 +71,7 @@ def corner_figures(run, corner_names):
             folder = Path(run) / "spec" / bench / name
             try:
                 found[bench][name] = bench_figures(folder, search)
-            except (outphase.OutphaseError, measure.MeasureError) as error:
+            except (outphase.OutphaseError, measure.MeasureError, sparam.SparamError) as error:
                 raise ReportError(f"{bench} at {name}: {error}") from None
     return found
 
@@ -80,6 +89,8 @@ def table(found, corner_names, commit):
                 cells.append("none")
             elif digits is None:
                 cells.append(str(value))
+            elif digits < 0:
+                cells.append(f"{value * 10 ** digits:.2f}")
             else:
                 cells.append(f"{value:.{digits}f}")
         lines.append(f"| {label} | " + " | ".join(cells) + " |")
