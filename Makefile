@@ -96,14 +96,27 @@ build/netlist/tb_sparam.spice: xschem/tb_sparam.sch xschem/pa_cell.sym $(SPARAM_
 	grep -q '^Gforce vbias 0 vbias force {gforce}$$' $@
 	! grep -Eq '=\?|tcleval|read_data' $@
 
+# The combiner deck drives pa_combiner alone and writes one .ac point at f0 for phoutphase combiner-loss.
+netlist: build/netlist/tb_combiner.spice
+
+build/netlist/tb_combiner.spice: xschem/tb_combiner.sch xschem/pa_combiner.sym build/xschem/params.tcl
+	mkdir -p $(HOME)/.xschem $(@D)
+	xschem -n -s -q -x --rcfile xschem/xschemrc \
+	  --tcl 'set undo_type memory; source $(CURDIR)/build/xschem/params.tcl' \
+	  -o $(@D) -N $(@F) $<
+	grep -q '^ac lin 1 10e9 10e9$$' $@
+	grep -q '^xdut drain_lead drain_lag out 0 pa_combiner$$' $@
+	! grep -Eq '=\?|tcleval|read_data' $@
+
 # SCHEMATIC PICTURES
 CELL_PICTURES := pa_cell pa_branch_lead pa_combiner pa_bias
-PICTURES := $(CELL_PICTURES) tb_outphase tb_sparam
+PICTURES := $(CELL_PICTURES) tb_outphase tb_sparam tb_combiner
 
 pictures: $(PICTURES:%=doc/pa_cell/%.svg)
 
 $(CELL_PICTURES:%=doc/pa_cell/%.svg): doc/pa_cell/%.svg: xschem/%.sym
 doc/pa_cell/tb_outphase.svg doc/pa_cell/tb_sparam.svg: xschem/pa_cell.sym
+doc/pa_cell/tb_combiner.svg: xschem/pa_combiner.sym
 
 # Layer 13 carries the kit's size texts. The pictures leave it out, because cap_cmim's
 # capacitance formula there can't read the SI suffixes of params.tcl.
