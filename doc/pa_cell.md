@@ -270,6 +270,75 @@ Both rows are met on the schematic at every corner, with 0.022 to spare at ss_co
 
 Two fault entries are aimed at row mu_lead. `trap_resistor_shorted` replaces the leading trap's `rppd` by metal in the schematic (`tests/faults/trap_resistor_shorted.patch`), and `unilateral_inductor_doubled_mu` gives Lu the geometry of a spiral of twice its inductance, the patch that the psat entry also uses. We ran the bench on each patched copy at the six corners. Neither patch moves mu_lead at any corner to four figures, because the least lies at the band's edges, and with the trap shorted the leading branch's least from 0.5 to 35 GHz is still 1.08 (ff_cold, 34.7 GHz). Both entries stay in signoff's configuration and run in every CI run, and both are listed misses on `signoff/pending`.
 
+## Combiner bench
+
+Signoff's bench `combiner` measures stretch row combiner_loss on `pa_combiner` alone. Its testbench, `xschem/tb_combiner.sch`, drives both inputs from ideal voltage sources of equal amplitude at +90 and -90 deg, which is theta = 90 deg, the angle of full output of the current-mode combiner. `out` drives a 50 ohm load through `Vload`, a 0 V source that carries the load's current. The ideal elements sit in the testbench only.
+
+| element | nodes | value |
+| --- | --- | --- |
+| `Vlead` | `drain_lead` to ground | ac 1 V at +90 deg |
+| `Vlag` | `drain_lag` to ground | ac 1 V at -90 deg |
+| `Vload` | `out` to `load` | 0 V |
+| `Rload` | `load` to ground | 50 ohm |
+
+`vss` of the cell is ground. The control block, inlined in the schematic and netlisted by the Makefile into `build/netlist/tb_combiner.spice`, runs one `.ac` point at f0 (`ac lin 1 10e9 10e9`) and writes the phasors of the three nodes and the three sources to `combiner.raw`. We chose `.ac` over a short transient with an FFT because the cell is linear. The `.ac` point gives the steady-state phasors at f0 exactly, in 0.4 s of ngspice, with no settling, time step or window to choose.
+
+The loss does not depend on the amplitude. The spiral model is R, L and C whose values move with temperature only, and the kit's `cap_cmim` is a capacitor with 55 mohm in series and no voltage coefficient. Every power therefore goes with the square of the amplitude, and their ratio stays. `test_loss_does_not_move_with_the_drive` runs the deck at 0.5 V and at 1 V, and the two losses agree within 1e-9 dB.
+
+![tb_combiner](pa_cell/tb_combiner.svg)
+
+`phoutphase combiner-loss` is the post script. It reads `combiner.raw` with spicelib and takes each power as Re(V I*) / 2 of the peak phasors. Each source's current is the one that leaves its plus pin into the cell, which is -i(V) in ngspice's sign.
+
+| figure | how it is taken |
+| --- | --- |
+| `lead_input_mw`, `lag_input_mw` | the power that each source feeds into `drain_lead` and `drain_lag` |
+| `input_mw` | the sum of the two |
+| `load_mw` | the load's power, from v(out) and the current through `Vload` |
+| `loss_db` | 10 log10(input_mw / load_mw), positive for a lossy network |
+
+The powers are those of 1 V sources. The script stops with a message and prints no figure when:
+
+- `combiner.raw` is missing or can't be read, lacks one of the six vectors, or holds a value that is not finite
+- the run is not a single point within 1e-9 of f0, which it reads from `spec/pa10g.toml`
+- v(drain_lag) differs from -v(drain_lead) by more than 1e-6 of its size, so the inputs are not in antiphase at equal amplitude
+- a source's power or the load's is zero or negative
+- the load takes more than the sources feed in, by more than 1e-9 of its power
+
+### Figures at every corner
+
+The table comes from `signoff sim signoff/pa_cell.toml combiner --schematic --corner C -j 1 --out build/signoff/combiner_C` at commit 4f87f0b, one corner after another on two cores. The wall time is that of the whole command. ngspice takes 0.4 s of it and the post script about 2.4 s, most of which is Python's start-up.
+
+| corner | temp (C) | cap | lead_input_mw | lag_input_mw | load_mw | loss_db | wall time (s) |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 27 | typ | 10.024 | 9.518 | 17.701 | 0.430 | 3.1 |
+| ss_hot | 125 | wcs | 10.449 | 10.777 | 18.850 | 0.516 | 3.8 |
+| ss_hot_cap_low | 125 | bcs | 9.463 | 8.046 | 15.645 | 0.489 | 5.4 |
+| ss_cold | -40 | bcs | 9.521 | 8.215 | 16.304 | 0.365 | 4.9 |
+| ff_cold | -40 | bcs | 9.521 | 8.215 | 16.304 | 0.365 | 5.2 |
+| ff_hot | 125 | wcs | 10.449 | 10.777 | 18.850 | 0.516 | 3.6 |
+
+Row combiner_loss is met on the schematic at every corner, with 0.516 dB at ss_hot and ff_hot against 0.8 dB. The cell holds no MOS device and no resistor, so only the temperature and the MIM corner move the figure, and corners that share both read the same. Lc's series resistance at f0 is 5.33 ohm at -40 C, 6.20 ohm at 27 C and 7.36 ohm at 125 C. The MIM corners move Cc from 0.227 pF to 0.205 pF (bcs) and 0.250 pF (wcs), so its reactance of 70.0 ohm becomes 77.7 and 63.7 ohm against Lc's 70.0 ohm. At 125 C the wcs corner reads 0.027 dB more than the bcs one. The cell is not laid out yet, so no extracted figure exists.
+
+### Hand check
+
+`test_tt_loss_against_the_hand_figure` in `tests/test_combiner_loss.py` holds the tt figure against a hand figure that counts Lc's resistance alone. The spiral model's series branch of Lc (w = 6.5 um, s = 2.1 um, d = 119.35 um, 2 turns) at f0 and 27 C is 6.195 + j 69.998 ohm. With the lossless currents of eqs. 8 and 9 at theta = 90 deg, V = 1 V and RL = 50 ohm:
+
+    I(Lc) = V / Xc + j 2 V RL / Xc^2 = 14.286 + j 20.409 mA, |I|^2 = 6.2064e-4 A^2
+    Vout  = 2 V RL / Xc = 1.42861 V, load power = Vout^2 / (2 RL) = 20.409 mW
+    in Lc = |I|^2 R / 2 = 1.9225 mW
+    loss  = 10 log10((20.409 + 1.9225) / 20.409) = 0.391 dB
+
+The bench gives 0.430 dB at tt, 0.039 dB above the hand figure. The parts left out of the hand figure account for the difference. We took each from ngspice runs of the deck's circuit at tt with one part removed at a time (Lc with `oxide=0`, then both capacitors as ideal ones of the kit's value, then the DC block shorted), from a scratch script outside the project.
+
+| left out of the hand figure | adds at tt (dB) |
+| --- | --- |
+| the spiral's oxide and substrate branches | 0.023 |
+| the 55 mohm in series with Cc and with each plate of the DC block | 0.006 |
+| the DC block's reactance (1.0 ohm) | 0.007 |
+| the change of the currents by Lc's own resistance, and the capacitance between the spiral's ends | 0.002 |
+
+The test requires the simulated loss to lie from 0 to 0.06 dB above the hand figure. Twice or half Lc's resistance moves the hand figure to 0.750 or 0.200 dB, outside that window, and the test holds this too. The hand figure does not cover the MIM corners' detuning of Cc from Lc.
+
 ## Sizing against simulation
 
 The sizing predicts Psat 13.72 dBm at tt from the voltage-source equations. The PA cell's schematic gives 11.46 dBm, 2.26 dB lower, so `release1:proof:sizing_psat` stays open. The branch bench of the sizing gave 11.39 dBm for the same path with ideal gate biases, so the difference lies in the equations, which treat each branch as a voltage source (`doc/branch_study.md`), and not in the cell.
