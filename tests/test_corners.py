@@ -41,6 +41,18 @@ def test_model_lines():
                                                  ".lib cornerCAP.lib cap_wcs", ".temp 125"]
 
 
+
+def test_mismatch_model_lines_name_sections_the_kit_has():
+    tt = corners.load(corners.LIMITS)[0]
+    lines = tt.model_lines(mismatch=True).splitlines()
+    assert lines == [".lib cornerMOSlv.lib mos_tt_mismatch", ".lib cornerRES.lib res_typ_mismatch",
+                     ".lib cornerCAP.lib cap_typ_mismatch", ".temp 27"]
+    models = corners.kit_root() / "libs.tech" / "ngspice" / "models"
+    for line in lines[:3]:
+        _, library, section = line.split()
+        assert f".lib {section}\n".lower() in (models / library).read_text().lower()
+
+
 def test_pick_keeps_the_order_asked():
     loaded = corners.load(corners.LIMITS)
     assert [corner.name for corner in corners.pick(loaded, ["ff_hot", "tt"])] == ["ff_hot", "tt"]

@@ -346,11 +346,28 @@ def test_supply_power_from_source_current():
     (30.0, -30.0, 30.0, 0.0),
     (0.0, 0.0, 91.0, 178.0),            # -182 wraps to +178
     (0.0, 0.0, 89.0, -178.0),
+    (0.0, 0.0, 90.0, 180.0),            # -180 is +180, the closed end
+    (0.0, 0.0, -90.0, 180.0),
+    (0.0, 0.0, 90.000001, 179.999998),  # just past either end
+    (0.0, 0.0, -90.000001, -179.999998),
+    (0.0, 0.0, 89.999999, -179.999998),
 ])
 def test_phase_error_against_twice_theta(lead_deg, lag_deg, theta_deg, expected):
     lead = 1.3 * np.exp(1j * math.radians(lead_deg))
     lag = 0.7 * np.exp(1j * math.radians(lag_deg))
     assert measure.phase_error(lead, lag, theta_deg) == pytest.approx(expected, abs=1e-9)
+
+
+@pytest.mark.parametrize("lead, lag", [(-1 + 0j, 1 + 0j), (1 + 0j, -1 + 0j), (1 + 0j, complex(-1, -0.0))])
+def test_phase_error_of_opposite_drains_is_plus_180(lead, lag):
+    # lead / lag comes out as -1 with either sign of its zero imaginary part, and both are +180 deg
+    assert measure.phase_error(lead, lag, 0.0) == 180.0
+
+
+@pytest.mark.parametrize("angle, expected", [(180.0, 180.0), (-180.0, 180.0), (540.0, 180.0), (-540.0, 180.0),
+                                             (181.0, -179.0), (-181.0, 179.0), (359.0, -1.0), (0.0, 0.0)])
+def test_wrap_into_the_half_open_circle(angle, expected):
+    assert measure.wrap_degrees(angle) == pytest.approx(expected, abs=1e-12)
 
 
 @pytest.mark.parametrize("lead, lag, theta", [(0j, 1 + 0j, 30.0), (1 + 0j, 0j, 30.0), (1j, 1j, float("nan"))])

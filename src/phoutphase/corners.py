@@ -24,11 +24,13 @@ class Corner:
     res: str = "typ"
     cap: str = "typ"
 
-    def model_lines(self):
+    def model_lines(self, mismatch=False):
+        """The kit's model sections at this corner; with mismatch, its sections that draw every device apart."""
+        end = "_mismatch" if mismatch else ""
         return "\n".join([
-            f".lib cornerMOSlv.lib mos_{self.process}",
-            f".lib cornerRES.lib res_{self.res}",
-            f".lib cornerCAP.lib cap_{self.cap}",
+            f".lib cornerMOSlv.lib mos_{self.process}{end}",
+            f".lib cornerRES.lib res_{self.res}{end}",
+            f".lib cornerCAP.lib cap_{self.cap}{end}",
             f".temp {self.temp:g}",
         ])
 

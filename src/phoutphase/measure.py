@@ -303,11 +303,12 @@ def supply_power(time, voltage, source_current, f0, cycles, settle=0.0):
 
 
 def wrap_degrees(angle):
-    return float((angle + 180.0) % 360.0 - 180.0)
+    """angle in (-180, 180] deg."""
+    return float(180.0 - (180.0 - angle) % 360.0)
 
 
 def phase_error(lead, lag, theta_deg):
-    """Phase of lead against lag less 2 theta, in degrees within +/-180."""
+    """Phase of lead against lag less 2 theta, in degrees within (-180, 180]."""
     if lead == 0 or lag == 0:
         raise MeasureError("a drain phasor is zero, so it has no phase")
     if not math.isfinite(theta_deg):
