@@ -11,8 +11,6 @@ from pathlib import Path
 
 import jinja2
 import numpy as np
-from scipy.optimize import brentq
-from spicelib import RawRead
 
 from . import corners, measure, simulate
 
@@ -609,6 +607,9 @@ def gate_impedance(point, corner, branch, build):
     folder = Path(build) / point.name / corner.name / f"ac_{branch}"
     deck = render(point, corner, analysis="ac", probe=branch)
     files = simulate.run(deck, folder, [AC_RAW], files={".spiceinit": corners.spiceinit()})
+    # spicelib and scipy are imported where they are used, so the post scripts that take this module's
+    # constants start in a fraction of a second.
+    from spicelib import RawRead
     try:
         raw = RawRead(files[AC_RAW], verbose=False)
         frequency = np.real(raw.get_trace("frequency").get_wave())
@@ -627,6 +628,8 @@ def size_match(point, impedance, source_ohm):
     The shunt arm is the inductor at the point's Q in series with the DC block. Of the two inductors that
     give the right real part, the smaller leaves the node inductive, which the series capacitor cancels.
     """
+    from scipy.optimize import brentq
+
     omega = 2 * math.pi * point.f0
     block = point.drive.block_f
 
