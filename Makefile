@@ -96,14 +96,29 @@ build/netlist/tb_sparam.spice: xschem/tb_sparam.sch xschem/pa_cell.sym $(SPARAM_
 	grep -q '^Gforce vbias 0 vbias force {gforce}$$' $@
 	! grep -Eq '=\?|tcleval|read_data' $@
 
+# The phase deck runs its own control script (benches/phase/phase.ctl) on a testbench that carries
+# the check pair beside the cell.
+PHASE_CONTROL := benches/phase/phase.ctl
+
+netlist: build/netlist/tb_phase.spice
+
+build/netlist/tb_phase.spice: xschem/tb_phase.sch xschem/pa_cell.sym $(PHASE_CONTROL) build/xschem/params.tcl
+	mkdir -p $(HOME)/.xschem $(@D)
+	xschem -n -s -q -x --rcfile xschem/xschemrc \
+	  --tcl 'set undo_type memory; source $(CURDIR)/build/xschem/params.tcl; set phase_control $(CURDIR)/$(PHASE_CONTROL)' \
+	  -o $(@D) -N $(@F) $<
+	grep -q '^set theta = 30$$' $@
+	grep -q '^XMcheck_a check_a check_a 0 0 sg13_lv_nmos ' $@
+	! grep -Eq '=\?|tcleval|read_data' $@
+
 # SCHEMATIC PICTURES
 CELL_PICTURES := pa_cell pa_branch_lead pa_combiner pa_bias
-PICTURES := $(CELL_PICTURES) tb_outphase tb_sparam
+PICTURES := $(CELL_PICTURES) tb_outphase tb_sparam tb_phase
 
 pictures: $(PICTURES:%=doc/pa_cell/%.svg)
 
 $(CELL_PICTURES:%=doc/pa_cell/%.svg): doc/pa_cell/%.svg: xschem/%.sym
-doc/pa_cell/tb_outphase.svg doc/pa_cell/tb_sparam.svg: xschem/pa_cell.sym
+doc/pa_cell/tb_outphase.svg doc/pa_cell/tb_sparam.svg doc/pa_cell/tb_phase.svg: xschem/pa_cell.sym
 
 # Layer 13 carries the kit's size texts. The pictures leave it out, because cap_cmim's
 # capacitance formula there can't read the SI suffixes of params.tcl.

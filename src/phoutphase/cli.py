@@ -3,8 +3,8 @@
 import argparse
 import sys
 
-from . import (bias, branch, combiner_report, devices, ideal_switch, outphase, pa_cell_report, params, sizing,
-               sparam, stability, trap)
+from . import (bias, branch, combiner_report, devices, ideal_switch, outphase, pa_cell_report, params, phase,
+               sizing, sparam, stability, trap)
 from .layout import extract, fingers, guard, pa_core, spiral
 
 SPIRAL_PREFIX = "spiral_"
@@ -46,6 +46,7 @@ COMMANDS = {
     "trap": (trap.HELP, trap.add_arguments, trap.run),
     "outphase": (outphase.HELP, outphase.add_arguments, outphase.run),
     "sparam": (sparam.HELP, sparam.add_arguments, sparam.run),
+    "phase": (phase.HELP, phase.add_arguments, phase.run),
     "pa-cell-report": (pa_cell_report.HELP, pa_cell_report.add_arguments, pa_cell_report.run),
     "layout": (LAYOUT_HELP, add_layout_arguments, run_layout),
     "extract": (extract.HELP, extract.add_arguments, extract.run),

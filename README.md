@@ -44,6 +44,7 @@ The Makefile calls the package's command line, `phoutphase`, which `.venv` insta
 | `phoutphase combiner-report DOC` | writes the combiner tables into DOC |
 | `phoutphase outphase [FOLDER]` | the post script of the outphase, gain and stress benches: figures from the runs in FOLDER or `$SIGNOFF_DIR` |
 | `phoutphase sparam [FOLDER]` | the post script of the sparam bench: each run as a Touchstone file, and the least mu of each branch from the runs in FOLDER or `$SIGNOFF_DIR` |
+| `phoutphase phase [FOLDER]` | the post script of the phase bench: the phase between the drains and the check pair of one mismatch sample from the run in FOLDER or `$SIGNOFF_DIR`; signoff runs it as `python -m phoutphase.phase`, which starts faster |
 | `phoutphase pa-cell-report RUN DOC --commit C` | the corner table of `doc/pa_cell.md` and its theta plots from a signoff run's folders |
 
 ## Sign-off
@@ -75,6 +76,6 @@ Every Python package listed in `pyproject.toml` is served by PyPI under its own 
 | `pa_combiner` | Lc, Cc and the output DC block | `drain_lead`, `drain_lag`, `out`, `vss` |
 | `pa_bias` | the replica gate bias and the upper gates' diode stack | `vdd`, `vbias`, `upper`, `vss` |
 
-The outphasing testbench `xschem/tb_outphase.sch` is netlisted into the decks of signoff's benches `outphase`, `gain` and `stress`. The S-parameter testbench `xschem/tb_sparam.sch` is netlisted into the deck of bench `sparam`.
+The outphasing testbench `xschem/tb_outphase.sch` is netlisted into the decks of signoff's benches `outphase`, `gain` and `stress`. The S-parameter testbench `xschem/tb_sparam.sch` is netlisted into the deck of bench `sparam`. The phase testbench `xschem/tb_phase.sch` is netlisted into the deck of bench `phase`.
 
 The design notes are in `doc/`, and the findings of the design review with the runs that cover them are in `doc/design_review.rst`.
