@@ -54,7 +54,7 @@ First review
      - medium
      - Under a layout fault only nets labelled in the top cell can be probed, so a bench that reads drain nodes voids every run.
      - Benches aimed at by layout faults read ports only.
-     - The outphase and gain benches read ``out``, the inputs and the supply only (``xschem/tb_outphase.sch``, ``benches/outphase/sweep.ctl``), and the sparam bench reads the cell's ports only (``xschem/tb_sparam.sch``). The stress bench probes the stack's nets and feeds row soa only, which no layout fault is aimed at. Not yet: the layout faults themselves, which wait for the PA cell's layout (``release1:part:pa_cell_layout``).
+     - The outphase and gain benches read ``out``, the inputs and the supply only (``xschem/tb_outphase.sch``, ``benches/outphase/sweep.ctl``), and the sparam bench reads the cell's ports only (``xschem/tb_sparam.sch``). The stress bench probes the stack's nets and feeds row soa only, and the phase bench probes the drains, which are labelled in the top cell, and feeds the stretch row phase_imbalance only. No layout fault is aimed at either row. Not yet: the layout faults themselves, which wait for the PA cell's layout (``release1:part:pa_cell_layout``).
    * - DR9
      - medium
      - The lock paired capacitor bcs only with -40 C. At 125 C with capacitor bcs the ideal model lost 0.8 dB of Psat and 7 points of de_6db against ss_hot.
@@ -69,7 +69,7 @@ First review
      - medium
      - Repeating a drive search for every mismatch sample and every de_6db fault took 52 to 78 minutes of CI on 2 cores.
      - The phase and stress benches run at the design's drive from ``design/pa_cell.toml``, and sweeps are coarse and then bisected. The stress bench applies 1 dB above the rated drive at its own corner (F1, L1).
-     - The stress bench takes 40 to 42 runs a corner, 317 to 347 s on one core each (``doc/pa_cell.md``). Not yet: the phase bench and its CI time. The CI stage times of the present cells are in each closing note.
+     - The stress bench takes 40 to 42 runs a corner, 317 to 347 s on one core each (``doc/pa_cell.md``). The phase bench takes one run a mismatch sample, and its 30 samples at tt took 165 s on 2 cores (``doc/pa_cell.md``). The CI stage times of the present cells are in each closing note.
    * - DR12
      - medium
      - 200 optimiser trials at 405 corners take 84 to 129 hours, and at 5 corners 62 to 96 minutes.

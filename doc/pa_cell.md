@@ -270,6 +270,96 @@ Both rows are met on the schematic at every corner, with 0.022 to spare at ss_co
 
 Two fault entries are aimed at row mu_lead. `trap_resistor_shorted` replaces the leading trap's `rppd` by metal in the schematic (`tests/faults/trap_resistor_shorted.patch`), and `unilateral_inductor_doubled_mu` gives Lu the geometry of a spiral of twice its inductance, the patch that the psat entry also uses. We ran the bench on each patched copy at the six corners. Neither patch moves mu_lead at any corner to four figures, because the least lies at the band's edges, and with the trap shorted the leading branch's least from 0.5 to 35 GHz is still 1.08 (ff_cold, 34.7 GHz). Both entries stay in signoff's configuration and run in every CI run, and both are listed misses on `signoff/pending`.
 
+## Phase bench
+
+Signoff's bench `phase` holds the stretch row phase_imbalance, one sigma of the phase between the branches over 30 mismatch samples at tt. Its testbench, `xschem/tb_phase.sch`, drives `pa_cell` as the outphasing testbench does, with both sources at the rated drive (4.24 dBm available from 50 ohm) and the output into 50 ohm, but at theta 30 deg and with the 0.5 nH supply lead only. Beside the cell it carries a check pair, two diode-connected `sg13_lv_nmos` of 1 um by 1 um, each fed 1 uA from its own current source. They are equal in the schematic, so their gate voltages differ only where the kit's mismatch is applied.
+
+![tb_phase](pa_cell/tb_phase.svg)
+
+The Makefile netlists the testbench with its control script, `benches/phase/phase.ctl`, into `build/netlist/tb_phase.spice`. The deck runs once, with the outphase bench's record: 120 cycles of 10 GHz at a fixed 0.5 ps step, the last 12 cycles written to `point_1.txt`. It writes its conditions and the threshold of `Mcheck_a` at its operating point to `phase.txt`, and it prints ngspice's `fourier` of both drains into its log.
+
+`python -m phoutphase.phase` is the post script. `phoutphase phase` does the same from the command line, but it loads every subcommand first and takes 3 s to start against 0.5 s for the module.
+
+| figure | how it is taken |
+| --- | --- |
+| `branch_phase_deg` | the phase of the fundamental of `xdut.drain_lead` less that of `xdut.drain_lag` less 2 theta, from an FFT over the last five cycles, wrapped into (-180, 180] deg; it is positive where the leading drain is more than 2 theta ahead |
+| `unsteady_pct`, `periodic_pct` | as for the outphase bench, of the output |
+| `check_offset_v` | the gate voltage of `Mcheck_a` less that of `Mcheck_b`, averaged over the last five cycles |
+| `check_vth_v` | the threshold of `Mcheck_a` from the device model (`@n.xmcheck_a.nsg13_lv_nmos[vth]`), to six digits |
+
+The post script fails with a message and prints no figure when:
+
+- `run.log` is missing or holds an ngspice error
+- `phase.txt` is missing or garbled, lacks its closing line `end`, or gives another angle than 30 deg or another supply lead than 0.5 nH
+- the waveform file is missing, lacks a vector, holds a value that is not a finite number, or is shorter than the two five-cycle windows
+- a drain's fundamental is zero
+- the check pair's gates lie within 1 uV of each other, so the run had no mismatch
+
+### Samples
+
+Signoff runs a row's samples at the typical corner only. Each sample is one run of the deck with the kit's mismatch sections in place of the plain ones (`mos_tt_mismatch`, `res_typ_mismatch`, `cap_typ_mismatch` and the others) and its own `.option seed`, 1 to 30 in the default draw, and the post script is told the seed in `SIGNOFF_SEED`. The deck sets no seed of its own. Row phase_imbalance takes the sigma of the 30 values. The project rows steady_phase and periodic_phase read the same 30 runs, and their goals bound the steady and periodic figures of every sample to 0.2 %, so the phase bench's record is held to row steady's limit in every CI run.
+
+The bench keeps the outphase bench's 120 cycles. Over the 30 samples below the steady figure lies between 0.063 and 0.111 % and the periodic figure between 0.028 and 0.045 %. No shorter record was tried, since the 30 samples already take under 3 minutes on 2 cores.
+
+### Figures
+
+The figures come from `signoff sim signoff/pa_cell.toml phase --schematic --corner tt --samples 30` at commit a6f636c, the default draw (seeds 1 to 30).
+
+| figure | value |
+| --- | --- |
+| mean of `branch_phase_deg` | -31.09 deg |
+| sigma of `branch_phase_deg` (row phase_imbalance) | 1.407 deg |
+| least | -33.69 deg (sample 5) |
+| greatest | -28.35 deg (sample 16) |
+| the same circuit without mismatch | -31.28 deg |
+| greatest `unsteady_pct` (row steady_phase) | 0.111 % (sample 26) |
+| greatest `periodic_pct` | 0.045 % (sample 26) |
+| sigma of `check_offset_v` | 5.51 mV |
+| sigma of `check_vth_v` | 4.08 mV (0.2454 to 0.2612 V) |
+
+Row phase_imbalance is missed on the schematic: 1.41 deg against 1 deg, so 3 sigma is 4.2 deg against the 3 deg that the row aims at. The row is a stretch row and gates nothing.
+
+Nearly all of the spread comes from the kit's draw of gate length. Its mismatch model moves each device's L by 2 nm and W by 4 nm at one sigma, once for each instance and whatever the device's width or finger count, so each 240-finger stack device's 130 nm gate moves as a whole by 1.5 %. Two scratch runs of 30 samples each, made outside the project with the bench's deck, split it:
+
+- with the kit's `sg13g2_lv_nmos_dl_mm` set to 0 and every other mismatch parameter as the kit gives it, sigma was 0.062 deg
+- with that length draw alone (threshold, mobility and width mismatch of the nmos set to 0, resistors and capacitors in their plain sections), sigma was 1.19 deg
+
+We have not judged whether an unscaled 2 nm suits a device of 240 fingers. The design and the bench are left as they are, and the miss stands with its figure.
+
+### Mismatch in these runs
+
+Every sample differs from the others. Sample 1 gave -29.881 deg with the check pair 4.693 mV apart (`Mcheck_a` the lower), and sample 2 gave -30.560 deg with the pair 0.826 mV apart the other way.
+
+The kit's mismatch library of the low-voltage MOS gives every `sg13_lv_nmos` instance, with W its whole width over all fingers and W and L in metres:
+
+- `delvto = agauss(0, 0.0039 / sqrt(m W L 1e12), 1)`, a threshold shift whose sigma is 3.9 mV um over the square root of the area in um2
+- `factuo = agauss(1, 0.005 / sqrt(m W L 1e12), 1)`, a mobility factor of sigma 0.5 % um over the same root
+- W and L drawn about their drawn values with sigmas of 4 nm and 2 nm, with no scaling
+
+The finger count enters none of them. For `Mcheck_a`, with W = L = 1 um and m = 1:
+
+    sigma(delvto) = 0.0039 V / sqrt(1 x 1e-6 x 1e-6 x 1e12) = 0.0039 V / sqrt(1) = 3.9 mV
+
+Over the 30 samples `check_vth_v` has a sigma of 4.08 mV, 1.05 times the hand value. The sample sigma of 30 draws lies within 0.74 to 1.26 times the true one at 95 %, so the spread is the kit's for this area. The model's threshold also moves with the W and L draws, 0.4 and 0.2 % of 1 um here, whose share we did not separate. The pair's difference has sqrt(2) x 3.9 = 5.5 mV by hand and read 5.51 mV. For comparison, a stack device (1200 um by 0.13 um) draws 3.9 mV / sqrt(156) = 0.31 mV.
+
+The check pair catches a run that ngspice made with the kit's plain sections, as after a change in how signoff loads the models. Its gates then come out equal to the last digit and the post script fails. `signoff sim signoff/pa_cell.toml phase --schematic --corner tt --samples 0`, which runs the bench once without samples, fails in this way ("the check pair's gates lie 0 V apart"). `test_short_run_fails_without_mismatch` runs the deck at tt with and without the mismatch sections, on a record shortened to 14 cycles at 1 ps, and the run without them fails. The pair can't see a device inside the cell whose draw is switched off (an instance with `mm_ok = 0`, or an extracted netlist that drops the kit's mismatch parameters), the spiral inductors, whose model has no mismatch, or two samples given the same seed. Signoff also refuses a sigma row whose samples all print one value. That case was not run here.
+
+### Against ngspice's fourier
+
+`test_branch_phase_against_ngspice_fourier` runs the deck at tt as signoff runs sample 1 (the mismatch sections and seed 1) and reads ngspice's `fourier` table of both drains from the log. ngspice's `fourier` takes the last cycle only, so the test holds our FFT over that one cycle against it within 1e-4 deg, and the bench's five-cycle figure against it within 0.5 deg. The five-cycle window also averages what the drains still move from cycle to cycle.
+
+| reading | leading drain (deg) | lagging drain (deg) | leading less lagging less 2 theta (deg) |
+| --- | --- | --- | --- |
+| ngspice `fourier`, last cycle | -167.7113 | 162.1645 | -29.87583 |
+| our FFT, last cycle | | | -29.87583 |
+| `branch_phase_deg`, last five cycles | | | -29.88105 |
+
+The one-cycle FFT lies 4e-7 deg from `fourier`, and the bench's figure 0.0052 deg. The run gave the same `branch_phase_deg` as signoff's sample 1 to nine digits.
+
+### Run time
+
+The 30 samples took 165 s (2 min 45 s) of wall time under `taskset -c 2,3`, in the run that gave the figures above: ngspice 7.5 to 13.3 s a run (10.2 s on average) and the post script 0.5 s. With `phoutphase phase` as the post script, an earlier run of the same deck took 192 s. The phase bench and its two project rows add these 30 runs to every CI run.
+
 ## Sizing against simulation
 
 The sizing predicts Psat 13.72 dBm at tt from the voltage-source equations. The PA cell's schematic gives 11.46 dBm, 2.26 dB lower, so `release1:proof:sizing_psat` stays open. The branch bench of the sizing gave 11.39 dBm for the same path with ideal gate biases, so the difference lies in the equations, which treat each branch as a voltage source (`doc/branch_study.md`), and not in the cell.
