@@ -4,7 +4,7 @@ import argparse
 import sys
 
 from . import (bias, branch, combiner_loss, combiner_report, devices, ideal_switch, outphase, pa_cell_report,
-               params, sizing, sparam, stability, trap)
+               params, phase, sizing, sparam, stability, trap)
 from .layout import extract, fingers, guard, pa_core, spiral
 
 SPIRAL_PREFIX = "spiral_"
@@ -47,6 +47,7 @@ COMMANDS = {
     "outphase": (outphase.HELP, outphase.add_arguments, outphase.run),
     "sparam": (sparam.HELP, sparam.add_arguments, sparam.run),
     "combiner-loss": (combiner_loss.HELP, combiner_loss.add_arguments, combiner_loss.run),
+    "phase": (phase.HELP, phase.add_arguments, phase.run),
     "pa-cell-report": (pa_cell_report.HELP, pa_cell_report.add_arguments, pa_cell_report.run),
     "layout": (LAYOUT_HELP, add_layout_arguments, run_layout),
     "extract": (extract.HELP, extract.add_arguments, extract.run),
