@@ -455,3 +455,33 @@ Building the two benches and running them at the six locked corners on the PA ce
      - ``.gitignore`` named ``/.venv/``, which matches a folder only, so a ``.venv`` that is a link to a shared environment showed as untracked and could be committed.
      - ``.gitignore`` names ``/.venv``.
      - ``git status`` in a work tree whose ``.venv`` is a link.
+
+Review of the phase and combiner benches
+----------------------------------------
+
+Building the two benches and running them on the PA cell's schematic found these.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 40 30 26
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - M1
+     - medium
+     - Stretch row phase_imbalance reads 1.41 deg over the 30 samples at tt, against 1 deg. Nearly all of it comes from the kit's draw of gate length, 2 nm at one sigma for each instance whatever its width or finger count, which moves the 130 nm gate of each 240-finger stack device by 1.5 %. With that draw set to 0 in a scratch copy of the models the sigma was 0.062 deg, and with it alone 1.19 deg.
+     - None. The design is not changed for a stretch row, and whether an unscaled 2 nm suits a 240-finger device was not judged. The miss is written with its figure.
+     - The phase bench in every CI run (``signoff/pa_cell.toml``); ``doc/pa_cell.md``, section Phase bench.
+   * - M2
+     - medium
+     - A run in which the kit's mismatch is not applied gives the same phase in every sample, and a sigma of 0 would pass the row.
+     - A check pair of two 1 um by 1 um devices sits in the testbench beside the cell, and the post script fails a run whose pair reads within 1 uV. Its threshold spread over the samples (4.08 mV) was held against the kit's model by hand (3.9 mV).
+     - ``test_short_run_fails_without_mismatch`` in ``tests/test_phase.py``; ``signoff sim ... phase --samples 0`` fails (``doc/pa_cell.md``).
+   * - M3
+     - low
+     - The words of row combiner_loss ("the load's power against the power fed in") can be read as load over input, a negative number of dB that would meet 0.8 dB for any network.
+     - The bench prints the power fed in over the load's, positive for a lossy network, and the post script fails where the load takes more than the sources feed in.
+     - ``tests/test_combiner_loss.py``; the hand figure at tt (0.391 dB against 0.430 dB simulated, ``doc/pa_cell.md``).
