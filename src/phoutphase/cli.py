@@ -3,8 +3,8 @@
 import argparse
 import sys
 
-from . import (bias, branch, combiner_loss, combiner_report, devices, ideal_switch, outphase, pa_cell_report,
-               params, phase, sizing, sparam, stability, trap)
+from . import (bias, branch, combiner_loss, combiner_report, devices, ideal_switch, optimise, outphase,
+               pa_cell_report, params, phase, sizing, sparam, stability, trap)
 from .layout import extract, fingers, guard, pa_core, spiral
 
 SPIRAL_PREFIX = "spiral_"
@@ -39,6 +39,7 @@ COMMANDS = {
     "ideal-switch": (ideal_switch.HELP, ideal_switch.add_arguments, ideal_switch.run),
     "params": (params.HELP, params.add_arguments, params.run),
     "size": (sizing.HELP, sizing.add_arguments, sizing.run),
+    "optimise": (optimise.HELP, optimise.add_arguments, optimise.run),
     "branch-study": (branch.HELP, branch.add_arguments, branch.run),
     "characterise": (devices.HELP, devices.add_arguments, devices.run),
     "bias": (bias.HELP, bias.add_arguments, bias.run),

@@ -1,0 +1,114 @@
+import math
+from pathlib import Path
+
+import pytest
+
+from phoutphase import optimise
+from phoutphase.optimise import OptimiseError, Row
+
+ROOT = Path(__file__).resolve().parents[1]
+NAMES = ("tt", "ss_hot", "ff_cold")
+PSAT = Row("psat", "min", 8.0)
+STEADY = Row("steady", "max", 0.2)
+
+
+# WORST CORNER
+@pytest.mark.parametrize("order", [1, -1])
+def test_lower_bound_takes_the_least_in_both_orders(order):
+    names = NAMES[::order]
+    figures = dict(zip(names, (11.46, 8.53, 12.65)[::order]))
+    assert optimise.worst(PSAT, figures, names) == ("ss_hot", 8.53), \
+        "the worst of a lower bound must be its least value"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_upper_bound_takes_the_greatest_in_both_orders(order):
+    names = NAMES[::order]
+    figures = dict(zip(names, (0.118, 0.182, 0.073)[::order]))
+    assert optimise.worst(STEADY, figures, names) == ("ss_hot", 0.182), \
+        "the worst of an upper bound must be its greatest value"
+
+
+def test_a_tie_goes_to_the_first_corner_named():
+    assert optimise.worst(PSAT, {"tt": 9.0, "ss_hot": 9.0, "ff_cold": 10.0}, NAMES)[0] == "tt"
+    assert optimise.worst(PSAT, {"tt": 9.0, "ss_hot": 9.0, "ff_cold": 10.0}, NAMES[::-1])[0] == "ss_hot"
+
+
+def test_a_missing_corner_fails():
+    with pytest.raises(OptimiseError, match="row psat: no figure at ff_cold"):
+        optimise.worst(PSAT, {"tt": 11.0, "ss_hot": 9.0}, NAMES)
+
+
+def test_no_corner_fails():
+    with pytest.raises(OptimiseError, match="no corner"):
+        optimise.worst(PSAT, {"tt": 11.0}, ())
+
+
+@pytest.mark.parametrize("garbled", [math.nan, math.inf, "8.5", None, True])
+def test_a_garbled_figure_fails(garbled):
+    with pytest.raises(OptimiseError, match="row psat at ss_hot"):
+        optimise.worst(PSAT, {"tt": 11.0, "ss_hot": garbled, "ff_cold": 12.0}, NAMES)
+
+
+def test_figures_of_corners_not_judged_are_left_out():
+    assert optimise.worst(PSAT, {"tt": 11.0, "ss_hot": 1.0, "ff_cold": 12.0}, ("tt", "ff_cold")) == ("tt", 11.0)
+
+
+# MARGINS
+@pytest.mark.parametrize("value, sign", [(8.0 + 1e-9, 1), (8.0 - 1e-9, -1)])
+def test_lower_bound_margin_just_past_its_limit(value, sign):
+    assert math.copysign(1, optimise.margin(PSAT, value)) == sign
+    assert optimise.margin(PSAT, value) == pytest.approx((value - 8.0) / 8.0)
+
+
+@pytest.mark.parametrize("value, sign", [(0.2 - 1e-9, 1), (0.2 + 1e-9, -1)])
+def test_upper_bound_margin_just_past_its_limit(value, sign):
+    assert math.copysign(1, optimise.margin(STEADY, value)) == sign
+    assert optimise.margin(STEADY, value) == pytest.approx((0.2 - value) / 0.2)
+
+
+def test_margin_is_scaled_by_the_size_of_a_negative_limit():
+    assert optimise.margin(Row("loss", "max", -2.0), -3.0) == pytest.approx(0.5)
+    assert optimise.margin(Row("level", "min", -2.0), -3.0) == pytest.approx(-0.5)
+
+
+def test_margin_of_a_garbled_figure_fails():
+    with pytest.raises(OptimiseError, match="row psat"):
+        optimise.margin(PSAT, math.nan)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_least_margin_names_its_row_and_corner_in_both_orders(order):
+    rows = {"psat": PSAT, "steady": STEADY}
+    figures = {"psat": {"tt": 11.46, "ss_hot": 8.53}, "steady": {"tt": 0.118, "ss_hot": 0.19}}
+    chosen = ("psat", "steady")[::order]
+    least = optimise.least_margin(rows, figures, ("tt", "ss_hot")[::order], chosen)
+    assert least == (pytest.approx((0.2 - 0.19) / 0.2), "steady", "ss_hot")
+
+
+def test_least_margin_without_a_row_fails():
+    with pytest.raises(OptimiseError, match="row steady: no figure at tt"):
+        optimise.least_margin({"psat": PSAT, "steady": STEADY}, {"psat": {"tt": 9.0}}, ("tt",), ("psat", "steady"))
+
+
+# ROWS OF THE LOCKED TABLE
+def test_rows_read_by_name():
+    rows = optimise.read_rows()
+    assert rows["psat"] == Row("psat", "min", 8.0)
+    assert rows["steady"] == Row("steady", "max", 0.2)
+    assert rows["soa"] == Row("soa", "max", 1.6)
+    assert rows["area"].limit == 800000
+
+
+@pytest.mark.parametrize("text, says", [
+    ('[[spec]]\nname = "psat"\nmin = 8\n', "0 rows named steady"),
+    ('[[spec]]\nname = "psat"\nmin = 8\n[[spec]]\nname = "psat"\nmin = 9\n', "2 rows named psat"),
+    ('[[spec]]\nname = "psat"\nmin = 8\nmax = 20\n', "exactly one of min and max"),
+    ('[[spec]]\nname = "psat"\nmin = "8"\n', "no usable min"),
+    ('[[spec]\n', "not valid TOML"),
+])
+def test_garbled_limits_fail(tmp_path, text, says):
+    path = tmp_path / "limits.toml"
+    path.write_text(text)
+    with pytest.raises(OptimiseError, match=says):
+        optimise.read_rows(path, ("psat", "steady"))
