@@ -1,4 +1,7 @@
+import importlib.util
 import math
+import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -7,6 +10,8 @@ from phoutphase import optimise
 from phoutphase.optimise import OptimiseError, Row
 
 ROOT = Path(__file__).resolve().parents[1]
+FAULT = ROOT / "tests" / "faults" / "worst_as_max.patch"
+MODULE = ROOT / "src" / "phoutphase" / "optimise.py"
 NAMES = ("tt", "ss_hot", "ff_cold")
 PSAT = Row("psat", "min", 8.0)
 STEADY = Row("steady", "max", 0.2)
@@ -112,3 +117,30 @@ def test_garbled_limits_fail(tmp_path, text, says):
     path.write_text(text)
     with pytest.raises(OptimiseError, match=says):
         optimise.read_rows(path, ("psat", "steady"))
+
+
+# PLANTED FAULT
+def patched_module(tmp_path):
+    copy = tmp_path / "copy"
+    target = copy / MODULE.relative_to(ROOT)
+    target.parent.mkdir(parents=True)
+    shutil.copy(MODULE, target)
+    done = subprocess.run(["patch", "-p1", "-d", str(copy), "-i", str(FAULT)], capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    spec = importlib.util.spec_from_file_location("phoutphase.optimise_worst_as_max", target)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_fault_patch_says_it_is_deliberate():
+    assert FAULT.read_text().lower().startswith("deliberate test bug")
+
+
+def test_worst_as_max_picks_the_wrong_corner(tmp_path):
+    module = patched_module(tmp_path)
+    figures = {"tt": 11.46, "ss_hot": 8.53, "ff_cold": 12.65}
+    assert optimise.worst(PSAT, figures, NAMES) == ("ss_hot", 8.53)
+    assert module.worst(module.Row("psat", "min", 8.0), figures, NAMES) == ("ff_cold", 12.65)
+    assert module.worst(module.Row("steady", "max", 0.2), {"tt": 0.1, "ss_hot": 0.3, "ff_cold": 0.2}, NAMES) == \
+        ("ss_hot", 0.3)
