@@ -516,12 +516,11 @@ class Bench:
 
 # RATING
 # The coarse sweep at the locate record only places the peaks. Each peak near the greatest is placed by a parabola
-# through its coarse neighbours and refined by a second one through runs PROBE_DEG apart; the drive then follows
-# the secant of each peak's voltage against the drive offset, every peak run again at each step.
+# through its coarse neighbours and taken as the best of three runs PROBE_DEG apart about it; the drive then
+# follows the secant of each peak's voltage against the drive offset, every peak run again at each step.
 RATING_NEAR = outphase.STRESS_NEAR
-RATING_KEEP = 0.02            # a peak this far below the greatest is run only once, at the rated drive
+RATING_KEEP = 0.005           # a peak this far below the greatest is run only once, at the rated drive
 PROBE_DEG = 2.0
-PROBE_SHIFTS = 2              # steps of PROBE_DEG after a top that lies beyond the runs
 RATING_TOLERANCE_V = 2e-3
 RATING_ROUNDS = 6
 FIRST_SLOPE_V_PER_DB = 0.05
@@ -594,36 +593,16 @@ def _coarse_vertex(values, index):
     return vertex(angles, [values[(index - 1) % len(values)], values[index], values[(index + 1) % len(values)]])
 
 
-def place_peak(bench, name, lead, centre, offset):
-    """A peak at offset, refined by the parabola through runs PROBE_DEG apart about centre.
-
-    A top beyond the runs is followed by up to PROBE_SHIFTS more runs in its direction.
-    """
-    taken = {}
-
-    def run(angles):
-        points = [Point(lead, angle % PERIOD_DEG, offset + HEADROOM_DB) for angle in angles]
-        for angle, sample in zip(angles, bench.points("rating", name, points, bench.plan.stress, stress=True)):
-            taken[angle] = sample
-
-    def best_index():
-        ordered = sorted(taken)
-        return ordered, max(range(len(ordered)), key=lambda index: taken[ordered[index]].stress_v)
-
-    run([centre - PROBE_DEG, centre, centre + PROBE_DEG])
-    for _ in range(PROBE_SHIFTS):
-        ordered, index = best_index()
-        if 0 < index < len(ordered) - 1:
-            break
-        run([ordered[index] + (PROBE_DEG if index else -PROBE_DEG)])
-    ordered, index = best_index()
-    if 0 < index < len(ordered) - 1:
-        three = ordered[index - 1:index + 2]
-        top = vertex(three, [taken[angle].stress_v for angle in three])[0]
-        if min(abs(top - angle) for angle in three) > 0.05:
-            run([top])
-    best = max(taken.values(), key=lambda sample: sample.stress_v)
-    return Peak(lead, best.run.theta_deg, [(offset, best.stress_v)], _pair(best))
+def place_peaks(bench, name, centres, offset):
+    """Each peak at offset, the best of three runs PROBE_DEG apart about its coarse vertex, all in one batch."""
+    angles = [(lead, centre + shift) for lead, centre in centres for shift in (-PROBE_DEG, 0.0, PROBE_DEG)]
+    points = [Point(lead, angle % PERIOD_DEG, offset + HEADROOM_DB) for lead, angle in angles]
+    samples = bench.points("rating", name, points, bench.plan.stress, stress=True)
+    peaks = []
+    for index in range(0, len(samples), 3):
+        best = max(samples[index:index + 3], key=lambda sample: sample.stress_v)
+        peaks.append(Peak(best.run.supply_h, best.run.theta_deg, [(offset, best.stress_v)], _pair(best)))
+    return peaks
 
 
 def allowed_drive(bench, name, limit_v, start_db=0.0):
@@ -638,8 +617,8 @@ def allowed_drive(bench, name, limit_v, start_db=0.0):
     found = {(lead, index): _coarse_vertex(values, index) for lead, values in by_lead.items()
              for index in measure.periodic_peaks(values, RATING_NEAR) if values[index] >= RATING_NEAR * greatest}
     top = max(value for _, value in found.values())
-    peaks = [place_peak(bench, name, lead, angle, start_db) for (lead, _), (angle, value) in found.items()
-             if value >= (1 - RATING_KEEP) * top]
+    peaks = place_peaks(bench, name, [(lead, angle) for (lead, _), (angle, value) in found.items()
+                                      if value >= (1 - RATING_KEEP) * top], start_db)
     checked = [Peak(lead, angle % PERIOD_DEG) for (lead, _), (angle, value) in found.items()
                if value < (1 - RATING_KEEP) * top]
 
@@ -652,7 +631,7 @@ def allowed_drive(bench, name, limit_v, start_db=0.0):
             extra = checked + [Peak(binding.supply_h, (binding.theta_deg + shift) % PERIOD_DEG)
                                for shift in (-PROBE_DEG / 2, PROBE_DEG / 2)]
             checked = []
-            samples = _run_peaks(bench, name, extra, offset)
+            _run_peaks(bench, name, extra, offset)
             above = [peak for peak in extra if peak.history[-1][1] > binding.history[-1][1]]
             if not any(peak.history[-1][1] > limit_v for peak in above):
                 chosen = max([binding] + above, key=lambda peak: peak.history[-1][1])
