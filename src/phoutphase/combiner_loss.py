@@ -1,13 +1,11 @@
 import math
-import os
-import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 from spicelib import RawRead
 
-from . import inputs
+from . import inputs, post
 
 COMMAND = "phoutphase combiner-loss"
 ROOT = Path(__file__).resolve().parents[2]
@@ -124,23 +122,9 @@ HELP = "print the combiner's loss from the combiner bench's run in a folder"
 
 
 def add_arguments(parser):
-    parser.add_argument("folder", nargs="?", type=Path,
-                        help="the run's folder (default: $SIGNOFF_DIR, as signoff's post script)")
+    post.add_folder(parser)
     parser.add_argument("--spec", type=Path, default=SPEC, help="the design intent that gives f0 (%(default)s)")
 
 
 def run(args):
-    folder = args.folder or os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print(f"{COMMAND}: give a folder or set SIGNOFF_DIR", file=sys.stderr)
-        return 2
-    try:
-        lines, notes = report(folder, args.spec)
-    except CombinerLossError as error:
-        print(f"{COMMAND}: {error}", file=sys.stderr)
-        return 1
-    for note in notes:
-        print(note)
-    for name, value in lines:
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post.report_figures(COMMAND, args.folder, lambda folder: report(folder, args.spec), CombinerLossError, 6)

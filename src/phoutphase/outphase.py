@@ -1,15 +1,13 @@
 """Figures of the outphasing, gain and stress benches, read from the runs that their decks wrote."""
 
 import math
-import os
 import re
-import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from . import measure, simulate
+from . import measure, post, simulate
 from .branch import (BACKOFF_DB, BRANCHES, HEADROOM_DB, PERIOD_DEG, RESOLUTION_DEG, STRESS_CYCLES,
                      STRESS_NEAR)
 
@@ -68,13 +66,7 @@ class Run:
 
 
 def _number(text, where):
-    try:
-        value = float(text)
-    except ValueError:
-        raise OutphaseError(f"{where}: {text!r} is not a number") from None
-    if not math.isfinite(value):
-        raise OutphaseError(f"{where}: {text!r} is not finite")
-    return value
+    return post.number(text, where, OutphaseError)
 
 
 def read_points(folder):
@@ -442,22 +434,8 @@ HELP = "print the figures of an outphasing, gain or stress bench run from the fo
 
 
 def add_arguments(parser):
-    parser.add_argument("folder", nargs="?", type=Path,
-                        help="the run's folder (default: $SIGNOFF_DIR, as signoff's post script)")
+    post.add_folder(parser)
 
 
 def run(args):
-    folder = args.folder or os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("phoutphase outphase: give a folder or set SIGNOFF_DIR", file=sys.stderr)
-        return 2
-    try:
-        lines, notes = report(folder)
-    except (OutphaseError, measure.MeasureError) as error:
-        print(f"phoutphase outphase: {error}", file=sys.stderr)
-        return 1
-    for note in notes:
-        print(note)
-    for name, value in lines:
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post.report_figures("phoutphase outphase", args.folder, lambda folder: report(folder), (OutphaseError, measure.MeasureError), 6)

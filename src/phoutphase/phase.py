@@ -1,13 +1,12 @@
 import argparse
 import math
 import os
-import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from . import measure, outphase, simulate
+from . import measure, outphase, post, simulate
 
 RECORD = "phase.txt"
 WAVES = "point_1.txt"
@@ -39,13 +38,7 @@ class Record:
 
 
 def _number(text, where):
-    try:
-        value = float(text)
-    except ValueError:
-        raise PhaseError(f"{where}: {text!r} is not a number") from None
-    if not math.isfinite(value):
-        raise PhaseError(f"{where}: {text!r} is not finite")
-    return value
+    return post.number(text, where, PhaseError)
 
 
 def read_record(folder):
@@ -130,25 +123,11 @@ HELP = "print the figures of a phase bench run from the folder that its deck wro
 
 
 def add_arguments(parser):
-    parser.add_argument("folder", nargs="?", type=Path,
-                        help="the run's folder (default: $SIGNOFF_DIR, as signoff's post script)")
+    post.add_folder(parser)
 
 
 def run(args):
-    folder = args.folder or os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("phoutphase phase: give a folder or set SIGNOFF_DIR", file=sys.stderr)
-        return 2
-    try:
-        lines, notes = report(folder, os.environ.get("SIGNOFF_SEED"))
-    except PhaseError as error:
-        print(f"phoutphase phase: {error}", file=sys.stderr)
-        return 1
-    for note in notes:
-        print(note)
-    for name, value in lines:
-        print(f"{name} = {value:.9g}")
-    return 0
+    return post.report_figures("phoutphase phase", args.folder, lambda folder: report(folder, os.environ.get("SIGNOFF_SEED")), PhaseError, 9)
 
 
 def main(argv=None):

@@ -1,13 +1,11 @@
 import math
-import os
-import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 import skrf
 
-from . import stability
+from . import post, stability
 from .stability import BRANCHES, OUTPUT_PORT, PORTS, REFERENCE_OHM, StabilityError
 
 COMMAND = "phoutphase sparam"
@@ -62,13 +60,7 @@ class Case:
 
 
 def _number(text, where):
-    try:
-        value = float(text)
-    except ValueError:
-        raise SparamError(f"{where}: {text!r} is not a number") from None
-    if not math.isfinite(value):
-        raise SparamError(f"{where}: {text!r} is not finite")
-    return value
+    return post.number(text, where, SparamError)
 
 
 def _grid(values, where):
@@ -233,22 +225,8 @@ HELP = "print the least mu of each branch from the S-parameter bench's runs in a
 
 
 def add_arguments(parser):
-    parser.add_argument("folder", nargs="?", type=Path,
-                        help="the run's folder (default: $SIGNOFF_DIR, as signoff's post script)")
+    post.add_folder(parser)
 
 
 def run(args):
-    folder = args.folder or os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print(f"{COMMAND}: give a folder or set SIGNOFF_DIR", file=sys.stderr)
-        return 2
-    try:
-        lines, notes = report(folder)
-    except SparamError as error:
-        print(f"{COMMAND}: {error}", file=sys.stderr)
-        return 1
-    for note in notes:
-        print(note)
-    for name, value in lines:
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post.report_figures(COMMAND, args.folder, lambda folder: report(folder), SparamError, 6)
