@@ -59,9 +59,9 @@ build/netlist/pa_branch_lead.spice build/netlist/pa_branch_lag.spice: xschem/pa_
 build/netlist/pa_cell.spice: $(SUBCELLS:%=xschem/%.sch) $(SUBCELLS:%=xschem/%.sym)
 
 # TESTBENCHES
-# One schematic gives the three decks. The outphase and gain decks share benches/outphase/sweep.ctl
-# and differ in what it searches; the stress deck runs benches/outphase/stress.ctl.
-BENCHES := tb_outphase tb_gain tb_stress
+# One schematic gives the four decks. The outphase, gain and full-power decks share
+# benches/outphase/sweep.ctl and differ in what it searches; the stress deck runs benches/outphase/stress.ctl.
+BENCHES := tb_outphase tb_gain tb_stress tb_psat90
 SWEEP := benches/outphase/sweep.ctl
 STRESS := benches/outphase/stress.ctl
 
@@ -70,9 +70,10 @@ netlist: $(BENCHES:%=build/netlist/%.spice)
 build/netlist/tb_outphase.spice: SEARCH = 0
 build/netlist/tb_gain.spice: SEARCH = 1
 build/netlist/tb_stress.spice: SEARCH = 2
-build/netlist/tb_outphase.spice build/netlist/tb_gain.spice: CONTROL = $(SWEEP)
+build/netlist/tb_psat90.spice: SEARCH = 3
+build/netlist/tb_outphase.spice build/netlist/tb_gain.spice build/netlist/tb_psat90.spice: CONTROL = $(SWEEP)
 build/netlist/tb_stress.spice: CONTROL = $(STRESS)
-build/netlist/tb_outphase.spice build/netlist/tb_gain.spice: $(SWEEP)
+build/netlist/tb_outphase.spice build/netlist/tb_gain.spice build/netlist/tb_psat90.spice: $(SWEEP)
 build/netlist/tb_stress.spice: $(STRESS)
 $(BENCHES:%=build/netlist/%.spice): xschem/tb_outphase.sch xschem/pa_cell.sym build/xschem/params.tcl
 	mkdir -p $(HOME)/.xschem $(@D)

@@ -58,7 +58,7 @@ def test_reads_header_and_runs(tmp_path):
     ("search 0 available_dbm 4.24 f0_hz 1e10\npoint supply_h theta_deg offset_db\n1 0 7.5 0\n", "expected the pairs"),
     ("search 0 available_dbm x f0_hz 1e10 load_ohm 50\npoint supply_h theta_deg offset_db\n1 0 7.5 0\n",
      "not a number"),
-    ("search 3 available_dbm 4.24 f0_hz 1e10 load_ohm 50\npoint supply_h theta_deg offset_db\n1 0 7.5 0\n",
+    ("search 4 available_dbm 4.24 f0_hz 1e10 load_ohm 50\npoint supply_h theta_deg offset_db\n1 0 7.5 0\n",
      "search must be one of"),
     ("search 0 available_dbm 4.24 f0_hz 0 load_ohm 50\npoint supply_h theta_deg offset_db\n1 0 7.5 0\n",
      "f0_hz must be positive"),
@@ -364,3 +364,35 @@ def test_bench_step_within_a_tenth_of_a_db_of_a_finer_one(tmp_path, bench):
     bench_step = one_point(tmp_path / "bench", bench, 90, STEP)
     finer = one_point(tmp_path / "finer", bench, 90, "0.25p")
     assert abs(measure.dbm(bench_step.output_w) - measure.dbm(finer.output_w)) <= 0.1
+
+
+# FULL-POWER DECK
+FULL = outphase.Header("full", 4.24, F0, 50.0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_full_power_takes_the_worse_lead_in_both_orders(order):
+    found = outphase.cases([sample(90.0, 0.010, supply_h=0.5e-9), sample(90.0, 0.008)][::order], FULL)
+    lines = dict(outphase.figures(found, FULL)[0])
+    assert lines["psat_dbm"] == pytest.approx(10 * math.log10(8.0))
+    assert lines["theta_max_deg"] == 90.0
+
+
+@pytest.mark.parametrize("theta, offset", [(89.99, 0.0), (90.0, 1.0)])
+def test_full_power_run_off_its_angle_or_drive_fails(theta, offset):
+    with pytest.raises(OutphaseError, match="not 90 deg alone at the rated drive"):
+        outphase.cases([sample(theta, 0.01, offset=offset, supply_h=0.5e-9), sample(90.0, 0.01)], FULL)
+
+
+def test_full_power_with_one_lead_fails():
+    with pytest.raises(OutphaseError, match="the full runs have supply leads of 0 nH"):
+        outphase.cases([sample(90.0, 0.01)], FULL)
+
+
+def test_full_power_deck_from_files(tmp_path):
+    for number in (1, 2):
+        write_run(tmp_path, number, sine(1.0))
+    write_points(tmp_path, ["0.5e-9 90 0", "0 90 0"], search=3)
+    lines = dict(outphase.report(tmp_path)[0])
+    # 1 V into 50 ohm is 10 mW, 10 dBm
+    assert lines["psat_dbm"] == pytest.approx(10.0, abs=0.01)

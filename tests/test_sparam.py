@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import subprocess
@@ -131,9 +132,10 @@ def test_touchstone_says_what_made_it(tmp_path):
 
 
 # THE LEAST OVER CASES
-def fake_run(number, lead, lag):
+def fake_run(number, lead, lag, match=(0.1, 0.1)):
     return sparam.Run(cases()[number - 1], GRID.frequencies(), {},
-                      {"lead": (lead, 1e9 * number), "lag": (lag, 2e9 * number)})
+                      {"lead": (lead, 1e9 * number), "lag": (lag, 2e9 * number)},
+                      {"lead": complex(match[0]), "lag": complex(0, match[1])})
 
 
 def test_least_run_in_both_orders():
@@ -141,6 +143,31 @@ def test_least_run_in_both_orders():
     for runs in ([first, second], [second, first]):
         assert sparam.least_run(runs, "lead") is second
         assert sparam.least_run(runs, "lag") is first
+
+
+def test_worst_match_in_both_orders():
+    first, second = fake_run(1, 1.2, 1.2, (0.2, 0.1)), fake_run(4, 1.2, 1.2, (0.1, 0.3))
+    for runs in ([first, second], [second, first]):
+        value, run, branch = sparam.worst_match(runs)
+        assert (run, branch) == (second, "lag")
+        assert value == pytest.approx(20 * math.log10(0.3))
+
+
+def test_worst_match_leaves_out_forced_bias():
+    quiescent, forced = fake_run(1, 1.2, 1.2, (0.1, 0.1)), fake_run(2, 1.2, 1.2, (0.9, 0.9))
+    assert sparam.worst_match([forced, quiescent])[1] is quiescent
+    with pytest.raises(SparamError, match="no run at quiescent bias"):
+        sparam.worst_match([forced])
+
+
+@pytest.mark.parametrize("offset, found", [(0.9e-9, True), (1.1e-9, False)])
+def test_f0_must_be_a_point_of_the_grid(offset, found):
+    frequency = FIXTURE_GRID.frequencies()
+    if found:
+        assert sparam.f0_index(frequency, 10e9 * (1 + offset)) == F0_POINT
+    else:
+        with pytest.raises(SparamError, match="not a point of the sweep's grid"):
+            sparam.f0_index(frequency, 10e9 * (1 + offset))
 
 
 def test_least_run_of_nothing_fails():
@@ -373,9 +400,11 @@ def test_tt_two_port_at_10_ghz_is_the_hand_one():
 def test_bench_mu_against_the_hand_value(tmp_path):
     network = skrf.Network(str(TT_RUN))
     write_sp(tmp_path / "sp_1.raw", network.s, network.f)
-    run = sparam.read_run(tmp_path, cases()[0], FIXTURE_GRID)
+    run = sparam.read_run(tmp_path, cases()[0], FIXTURE_GRID, 10e9)
     assert run.frequency_hz[F0_POINT] == pytest.approx(10e9, rel=1e-12)
     assert run.mu["lead"][F0_POINT] == pytest.approx(HAND_MU, abs=HAND_TOLERANCE)
+    # 20 log10 abs(-0.000619 - 0.151156j) = -16.412 dB by hand
+    assert 20 * math.log10(abs(run.s11_f0["lead"])) == pytest.approx(-16.412, abs=0.001)
 
 
 def test_swapped_ports_miss_the_hand_value_by_far_more_than_its_tolerance():

@@ -1,7 +1,7 @@
 * Outphasing sweep of the PA cell, inlined into the testbench's .control block by xschem.
 * Before it the testbench sets search and available_dbm, and the deck holds the parameters
-* theta, offset_db, supply_h and f0. Search 0 walks to the back-off crossing, and 1 lowers the
-* drive for the gain.
+* theta, offset_db, supply_h and f0. Search 0 walks to the back-off crossing, 1 lowers the
+* drive for the gain, and 3 runs theta 90 deg alone, the full-power angle.
 * Every run writes its last cycles to point_N.txt and a line to points.txt. The figures come
 * from the post script; what is reckoned here only chooses the next point.
 *
@@ -50,6 +50,9 @@ foreach supply_h 0.5e-9 0
   * crossing on one side and 4 its bisection, 5 and 6 the drive search for the gain, 7 the end.
   set stage = 1
   set queue = ( $coarse )
+  if $search = 3
+    set queue = ( 90 )
+  end
   set offset = 0
   set halvings_wanted = $peak_halvings
   set results = ( )
@@ -109,6 +112,10 @@ foreach supply_h 0.5e-9 0
         set queue = ( $&below $&above )
         set results = ( )
         set stage = 2
+        if $search = 3
+          set queue = ( )
+          set stage = 7
+        end
         set acted = 1
       end
 

@@ -20,7 +20,8 @@ COLUMNS = ("point", "supply_h", "theta_deg", "offset_db")
 WINDOW_CYCLES = 5             # the FFT window, and each of the two groups of row steady
 PERIODIC_CYCLES = 10          # the goal on v(t) - v(t - T)
 CROSSING_TIE_DEG = 5.0        # the sweep's last step about theta_max, plus measure.SAME_ANGLE_DEG (1e-6 deg)
-SEARCHES = {0: "backoff", 1: "gain", 2: "stress"}
+SEARCHES = {0: "backoff", 1: "gain", 2: "stress", 3: "full"}
+FULL_POWER_DEG = 90.0         # the full-power deck's one angle, eq. 8's theta of greatest output
 
 # STRESS SWEEP, as benches/outphase/stress.ctl runs it
 STRESS_COARSE_DEG = (10.0, 30.0, 50.0, 70.0, 90.0, 110.0, 130.0, 150.0, 170.0)
@@ -295,10 +296,17 @@ def refined_peaks(samples):
 def case_figures(samples, header):
     if not samples:
         raise OutphaseError("no runs")
-    drive = HEADROOM_DB if header.search == "stress" else 0.0
-    sweep, angles = theta_sweep(samples, drive)
+    if header.search == "full":
+        if [(sample.run.theta_deg, sample.run.offset_db) for sample in samples] != [(FULL_POWER_DEG, 0.0)]:
+            raise OutphaseError(f"supply lead {samples[0].run.supply_h * 1e9:g} nH: the full-power deck ran "
+                                f"{', '.join(f'{sample.run.theta_deg:g}' for sample in samples)} deg, "
+                                f"not {FULL_POWER_DEG:g} deg alone at the rated drive")
+        sweep, angles, top = samples, [FULL_POWER_DEG], 0
+    else:
+        drive = HEADROOM_DB if header.search == "stress" else 0.0
+        sweep, angles = theta_sweep(samples, drive)
+        top = measure.peak(angles, [sample.output_w for sample in sweep])
     power = [sample.output_w for sample in sweep]
-    top = measure.peak(angles, power)
     peak = sweep[top]
     figures = {"missing": []}
 
@@ -320,7 +328,7 @@ def case_figures(samples, header):
             figures["gain_db"] = drive_gain(samples, peak, header)
         except (OutphaseError, measure.MeasureError) as error:
             figures["missing"].append(f"gain: {error}")
-    else:
+    elif header.search == "stress":
         figures["stress"] = greatest_stress(samples)
         figures["peaks"] = refined_peaks(samples)
 
@@ -335,10 +343,10 @@ def cases(samples, header):
     groups = {}
     for sample in samples:
         groups.setdefault(sample.run.supply_h, []).append(sample)
-    if header.search == "stress" and sorted(groups) != sorted(SUPPLY_LEADS_H):
+    if header.search in ("stress", "full") and sorted(groups) != sorted(SUPPLY_LEADS_H):
         found = ", ".join(f"{lead * 1e9:g}" for lead in sorted(groups))
         wanted = " and ".join(f"{lead * 1e9:g}" for lead in SUPPLY_LEADS_H)
-        raise OutphaseError(f"the stress runs have supply leads of {found} nH, not {wanted} nH")
+        raise OutphaseError(f"the {header.search} runs have supply leads of {found} nH, not {wanted} nH")
     return [case_figures(group, header) for _, group in sorted(groups.items())]
 
 

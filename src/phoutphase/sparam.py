@@ -5,10 +5,11 @@ from pathlib import Path
 import numpy as np
 import skrf
 
-from . import post, stability
+from . import inputs, post, stability
 from .stability import BRANCHES, OUTPUT_PORT, PORTS, REFERENCE_OHM, StabilityError
 
 COMMAND = "phoutphase sparam"
+SPEC = Path(__file__).resolve().parents[2] / inputs.SPEC
 RUNS = "runs.txt"
 RAW = "sp_{}.raw"
 TOUCHSTONE = "sp_{}.s3p"
@@ -28,6 +29,13 @@ FORCE_TOLERANCE_V = 1e-3      # of a run's vbias against the quiescent bias plus
 
 class SparamError(ValueError):
     pass
+
+
+def f0_from_spec(path=SPEC):
+    try:
+        return inputs.load_spec(path)["operation.f0_hz"]
+    except inputs.SizingError as error:
+        raise SparamError(str(error)) from None
 
 
 # RUN LIST
@@ -174,22 +182,34 @@ class Run:
     frequency_hz: np.ndarray
     mu: dict                  # branch -> mu over the grid
     least: dict               # branch -> (least mu, its frequency)
+    s11_f0: dict              # branch -> S11 of its two-port at f0
 
 
-def read_run(folder, case, grid):
+def f0_index(frequency_hz, f0_hz):
+    """Index of f0 in the grid, which must hold it."""
+    index = int(np.argmin(np.abs(np.asarray(frequency_hz) / f0_hz - 1)))
+    if abs(frequency_hz[index] / f0_hz - 1) > GRID_TOLERANCE:
+        raise SparamError(f"f0 = {f0_hz / 1e9:g} GHz is not a point of the sweep's grid")
+    return index
+
+
+def read_run(folder, case, grid, f0_hz):
     folder = Path(folder)
     raw = folder / RAW.format(case.number)
     comment = f"made by {COMMAND} from {raw.name}: run {case.number}, {case.words}"
     path = write_touchstone(read_raw(raw, grid), folder / TOUCHSTONE.format(case.number), comment)
     network = read_touchstone(path, grid)
-    mu, least = {}, {}
+    at_f0 = f0_index(network.f, f0_hz)
+    mu, least, s11 = {}, {}, {}
     for branch in BRANCHES:
-        mu[branch] = stability.mu(branch_two_port(network, branch).s)
+        two_port = branch_two_port(network, branch)
+        mu[branch] = stability.mu(two_port.s)
+        s11[branch] = complex(two_port.s[at_f0, 0, 0])
         try:
             least[branch] = stability.least(network.f, mu[branch])
         except StabilityError as error:
             raise SparamError(f"{path}: {branch} branch: {error}") from None
-    return Run(case, network.f, mu, least)
+    return Run(case, network.f, mu, least, s11)
 
 
 # FIGURES
@@ -200,10 +220,20 @@ def least_run(runs, branch):
     return min(runs, key=lambda run: run.least[branch][0])
 
 
-def report(folder):
+def worst_match(runs):
+    """(S11 in dB, run, branch) of the worst input match at f0 over the runs at quiescent bias."""
+    found = [(20 * math.log10(abs(run.s11_f0[branch])), run, branch)
+             for run in runs if run.case.offset_v == 0 for branch in BRANCHES]
+    if not found:
+        raise SparamError("no run at quiescent bias")
+    return max(found, key=lambda item: item[0])
+
+
+def report(folder, spec=SPEC):
     """(name, value) of every figure and the notes that go with them."""
+    f0_hz = f0_from_spec(spec)
     grid, quiescent_v, cases = read_runs(folder)
-    runs = [read_run(folder, case, grid) for case in cases]
+    runs = [read_run(folder, case, grid, f0_hz) for case in cases]
     notes = [f"sweep of {grid.points} points at {grid.per_decade} a decade from {grid.start_hz / 1e9:g} GHz to "
              f"{runs[0].frequency_hz[-1] / 1e9:.4g} GHz, the first point at or above {grid.top_hz / 1e9:g} GHz"]
     for run in runs:
@@ -217,6 +247,9 @@ def report(folder):
         name = stability.ROWS[branch]
         lines += [(f"{name}_min", value), (f"{name}_min_hz", frequency)]
         notes.append(f"{name} least at {frequency / 1e9:.4g} GHz in run {run.case.number}, {run.case.words}")
+    match_db, run, branch = worst_match(runs)
+    lines.append(("s11_f0_db", match_db))
+    notes.append(f"s11_f0_db is the {branch} input at {f0_hz / 1e9:g} GHz in run {run.case.number}, {run.case.words}")
     return lines, notes
 
 

@@ -36,15 +36,18 @@ The pictures, this one and the testbenches' below, are made by `make pictures` w
 
 ![tb_outphase](pa_cell/tb_outphase.svg)
 
-The Makefile netlists the same schematic into three decks, which differ only in the control script that xschem inlines into the control block:
+The Makefile netlists the same schematic into four decks, which differ only in the control script that xschem inlines into the control block and the search it runs:
 
 | deck | signoff bench | control script | search |
 | --- | --- | --- | --- |
 | `build/netlist/tb_outphase.spice` | `outphase` | `benches/outphase/sweep.ctl` | theta_max, then the back-off crossing on both sides of it |
 | `build/netlist/tb_gain.spice` | `gain` | `benches/outphase/sweep.ctl` | theta_max, then the drive at which the output is Psat - 6 dB |
 | `build/netlist/tb_stress.spice` | `stress` | `benches/outphase/stress.ctl` | every stack device's greatest terminal voltage over theta at 1 dB above the rated drive (see [Stress bench](#stress-bench)) |
+| `build/netlist/tb_psat90.spice` | `psat90` | `benches/outphase/sweep.ctl` | none: theta 90 deg alone, the full-power angle of eq. 8 |
 
-Each run is 120 cycles of 10 GHz at a fixed 0.5 ps step with Gear integration, and the last 12 cycles are written out. At 1 ps the output read 0.13 to 0.22 dB low and the gain 0.08 dB high against finer steps, while 0.5, 0.25 and 0.125 ps agree within about 0.06 dB (review case O2). The sweep is coarse and then refined. Nine angles from 10 to 170 deg in 20 deg steps come first. The greatest output is then refined twice by halving the step (10 and 5 deg) around it. The output repeats every 180 deg of theta, so the walk from the peak to the first coarse angle below Psat - 6 dB wraps around, and each side's bracket is bisected twice, to 5 deg, before the interpolation. The gain deck lowers the drive at theta_max in 6 dB steps until the output lies below Psat - 6 dB and bisects that bracket three times, to 0.75 dB. For each supply case a corner takes 17 runs of the outphase deck and 18 of the gain deck.
+Each run is 120 cycles of 10 GHz at a fixed 0.5 ps step with Gear integration, and the last 12 cycles are written out. At 1 ps the output read 0.13 to 0.22 dB low and the gain 0.08 dB high against finer steps, while 0.5, 0.25 and 0.125 ps agree within about 0.06 dB (review case O2). The sweep is coarse and then refined. Nine angles from 10 to 170 deg in 20 deg steps come first. The greatest output is then refined twice by halving the step (10 and 5 deg) around it. The output repeats every 180 deg of theta, so the walk from the peak to the first coarse angle below Psat - 6 dB wraps around, and each side's bracket is bisected twice, to 5 deg, before the interpolation. The gain deck lowers the drive at theta_max in 6 dB steps until the output lies below Psat - 6 dB and bisects that bracket three times, to 0.75 dB. For each supply case a corner takes 17 runs of the outphase deck, 18 of the gain deck and one of the full-power deck.
+
+The full-power deck feeds the project's stretch row psat_90, the output at theta = 90 deg at the rated drive, bounded to 8 dBm as row psat is. Its two runs a corner make it the bench that CI's fault entry for a doubled Lu runs against, in place of the outphase deck's 34 (see [Planted faults](#planted-faults)). At every corner theta_max lies at 90 deg or 95 deg, so psat_90 reads what psat reads there, and 0.04 dB less at ff_cold.
 
 `phoutphase outphase` is the post script of all three. The figures of the outphase and gain benches are below, and those of the stress bench are in its own section. It takes each run's output fundamental from an FFT over the last five cycles, the supply power from the mean of V I over the same cycles, and the power that the input ports take in the same way.
 
@@ -266,6 +269,16 @@ The figures below come from `signoff sim signoff/pa_cell.toml sparam --schematic
 
 Both rows are met on the schematic at every corner, with 0.022 to spare at ss_cold and ff_cold. The least lies at 0.1 GHz at five corners and at the top of the sweep at ss_hot. At 0.1 GHz the input's series capacitor and the output's DC block leave each two-port nearly passive, and mu of a lossless passive two-port is exactly 1, so the margin there measures the loss at the band's low edge rather than the devices' gain. The six cases move mu at 0.1 GHz by less than 0.001 in either branch. Away from the band's edges the least mu in the 1000-point runs is 1.184, at 8.13 GHz at ff_cold in the leading branch with `vbias` forced 0.15 V above quiescent and no supply lead. The cell is not laid out yet, so both rows stay on `signoff/pending` until the extracted cell is run.
 
+### Input match
+
+The post script also prints `s11_f0_db`, the greatest S11 at f0 of either branch's two-port over the two runs at quiescent bias, for the project's stretch row input_match (at most -10 dB). This is the small-signal match that the sizing designs at tt, with the trap as its shunt arm. The runs with `vbias` forced above quiescent are left out, because a gate biased 0.15 V or 0.3 V higher presents another impedance (S11 of -6.1 dB and -3.2 dB at tt), and the cell is never used there. From the tt Touchstone case, S11 of the leading branch at 10 GHz is -0.000619 - 0.151156j, which is -16.412 dB by hand, and the test holds the bench's figure to it.
+
+| corner | tt | ss_hot | ss_hot_cap_low | ss_cold | ff_cold | ff_hot |
+| --- | --- | --- | --- | --- | --- | --- |
+| `s11_f0_db` (dB) | -15.78 | -24.29 | -19.45 | -15.09 | -8.96 | -13.97 |
+
+These come from `signoff sim signoff/pa_cell.toml sparam --schematic --corner C` on the work tree after commit dacd587. The row is missed at ff_cold by 1.04 dB. The match is sized at tt, and the fast cold devices move the gate's impedance further from it than the slow ones do. The row gates nothing, and the miss stands with its figure.
+
 ### Planted faults on mu_lead
 
 Two fault entries are aimed at row mu_lead. `trap_resistor_shorted` replaces the leading trap's `rppd` by metal in the schematic (`tests/faults/trap_resistor_shorted.patch`), and `unilateral_inductor_doubled_mu` gives Lu the geometry of a spiral of twice its inductance, the patch that the psat entry also uses. We ran the bench on each patched copy at the six corners. Neither patch moves mu_lead at any corner to four figures, because the least lies at the band's edges, and with the trap shorted the leading branch's least from 0.5 to 35 GHz is still 1.08 (ff_cold, 34.7 GHz). Both entries stay in signoff's configuration and run in every CI run, and both are listed misses on `signoff/pending`.
@@ -428,6 +441,19 @@ The one-cycle FFT lies 4e-7 deg from `fourier`, and the bench's figure 0.0052 de
 ### Run time
 
 The 30 samples took 165 s (2 min 45 s) of wall time under `taskset -c 2,3`, in the run that gave the figures above: ngspice 7.5 to 13.3 s a run (10.2 s on average) and the post script 0.5 s. With `phoutphase phase` as the post script, an earlier run of the same deck took 192 s. The phase bench and its two project rows add these 30 runs to every CI run.
+
+## Planted faults
+
+Each schematic fault is planted by a patch that signoff applies to a copy of the project before it netlists and runs the row that the entry names. The outphase bench takes 34 runs a corner, so an entry on psat would add about 27 minutes on one core to a CI run. The entries that CI runs therefore use the cheapest row that each patch turns from met to missed, and the entries on psat and de_6db run at a release only.
+
+| patch | entry run in CI | its row on the patched copy | entries at a release only |
+| --- | --- | --- | --- |
+| `combiner_capacitor_sign.patch` (Cc becomes a spiral of equal reactance) | `combiner_capacitor_sign_loss` | combiner_loss 317.7 dB at tt and 317.9 dB at ss_hot, against 0.8 dB, since two inductive paths in antiphase cancel at the output | `combiner_capacitor_sign` (de_6db), `combiner_capacitor_sign_psat` |
+| `unilateral_inductor_doubled.patch` (Lu of twice its inductance) | `unilateral_inductor_doubled_psat90` | psat_90 from 6.98 dBm (ss_hot_cap_low) to 9.74 dBm (ff_hot), below 8 dBm at ss_hot, ss_hot_cap_low and ss_cold | `unilateral_inductor_doubled` (de_6db), `unilateral_inductor_doubled_psat` |
+| `unilateral_inductor_doubled.patch` | `unilateral_inductor_doubled_mu` | mu_lead unchanged to four figures, a listed miss (see [S-parameter bench](#planted-faults-on-mu_lead)) | |
+| `trap_resistor_shorted.patch` (the leading Rt becomes metal) | `trap_resistor_shorted` | mu_lead unchanged to four figures, a listed miss | |
+
+The figures come from `signoff sim signoff/pa_cell.toml BENCH --schematic --corner C` on patched copies of the work tree after commit dacd587: the combiner bench at tt and ss_hot, and the full-power deck at all six corners, where the clean cell gives 8.53 dBm (ss_hot_cap_low) to 12.61 dBm (ff_cold).
 
 ## Sizing against simulation
 
