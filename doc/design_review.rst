@@ -49,7 +49,7 @@ First review
      - medium
      - A shunt spiral from gate to ground pulls the gate bias to 0 V, and a series capacitor alone can't match 25 - j140 ohm. Operating-point capacitances read low (Cgd 120 fF against 170 fF from ``.ac``).
      - The shunt arm is the trap, with Ct in series, and the series arm is a ``cap_cmim``. Devices are characterised from ``.ac`` Y-parameters.
-     - ``phoutphase characterise`` takes Cgs, Cgd and Cds from ``.ac`` Y-parameters at f0 (``doc/devices.md``). ``test_cgd_against_gate_charge_under_drain_ramp`` holds Cgd against the gate charge of a drain ramp (0.01 % apart at tt) and ``test_operating_point_cgd_leaves_out_overlap`` shows the operating point's intrinsic Cgd without overlap. The review's 120 fF against 170 fF was not reproduced: a 400 um device gives 161 fF from ``.ac`` and 161 fF from the intrinsic and overlap parts of the operating point together, against 0.3 fF for the intrinsic part alone. The trap is the input match's shunt arm with Ct in series (``test_input_match_by_hand``, ``test_networks_of_the_design`` in ``tests/test_sizing.py``), and the gate takes its bias through Lt and Rt from the node above Ct. ``phoutphase stability`` holds the predicted 50 ohm input against simulated Zin and S11 at f0, and ``phoutphase trap`` the trap's resonance against the Lu-Cu resonance (``tests/test_stability.py``, ``tests/test_trap.py``; figures in ``doc/sizing.md``).
+     - ``phoutphase characterise`` takes Cgs, Cgd and Cds from ``.ac`` Y-parameters at f0 (``doc/devices.md``). ``test_cgd_against_gate_charge_under_drain_ramp`` holds Cgd against the gate charge of a drain ramp (0.01 % apart at tt) and ``test_operating_point_cgd_leaves_out_overlap`` shows the operating point's intrinsic Cgd without overlap. The review's 120 fF against 170 fF was not reproduced: a 400 um device gives 161 fF from ``.ac`` and 161 fF from the intrinsic and overlap parts of the operating point together, against 0.3 fF for the intrinsic part alone. The trap is the input match's shunt arm with Ct in series (``test_input_match_by_hand`` in ``tests/test_networks.py``, ``test_networks_of_the_design`` in ``tests/test_sizing.py``), and the gate takes its bias through Lt and Rt from the node above Ct. ``phoutphase stability`` holds the predicted 50 ohm input against simulated Zin and S11 at f0, and ``phoutphase trap`` the trap's resonance against the Lu-Cu resonance (``tests/test_stability.py``, ``tests/test_trap.py``; figures in ``doc/sizing.md``).
    * - DR8
      - medium
      - Under a layout fault only nets labelled in the top cell can be probed, so a bench that reads drain nodes voids every run.

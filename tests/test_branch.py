@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 from scipy.optimize import brentq, minimize_scalar
 
-from phoutphase import branch, cli, corners, measure, simulate, sizing
+from phoutphase import branch, cli, corners, measure, networks, simulate
 from phoutphase.branch import PointError, StudyError
 
 POINTS = Path(branch.BENCH) / "points"
@@ -304,8 +304,8 @@ def test_match_sizing_counts_the_trap_and_stabiliser(tmp_path):
     found = 1.79 + 1 / (1 / complex(3.82, -24.45) + 1 / shunt) + 1 / (1j * omega * match.series_f)
     assert found.real == pytest.approx(50.0, abs=1e-6) and found.imag == pytest.approx(0.0, abs=1e-6)
     # the sizing's equation for the same circuit gives the same parts
-    trap_h, series_f = sizing.input_match(omega, complex(3.82, -24.45), 2.87, 1.79, 10.0,
-                                          1 / (2 * math.pi * math.sqrt(match.shunt_h * 11.91e-12)), 50.0)
+    trap_h, series_f = networks.input_match(omega, complex(3.82, -24.45), 2.87, 1.79, 10.0,
+                                            1 / (2 * math.pi * math.sqrt(match.shunt_h * 11.91e-12)), 50.0)
     assert trap_h == pytest.approx(match.shunt_h, rel=1e-6)
     assert series_f == pytest.approx(match.series_f, rel=1e-6)
 

@@ -68,6 +68,18 @@ def test_sizing_takes_its_inputs_from_below():
     assert {"bias", "inputs"} <= edges["sizing"]
 
 
+def test_sizing_chain_reads_one_way():
+    edges = graph()
+    # bias comes before the networks, since the upper gates' stack takes its diode curves
+    steps = ["inputs", "bias", "power_path", "networks", "floorplan", "design_file", "sizing_report"]
+    assert set(steps) <= edges["sizing"] | {"inputs"}
+    for step in steps:
+        assert "sizing" not in edges[step], step
+    # each step takes only from those before it in the chain
+    for later, step in enumerate(steps):
+        assert not edges[step] & set(steps[later + 1:]), step
+
+
 @pytest.mark.parametrize("order", [1, -1])
 def test_circle_is_found_in_either_order(order):
     names = ["bias", "sizing"][::order]

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from phoutphase import branch, cli, corners, design, inputs, simulate, sizing
+from phoutphase import branch, cli, corners, design, design_file, inputs, networks, simulate, sizing
 from phoutphase.inputs import SizingError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -47,169 +47,6 @@ def device_copy(tmp_path, change=None):
         edit(data)
         path.write_text(json.dumps(data))
     return folder
-
-
-# COMBINER AND LOAD LINE
-def test_saturated_power():
-    # 2 x 1^2 x 50 / 70^2
-    assert sizing.saturated_power_w(1.0, 50.0, 70.0) == pytest.approx(0.0204082, rel=1e-5, abs=0)
-
-
-def test_greatest_xc():
-    assert sizing.greatest_xc_ohm(1.0, 50.0, 0.0204082) == pytest.approx(70.0, rel=1e-5, abs=0)
-    assert sizing.greatest_xc_ohm(0.5, 50.0, 0.0204082) == pytest.approx(35.0, rel=1e-5, abs=0)
-
-
-def test_load_resistance():
-    assert sizing.load_resistance_ohm(50.0, 70.0) == pytest.approx(49.0, rel=1e-9, abs=0)
-    # 4900 / (2 x 50 x sin^2 30 deg)
-    assert sizing.load_resistance_ohm(50.0, 70.0, math.radians(30)) == pytest.approx(196.0, rel=1e-9, abs=0)
-
-
-def test_branch_susceptance():
-    assert sizing.branch_susceptance_s(50.0, 70.0) == pytest.approx(1 / 70, rel=1e-9, abs=0)
-    # 1/70 - 50/4900 at 45 deg
-    assert sizing.branch_susceptance_s(50.0, 70.0, math.radians(45)) == pytest.approx(0.00408163, rel=1e-5, abs=0)
-
-
-def test_output_power_with_lossy_inductor():
-    # By hand: the output node gives V_out = 1.3293 V for V = 1 V, Xc 70, Lc's R 7 ohm and RL 50
-    assert sizing.output_power_w(math.pi / 2, 1.0, 50.0, 70.0, 10.0) == pytest.approx(1.3293 ** 2 / 100, rel=1e-3,
-                                                                                     abs=0)
-    # Without loss it is eq. 11a of both branches, here at theta = 30 deg: 2 x 50 x 0.25 / 4900
-    assert sizing.output_power_w(math.radians(30), 1.0, 50.0, 70.0, 1e12) == pytest.approx(0.00510204, rel=1e-6,
-                                                                                          abs=0)
-
-
-def test_backoff_angle():
-    assert math.degrees(sizing.backoff_angle_rad(6.0)) == pytest.approx(30.0783, abs=1e-3)
-    assert math.degrees(sizing.backoff_angle_rad(0.0)) == pytest.approx(90.0, abs=1e-9)
-
-
-def test_peak_efficiency():
-    # With the susceptance cancelled at theta_c the efficiency reaches pi/4 there, whatever Xc/RL
-    for theta_c in (90.0, 75.0):
-        eta, theta = sizing.peak_efficiency(math.radians(theta_c))
-        assert eta == pytest.approx(math.pi / 4, rel=1e-6, abs=0)
-        assert math.degrees(theta) == pytest.approx(theta_c, abs=0.05) or math.sin(2 * theta) == pytest.approx(
-            math.sin(math.radians(2 * theta_c)), abs=1e-4)
-
-
-# BRANCH DEVICES
-def test_peak_current():
-    assert sizing.peak_current_a(1.0, 49.0) == pytest.approx(2 / 49, rel=1e-9, abs=0)
-
-
-def test_device_width():
-    assert sizing.device_width_um(0.04, 1872.0, 0.065) == pytest.approx(1152.0, rel=1e-9, abs=0)
-
-
-@pytest.mark.parametrize("width, fingers", [(1193.4, 240), (1200.0, 240), (1200.01, 242), (1190.0, 238),
-                                            (1190.01, 240), (5.0, 2)])
-def test_fingers_are_even_and_whole(width, fingers):
-    assert sizing.finger_count(width, 5.0) == fingers
-
-
-def test_drain_swing():
-    # 1.08 / (1 + 2 x (1872.4 / 1200) / 49)
-    assert sizing.drain_swing_v(1.08, 1872.4, 1200.0, 49.0) == pytest.approx(1.015337, rel=1e-6, abs=0)
-
-
-# UPPER GATE
-def test_crest_stresses():
-    # middle node 1.1 + 0.4 x 1.2 - 0.5 = 1.08 V; upper d-s 1.32 + 1.2 - 1.08; lower g-d 1.08 - (0.45 - 0.6)
-    upper, lower = sizing.crest_stresses_v(0.4, 1.32, 1.2, 0.5, 1.1, 0.45, 0.6)
-    assert upper == pytest.approx(1.44, abs=1e-12)
-    assert lower == pytest.approx(1.23, abs=1e-12)
-
-
-TWO_CORNERS = {"cold": (1.32, 1.2, 0.5), "hot": (1.32, 1.25, 0.38)}
-
-
-def test_upper_gate_share_balances_two_corners():
-    # upper d-s binds at cold and lower g-d at hot:
-    # 1.32 + 1.2 (1 - a) - 1.1 + 0.5 = 1.1 + 1.25 a - 0.38 - 0.45 + 0.6, so a = 1.05 / 2.45
-    share, upper, lower = sizing.upper_gate_share(TWO_CORNERS, 1.1, 0.45, 0.6)
-    assert share == pytest.approx(1.05 / 2.45, abs=1e-9)
-    assert (upper, lower) == ("cold", "hot")
-
-
-@pytest.mark.parametrize("first, second", [("cold", "hot"), ("hot", "cold")])
-def test_upper_gate_share_follows_the_thresholds(first, second):
-    corners = {first: (1.32, 1.2, 0.5), second: (1.32, 1.2, 0.4)}
-    share, upper, lower = sizing.upper_gate_share(corners, 1.1, 0.45, 0.6)
-    assert (upper, lower) == (first, second)
-    # 1.32 + 1.2 (1 - a) - 1.1 + 0.5 = 1.1 + 1.2 a - 0.4 - 0.45 + 0.6
-    assert share == pytest.approx(1.07 / 2.4, abs=1e-9)
-
-
-@pytest.mark.parametrize("bias, passes", [(0.401, True), (0.399, False), (1.624, True), (1.626, False)])
-def test_upper_gate_share_just_past_either_end(bias, passes):
-    # at a = 1 the difference is 0.80 - 2 Vb, and at a = 0 it is 3.25 - 2 Vb
-    if passes:
-        assert 0 < sizing.upper_gate_share(TWO_CORNERS, bias, 0.45, 0.6)[0] < 1
-    else:
-        with pytest.raises(SizingError, match="no share of the drain swing"):
-            sizing.upper_gate_share(TWO_CORNERS, bias, 0.45, 0.6)
-
-
-def test_upper_gate_share_without_corners_stops():
-    with pytest.raises(SizingError, match="no corners"):
-        sizing.upper_gate_share({}, 1.1, 0.45, 0.6)
-
-
-def test_upper_gate_capacitance():
-    # Cgd 0.5 pF dividing 0.4 of the swing onto the gate: C2 = 0.5 (1/0.4 - 1) = 0.75 pF
-    assert sizing.upper_gate_capacitance_f(0.5e-12, 0.4) * 1e12 == pytest.approx(0.75, rel=1e-12)
-
-
-@pytest.mark.parametrize("share", [0.0, 1.0, -0.1])
-def test_upper_gate_capacitance_outside_the_share_stops(share):
-    with pytest.raises(SizingError, match="between 0 and 1"):
-        sizing.upper_gate_capacitance_f(0.5e-12, share)
-
-
-def test_bias_resistance():
-    # 20 / (2 pi 10 GHz x 0.4 pF)
-    assert sizing.bias_resistance_ohm(0.4e-12, OMEGA, 20.0) == pytest.approx(795.775, rel=1e-5, abs=0)
-
-
-# DRAIN TANKS AND SERIES CAPACITORS
-def test_tank_inductance():
-    # omega Cd = 43.982 mS, less and plus 1/70 S
-    assert sizing.tank_inductance_h(OMEGA, 0.7e-12, -1 / 70) * 1e9 == pytest.approx(0.535937, rel=1e-5)
-    assert sizing.tank_inductance_h(OMEGA, 0.7e-12, 1 / 70) * 1e9 == pytest.approx(0.273144, rel=1e-5)
-
-
-def test_tank_inductance_stops_without_room():
-    # omega Cd = 14.137 mS against 1/70 = 14.286 mS
-    with pytest.raises(SizingError, match="too small to take up"):
-        sizing.tank_inductance_h(OMEGA, 0.225e-12, -1 / 70)
-    assert sizing.tank_inductance_h(OMEGA, 0.23e-12, -1 / 70) > 0
-
-
-def test_series_capacitance():
-    assert sizing.series_capacitance_f(OMEGA, 1.0) * 1e12 == pytest.approx(15.9155, rel=1e-5)
-
-
-def test_unilateral_network():
-    # Lu = 1 / (omega^2 x 0.48 pF x (1 - 1/16)), Cu = 16 x 0.48 pF x 15/16 = 7.2 pF
-    inductance, capacitance = sizing.unilateral_network(OMEGA, 0.48e-12, 2.5e9)
-    assert inductance * 1e9 == pytest.approx(0.562896, rel=1e-5)
-    assert capacitance * 1e12 == pytest.approx(7.2, rel=1e-9)
-    residue = OMEGA * inductance - 1 / (OMEGA * capacitance)
-    assert residue == pytest.approx(1 / (OMEGA * 0.48e-12), rel=1e-9, abs=0)
-
-
-def test_unilateral_resonance_at_f0_stops():
-    with pytest.raises(SizingError, match="must lie below f0"):
-        sizing.unilateral_network(OMEGA, 0.48e-12, 10e9)
-
-
-# DRIVE
-def test_available_power():
-    # 0.63^2 / 2 x (omega x 0.885 pF) / 10
-    assert sizing.available_power_w(0.63, OMEGA, 0.885e-12, 10.0) * 1e3 == pytest.approx(1.10352, rel=1e-4)
 
 
 # KIT PASSIVES
@@ -291,15 +128,16 @@ def test_rppd_shorter_than_the_kit_allows_stops(kit):
 
 def test_passives_against_ngspice(tmp_path, kit):
     result = sized()
-    cap = result.upper_cap
+    cap = result.networks.upper_cap
+    bypass = result.networks.bypass
     deck = "\n".join([
         "sized passives against the kit models",
         ".lib cornerRES.lib res_typ",
         ".lib cornerCAP.lib cap_typ",
         "v1 a 0 dc 1",
-        f"xr1 a 0 0 rppd w={result.spec['passive.bias_width_um']:g}u l={result.bias_l_um:g}u b=0 m=1",
+        f"xr1 a 0 0 rppd w={result.spec['passive.bias_width_um']:g}u l={result.networks.upper_res.l_um:g}u b=0 m=1",
         "v2 c 0 dc 0 ac 1",
-        f"xc1 c 0 cap_cmim w={result.bypass.side_um:g}u l={result.bypass.side_um:g}u m={result.bypass.count}",
+        f"xc1 c 0 cap_cmim w={bypass.side_um:g}u l={bypass.side_um:g}u m={bypass.count}",
         "v3 d 0 dc 0 ac 1",
         f"xc2 d 0 cap_cmim w={cap.side_um:g}u l={cap.side_um:g}u m={cap.count}",
         ".control",
@@ -317,101 +155,11 @@ def test_passives_against_ngspice(tmp_path, kit):
     files = simulate.run(deck, tmp_path, ["resistance.txt", "capacitance.txt"],
                          files={".spiceinit": corners.spiceinit()})
     resistance = float(files["resistance.txt"].read_text().split()[0])
-    bypass, upper = (float(value) for value in files["capacitance.txt"].read_text().split())
+    bypass_f, upper = (float(value) for value in files["capacitance.txt"].read_text().split())
     # found within 0.02 % for the resistor and 0.001 % for the capacitors
-    assert resistance == pytest.approx(result.bias_drawn_ohm, rel=0.002, abs=0)
-    assert bypass == pytest.approx(result.bypass.drawn_f, rel=0.002, abs=0)
-    assert upper == pytest.approx(result.upper_cap.drawn_f, rel=0.002, abs=0)
-
-
-# INPUT NETWORKS
-def test_trap_resistance():
-    # sqrt(0.5 nH / 5 pF) = 10 ohm, over a loop Q of 2
-    assert sizing.trap_resistance_ohm(0.5e-9, 5e-12, 2.0) == pytest.approx(5.0, rel=1e-12)
-
-
-def test_trap_capacitance():
-    # 1 / ((2 pi 2.5 GHz)^2 x 0.4 nH) = 10.132 pF
-    assert sizing.trap_capacitance_f(0.4e-9, 2.5e9) * 1e12 == pytest.approx(10.1321, rel=1e-5)
-
-
-def test_stabiliser_resistance():
-    # 1 / (2 pi x 20 GHz x 1 pF x 5) = 1.5915 ohm
-    assert sizing.stabiliser_resistance_ohm(1e-12, 20e9, 5.0) == pytest.approx(1.59155, rel=1e-5)
-
-
-def test_trap_impedance_is_inductive_at_f0():
-    # Lt 0.4 nH at Q 10: 2.513 ohm; Rt 2 ohm; reactance 25.13 (1 - 1/16) = 23.56 ohm
-    found = sizing.trap_impedance_ohm(OMEGA, 0.4e-9, 2.0, 10.0, 2.5e9)
-    assert found.real == pytest.approx(4.5133, rel=1e-4)
-    assert found.imag == pytest.approx(23.562, rel=1e-4)
-    assert sizing.trap_impedance_ohm(2 * math.pi * 2.5e9, 0.4e-9, 2.0, 10.0, 2.5e9).imag == pytest.approx(0, abs=1e-9)
-
-
-def test_input_match_by_hand():
-    # A lossless arm across 200 ohm parallel 0.02 S: the node needs G - jB with B = sqrt(G/50 - G^2) = 8.660 mS,
-    # so the arm takes 28.66 mS (Lt = 1 / (omega 0.02866) = 0.5553 nH), and the node, 50 + j86.60 ohm,
-    # takes a series 1 / (omega 86.60) = 0.1838 pF.
-    gate = 1 / complex(0.005, 0.02)
-    trap_h, series_f = sizing.input_match(OMEGA, gate, 0.0, 0.0, 1e12, 1.0, 50.0)
-    assert trap_h * 1e9 == pytest.approx(0.55530, rel=1e-4)
-    assert series_f * 1e12 == pytest.approx(0.18378, rel=1e-4)
-
-
-def test_input_match_with_losses_lands_on_fifty_ohm():
-    gate = complex(3.82, -24.45)
-    trap_h, series_f = sizing.input_match(OMEGA, gate, 2.87, 1.79, 10.0, 2.5e9, 50.0)
-    node = sizing.match_node_ohm(OMEGA, gate, trap_h, 2.87, 1.79, 10.0, 2.5e9)
-    found = node + 1 / (1j * OMEGA * series_f)
-    assert found.real == pytest.approx(50.0, abs=1e-6)
-    assert found.imag == pytest.approx(0.0, abs=1e-6)
-    # the inductive root: the arm lies below the gate's parallel resonance
-    assert node.imag > 0
-
-
-def test_input_match_below_fifty_ohm_stops():
-    with pytest.raises(SizingError, match="can't match it"):
-        sizing.input_match(OMEGA, complex(40.0, 0.0), 0.0, 0.0, 1e12, 1.0, 50.0)
-
-
-def test_input_match_with_a_lossy_trap_just_matches_or_stops():
-    # the gate of 200 ohm parallel 0.02 S with Rt of 60 ohm leaves no 50 ohm node
-    with pytest.raises(SizingError, match="trap's resistance alone|can't match it"):
-        sizing.input_match(OMEGA, 1 / complex(0.005, 0.02), 60.0, 0.0, 1e12, 1.0, 50.0)
-
-
-def test_supply_decoupling_by_hand():
-    # decap 3 x 31.84 pF = 95.52 pF; total 127.36 pF with 0.5 nH: sqrt(0.5n / 127.36p) = 1.9814 ohm, 0.6307 GHz
-    decap, damping, resonance = sizing.supply_decoupling(0.5e-9, 31.84e-12, 1.25e9, 3.0)
-    assert decap * 1e12 == pytest.approx(95.52, rel=1e-9)
-    assert damping == pytest.approx(1.98138, rel=1e-5)
-    assert resonance / 1e9 == pytest.approx(0.63065, rel=1e-4)
-
-
-def test_supply_decoupling_takes_the_resonance_where_it_binds():
-    # a small ratio leaves the resonance to set it: 1/((2 pi 1.25 GHz)^2 0.5 nH) = 32.423 pF in all
-    decap, _, resonance = sizing.supply_decoupling(0.5e-9, 31.84e-12, 1.25e9, 0.001)
-    assert (decap + 31.84e-12) * 1e12 == pytest.approx(32.423, rel=1e-4)
-    assert resonance == pytest.approx(1.25e9, rel=1e-9)
-
-
-def test_stack_bias_by_hand():
-    # a made-up exponential diode, J = 1 uA/um x exp((V - 0.5) / 0.05): at 0.55 V each, J = e uA/um, so 100 uA
-    # needs ceil(100 / (5 e)) = 8 fingers of 5 um, and 0.1 V over 8 x 5 x e uA = 919.6 ohm
-    def curve(volts):
-        return 1e-6 * math.exp((volts - 0.5) / 0.05)
-    fingers, resistance = sizing.stack_bias(curve, 1.2, 1.1, 100e-6, 5.0)
-    assert fingers == 8
-    assert resistance == pytest.approx(0.1 / (40 * math.e * 1e-6), rel=1e-9)
-    # the same stack back at tt gives 1.1 V, and more at a higher supply
-    assert sizing.stack_bias_v(curve, 1.2, resistance, 40.0) == pytest.approx(1.1, abs=1e-6)
-    assert sizing.stack_bias_v(curve, 1.32, resistance, 40.0) > 1.1
-
-
-@pytest.mark.parametrize("out", [1.2, 0.0, 1.3])
-def test_stack_out_of_range_stops(out):
-    with pytest.raises(SizingError, match="can't give"):
-        sizing.stack_bias(lambda volts: 1e-6, 1.2, out, 1e-4, 5.0)
+    assert resistance == pytest.approx(result.networks.upper_res.drawn_ohm, rel=0.002, abs=0)
+    assert bypass_f == pytest.approx(bypass.drawn_f, rel=0.002, abs=0)
+    assert upper == pytest.approx(cap.drawn_f, rel=0.002, abs=0)
 
 
 def test_upper_bias_follows_the_threshold():
@@ -422,36 +170,29 @@ def test_upper_bias_follows_the_threshold():
     assert upper["tt"] == pytest.approx(1.1, abs=2e-3)
 
 
-def test_low_resistance_width():
-    kit = inputs.kit_passives()
-    # two 35 ohm um ends take a third of 4.3 ohm at 210 / 4.3 = 48.837 um, on the 5 nm grid
-    assert sizing.low_resistance_width_um(4.3, kit, 1.0) == pytest.approx(48.835, abs=1e-9)
-    assert sizing.low_resistance_width_um(3000.0, kit, 1.0) == 1.0
-
-
 def test_networks_of_the_design():
-    networks = sized().networks
-    assert networks.input_ohm.real == pytest.approx(50.0, abs=0.5)
-    assert abs(networks.input_ohm.imag) < 1.0
-    assert networks.trap_res.drawn_ohm == pytest.approx(math.sqrt(0.5478e-9 / 7.398e-12) / 3.0, rel=2e-3)
+    parts = sized().networks
+    assert parts.input_ohm.real == pytest.approx(50.0, abs=0.5)
+    assert abs(parts.input_ohm.imag) < 1.0
+    assert parts.trap_res.drawn_ohm == pytest.approx(math.sqrt(0.5478e-9 / 7.398e-12) / 3.0, rel=2e-3)
     # the trap resonates on the Lu-Cu resonance and is the inductive shunt arm at f0
-    assert 1 / (2 * math.pi * math.sqrt(networks.trap_h * networks.trap_f)) == pytest.approx(2.5e9, rel=1e-9)
-    assert sizing.trap_impedance_ohm(OMEGA, networks.trap_h, networks.trap_res.drawn_ohm, 10.0, 2.5e9).imag > 0
-    assert networks.supply_resonance_hz < 1.25e9
+    assert 1 / (2 * math.pi * math.sqrt(parts.trap_h * parts.trap_f)) == pytest.approx(2.5e9, rel=1e-9)
+    assert networks.trap_impedance_ohm(OMEGA, parts.trap_h, parts.trap_res.drawn_ohm, 10.0, 2.5e9).imag > 0
+    assert parts.supply_resonance_hz < 1.25e9
 
 
 # DESIGN POINT
 def test_committed_design_is_generated():
     result = sized()
-    assert sizing.render(result, SPEC) == (ROOT / "design" / "pa_cell.toml").read_text()
+    assert design_file.render(result, SPEC) == (ROOT / "design" / "pa_cell.toml").read_text()
 
 
 def test_drain_capacitance_takes_the_large_signal_ratio(tmp_path):
     # tt: (0.187966 + 0.411002) fF/um x 1200 um x 0.928 = 0.66702 pF
-    assert sized().drain_f * 1e12 == pytest.approx(0.599 * 1.2 * 0.928, rel=2e-3)
+    assert sized().networks.drain_f * 1e12 == pytest.approx(0.599 * 1.2 * 0.928, rel=2e-3)
     small = sized(edited_spec(tmp_path, "drain_capacitance_ratio = 0.928", "drain_capacitance_ratio = 1.0"))
-    assert small.drain_f == pytest.approx(sized().drain_f / 0.928, rel=1e-9)
-    assert small.tank_lead_h < sized().tank_lead_h
+    assert small.networks.drain_f == pytest.approx(sized().networks.drain_f / 0.928, rel=1e-9)
+    assert small.networks.tank_lead_h < sized().networks.tank_lead_h
 
 
 @pytest.mark.parametrize("value", ["0.0", "-0.9", '"large"'])
@@ -462,18 +203,19 @@ def test_garbled_drain_capacitance_ratio_stops(tmp_path, value):
 
 def test_design_point_lands_near_the_branch_study():
     result = sized()
-    assert result.fingers == 240
-    assert result.xc_ohm == pytest.approx(70.0, rel=1e-9)
+    assert result.path.fingers == 240
+    assert result.path.xc_ohm == pytest.approx(70.0, rel=1e-9)
+    parts = result.networks
     # C2 follows the share of 0.49 that the rating through the spiral model took, where the study had 0.6 pF
-    for value, study, tolerance in ((result.combiner_h, 1.114e-9, 0.01), (result.combiner_f, 0.227e-12, 0.01),
-                                    (result.tank_lag_h, 0.283e-9, 0.01), (result.tank_lead_h, 0.577e-9, 0.01),
-                                    (result.unilateral_h, 0.574e-9, 0.1), (result.unilateral_f, 6e-12, 0.3),
-                                    (result.upper_cap.drawn_f, 0.513e-12, 0.01), (result.block_f, 20e-12, 0.3)):
+    for value, study, tolerance in ((parts.combiner_h, 1.114e-9, 0.01), (parts.combiner_f, 0.227e-12, 0.01),
+                                    (parts.tank_lag_h, 0.283e-9, 0.01), (parts.tank_lead_h, 0.577e-9, 0.01),
+                                    (parts.unilateral_h, 0.574e-9, 0.1), (parts.unilateral_f, 6e-12, 0.3),
+                                    (parts.upper_cap.drawn_f, 0.513e-12, 0.01), (parts.block_f, 20e-12, 0.3)):
         assert value == pytest.approx(study, rel=tolerance, abs=0)
 
 
 def test_generated_design_loads_and_renders():
-    data = tomllib.loads(sizing.render(sized(), SPEC))
+    data = tomllib.loads(design_file.render(sized(), SPEC))
     design.check(data)
     assert design.get(data, "pa_core.lower.w_um") == 1200.0
     assert design.get(data, "pa_core.upper.nf") == 240
@@ -481,10 +223,10 @@ def test_generated_design_loads_and_renders():
 
 def test_rated_drive_reaches_the_design(tmp_path):
     spec = edited_spec(tmp_path, "rated_drive_dbm = ", "rated_drive_dbm = -1.5 #")
-    data = tomllib.loads(sizing.render(sized(spec), str(spec)))
+    data = tomllib.loads(design_file.render(sized(spec), str(spec)))
     assert data["drive"]["rated_dbm"] == -1.5
     bare = edited_spec(tmp_path, "rated_drive_dbm = ", "# rated_drive_dbm = ")
-    assert "rated_dbm" not in tomllib.loads(sizing.render(sized(bare), str(bare)))["drive"]
+    assert "rated_dbm" not in tomllib.loads(design_file.render(sized(bare), str(bare)))["drive"]
 
 
 # BRANCH-STUDY POINT
@@ -492,49 +234,50 @@ POINT = "benches/branch/points/sized.toml"
 
 
 def test_committed_point_is_generated():
-    assert sizing.render_point(sized(), SPEC, POINT) == (ROOT / POINT).read_text()
+    assert design_file.render_point(sized(), SPEC, POINT) == (ROOT / POINT).read_text()
 
 
 def test_point_carries_the_sized_values(tmp_path):
     result = sized()
     path = tmp_path / "sized.toml"
-    path.write_text(sizing.render_point(result))
+    path.write_text(design_file.render_point(result))
     point = branch.load_point(path)
     assert (point.device.w_um, point.device.ng) == (1200.0, 240)
     # the tanks without the bypass: Ld less 1/(omega^2 Cb)
-    assert point.tank["lead"] == pytest.approx(result.tank_lead_h, rel=1e-3)
-    assert point.tank["lag"] == pytest.approx(result.tank_lag_h, rel=1e-3)
+    parts = result.networks
+    assert point.tank["lead"] == pytest.approx(parts.tank_lead_h, rel=1e-3)
+    assert point.tank["lag"] == pytest.approx(parts.tank_lag_h, rel=1e-3)
     assert point.tank["lead"] > point.tank["lag"]
-    assert point.unilateral.l_h == pytest.approx(result.unilateral_h, rel=1e-3)
-    assert point.unilateral.c_f == pytest.approx(result.unilateral_cap.drawn_f, rel=1e-3)
+    assert point.unilateral.l_h == pytest.approx(parts.unilateral_h, rel=1e-3)
+    assert point.unilateral.c_f == pytest.approx(parts.unilateral_cap.drawn_f, rel=1e-3)
     assert point.combiner.lc_h == pytest.approx(1.114e-9, rel=1e-3)
     assert point.combiner.cc_f == pytest.approx(0.2274e-12, rel=1e-3)
-    assert point.bias.gate_upper_f == pytest.approx(result.upper_cap.drawn_f, rel=1e-3)
-    assert point.bias.gate_upper_ohm == pytest.approx(result.bias_drawn_ohm, rel=1e-3)
+    assert point.bias.gate_upper_f == pytest.approx(parts.upper_cap.drawn_f, rel=1e-3)
+    assert point.bias.gate_upper_ohm == pytest.approx(parts.upper_res.drawn_ohm, rel=1e-3)
     assert point.drive.mode == "source"
     assert point.drive.feed_ohm == pytest.approx(result.generator.feed.drawn_ohm, rel=1e-3)
     # the match is the sized trap and series arm, and Ct is the block of the bench's shunt arm
-    assert point.drive.block_f == pytest.approx(result.networks.trap_cap.drawn_f, rel=1e-3)
-    assert point.drive.trap_ohm == pytest.approx(result.networks.trap_res.drawn_ohm, rel=1e-3)
-    assert point.drive.stabiliser_ohm == pytest.approx(result.networks.stabiliser_res.drawn_ohm, rel=1e-3)
-    assert point.match("lead").shunt_h == pytest.approx(result.networks.trap_h, rel=1e-3)
-    assert point.match("lag").series_f == pytest.approx(result.networks.input_cap.drawn_f, rel=1e-3)
+    assert point.drive.block_f == pytest.approx(parts.trap_cap.drawn_f, rel=1e-3)
+    assert point.drive.trap_ohm == pytest.approx(parts.trap_res.drawn_ohm, rel=1e-3)
+    assert point.drive.stabiliser_ohm == pytest.approx(parts.stabiliser_res.drawn_ohm, rel=1e-3)
+    assert point.match("lead").shunt_h == pytest.approx(parts.trap_h, rel=1e-3)
+    assert point.match("lag").series_f == pytest.approx(parts.input_cap.drawn_f, rel=1e-3)
     # every locked corner takes the generator's own bias
     assert point.bias.lower_v("ss_cold") == pytest.approx(result.generator.points["ss_cold"].bias_v, abs=1e-4)
     assert point.bias.lower_v("ff_hot") < point.bias.lower_v("tt") < point.bias.lower_v("ss_cold")
-    assert point.bias.stack == (pytest.approx(result.networks.upper_top.drawn_ohm, rel=1e-3),
-                                result.networks.upper_stack_fingers * 5.0, result.networks.upper_stack_fingers)
+    assert point.bias.stack == (pytest.approx(parts.upper_top.drawn_ohm, rel=1e-3),
+                                parts.upper_stack_fingers * 5.0, parts.upper_stack_fingers)
 
 
 def test_point_takes_the_rated_drive_where_the_spec_gives_it(tmp_path):
     spec = edited_spec(tmp_path, "rated_drive_dbm = ", "rated_drive_dbm = -1.5 #")
     path = tmp_path / "rated.toml"
-    path.write_text(sizing.render_point(sized(spec), str(spec)))
+    path.write_text(design_file.render_point(sized(spec), str(spec)))
     assert branch.load_point(path).drive.level == -1.5
 
     bare = sized(edited_spec(tmp_path, "rated_drive_dbm = ", "# rated_drive_dbm = "))
-    path.write_text(sizing.render_point(bare))
-    assert branch.load_point(path).drive.level == pytest.approx(bare.available_dbm, abs=0.005)
+    path.write_text(design_file.render_point(bare))
+    assert branch.load_point(path).drive.level == pytest.approx(bare.path.available_dbm, abs=0.005)
 
 
 # OTHER FREQUENCY
@@ -551,10 +294,10 @@ def test_other_frequency_sizes():
     result = sized("tests/cases/pa5g8.toml")
     nominal = sized()
     ratio = 10 / 5.8
-    assert result.fingers == nominal.fingers
-    assert result.combiner_h == pytest.approx(nominal.combiner_h * ratio, rel=1e-9, abs=0)
-    assert result.combiner_f == pytest.approx(nominal.combiner_f * ratio, rel=1e-9, abs=0)
-    assert result.block_f == pytest.approx(nominal.block_f * ratio, rel=1e-9, abs=0)
+    assert result.path.fingers == nominal.path.fingers
+    for name in ("combiner_h", "combiner_f", "block_f"):
+        moved, fixed = getattr(result.networks, name), getattr(nominal.networks, name)
+        assert moved == pytest.approx(fixed * ratio, rel=1e-9, abs=0), name
 
 
 def grid_tolerance(first, second):
@@ -567,36 +310,38 @@ def test_every_element_scales_as_one_over_f(tmp_path):
     ratio = 10 / 5.8
     nominal = sized()
     moved = sized("tests/cases/pa5g8.toml", scaled_devices(tmp_path, ratio, 5.8e9))
-    assert moved.width_um == nominal.width_um
-    for name in ("lead_h", "lag_h", "unilateral_h", "combiner_h", "unilateral_f", "combiner_f", "block_f",
-                 "upper_f", "tank_lead_h", "tank_lag_h"):
-        assert getattr(moved, name) == pytest.approx(getattr(nominal, name) * ratio, rel=1e-4, abs=0), name
+    assert moved.path.width_um == nominal.path.width_um
+    for name in ("tank_lead_h", "tank_lag_h", "unilateral_h", "combiner_h", "unilateral_f", "combiner_f", "block_f",
+                 "upper_f"):
+        first, second = getattr(nominal.networks, name), getattr(moved.networks, name)
+        assert second == pytest.approx(first * ratio, rel=1e-4, abs=0), name
     # The match takes Lt's spiral Q, which does not scale with f, so Lt moves by a few per cent more and the
     # series arm by more. At one Q the match scales exactly.
     for name in ("trap_h", "trap_f"):
         first, second = getattr(nominal.networks, name), getattr(moved.networks, name)
         assert second == pytest.approx(first * ratio, rel=0.05, abs=0), name
     gate = nominal.networks.gate_ohm
-    at_10 = sizing.input_match(OMEGA, gate, 2.87, 1.79, 10.0, 2.5e9, 50.0)
-    at_5g8 = sizing.input_match(OMEGA / ratio, gate, 2.87, 1.79, 10.0, 2.5e9 / ratio, 50.0)
+    at_10 = networks.input_match(OMEGA, gate, 2.87, 1.79, 10.0, 2.5e9, 50.0)
+    at_5g8 = networks.input_match(OMEGA / ratio, gate, 2.87, 1.79, 10.0, 2.5e9 / ratio, 50.0)
     assert at_5g8 == pytest.approx(tuple(value * ratio for value in at_10), rel=1e-6)
     for name in ("upper_cap", "bypass", "unilateral_cap", "combiner_cap", "block_cap"):
-        first, second = getattr(nominal, name), getattr(moved, name)
+        first, second = getattr(nominal.networks, name), getattr(moved.networks, name)
         assert second.drawn_f == pytest.approx(first.drawn_f * ratio, rel=grid_tolerance(first, second), abs=0), name
-    assert moved.bias_drawn_ohm == pytest.approx(nominal.bias_drawn_ohm, rel=0.002, abs=0)
-    assert moved.gate_v == pytest.approx(nominal.gate_v, rel=1e-9)
+    assert moved.networks.upper_res.drawn_ohm == pytest.approx(nominal.networks.upper_res.drawn_ohm, rel=0.002,
+                                                          abs=0)
+    assert moved.path.gate_v == pytest.approx(nominal.path.gate_v, rel=1e-9)
     # the drive's loss is Lt's, whose spiral does not scale: its Q enters as 1/Q
     def lossless_dbm(result):
-        return result.available_dbm + 10 * math.log10(result.spirals["trap"].q_f0)
+        return result.path.available_dbm + 10 * math.log10(result.spirals["trap"].q_f0)
     assert lossless_dbm(moved) == pytest.approx(lossless_dbm(nominal), abs=1e-6)
 
 
 # LIMITS
 def test_psat_just_out_of_reach(tmp_path):
-    reached = 10 * math.log10(sized().corners["ss_hot"].psat_w / 1e-3)
+    reached = 10 * math.log10(sized().path.corners["ss_hot"].psat_w / 1e-3)
     margin = reached - 8.0
     passing = edited_spec(tmp_path, "psat_db = 1.0", f"psat_db = {margin - 0.005:.4f}")
-    assert sized(passing).worst == "ss_hot"
+    assert sized(passing).path.worst == "ss_hot"
     failing = edited_spec(tmp_path, "psat_db = 1.0", f"psat_db = {margin + 0.005:.4f}")
     with pytest.raises(SizingError, match=rf"Psat at ss_hot reaches {reached:.2f} dBm"):
         sized(failing)
@@ -609,7 +354,7 @@ def test_upper_gate_bias_off_the_diode_curve_stops(tmp_path):
 
 
 def test_stress_just_past_the_margin(tmp_path):
-    stress = max(item.stress_v for item in sized().corners.values())
+    stress = max(item.stress_v for item in sized().path.corners.values())
     passing = edited_spec(tmp_path, "stress_v = 0.0 ", f"stress_v = {1.6 - stress - 0.001:.4f}")
     assert sized(passing)
     failing = edited_spec(tmp_path, "stress_v = 0.0 ", f"stress_v = {1.6 - stress + 0.001:.4f}")
@@ -637,7 +382,7 @@ def test_efficiency_row_just_out_of_reach(tmp_path, row, bound, passes):
 def test_knee_at_the_lowest_supply_stops(tmp_path):
     with pytest.raises(SizingError, match=r"leaves no swing below the lowest vdd \(1\.08 V\)"):
         sized(edited_spec(tmp_path, "knee_v = 0.065", "knee_v = 1.08"))
-    assert sized(edited_spec(tmp_path, "knee_v = 0.065", "knee_v = 0.1")).fingers < 240
+    assert sized(edited_spec(tmp_path, "knee_v = 0.065", "knee_v = 0.1")).path.fingers < 240
 
 
 def test_spirals_within_the_greatest_outer_size(tmp_path):
@@ -652,7 +397,7 @@ def test_spirals_within_the_greatest_outer_size(tmp_path):
 
 
 def test_spiral_ld_is_the_leading_drain_spiral():
-    data = tomllib.loads(sizing.render(sized(), SPEC))
+    data = tomllib.loads(design_file.render(sized(), SPEC))
     for key in ("width_um", "space_um", "diameter_um", "turns"):
         assert data["spiral_ld"][key] == data["tank"]["lead"][key]
     assert data["tank"]["lead"]["q_factor"] == pytest.approx(sized().spirals["tank.lead"].q_f0, rel=1e-3)
@@ -682,8 +427,8 @@ def test_width_follows_the_highest_resistance(tmp_path, first, second):
         return edit
     folder = device_copy(tmp_path, {first: ron(1000.0), second: ron(990.0), "ss_hot_cap_low": ron(900.0)})
     result = sized(devices_path=folder)
-    assert result.width_corner == first
-    assert result.worst == first
+    assert result.path.width_corner == first
+    assert result.path.worst == first
 
 
 @pytest.mark.parametrize("first, second", [("ss_hot", "ss_hot_cap_low"), ("ss_hot_cap_low", "ss_hot")])
@@ -695,16 +440,7 @@ def test_upper_gate_balance_follows_the_lowest_threshold(tmp_path, first, second
         return edit
     folder = device_copy(tmp_path, {first: vth(0.13), second: vth(0.135)})
     spec = edited_spec(tmp_path, "stress_v = 0.0 ", "stress_v = 0.0")
-    assert sized(spec, folder).upper_balance[2] == first
-
-
-@pytest.mark.parametrize("values, pick, expected", [
-    ({"a": 1.0, "b": 2.0}, max, "b"), ({"a": 2.0, "b": 1.0}, max, "a"),
-    ({"a": 1.0, "b": 2.0}, min, "a"), ({"a": 2.0, "b": 1.0}, min, "b"),
-    ({"a": 1.0, "b": 1.0}, max, "a"),
-])
-def test_worst_of_corners(values, pick, expected):
-    assert sizing._worst(values, pick) == expected
+    assert sized(spec, folder).path.balance[2] == first
 
 
 # SPECIFICATION ERRORS
@@ -776,44 +512,16 @@ def test_bad_device_data_is_named(tmp_path, edit, message):
         sized(devices_path=device_copy(tmp_path, {"ss_hot": edit}))
 
 
-# BRANCH STUDY
-STUDY = {"made_by": "phoutphase branch-study", "corners": [
-    {"corner": "tt", "psat_dbm": 11.4, "de_peak_pct": 26.3, "de_6db_pct": 8.7, "stress": {"voltage_v": -1.52}},
-    {"corner": "ss_hot", "psat_dbm": 10.6, "de_peak_pct": 25.5, "de_6db_pct": None, "stress": {"voltage_v": 1.41}},
-]}
-
-
-def test_study_figures(tmp_path):
-    path = tmp_path / "study.json"
-    path.write_text(json.dumps(STUDY))
-    figures = sizing.study_figures(path)
-    assert figures["tt"] == {"psat_dbm": 11.4, "de_peak_pct": 26.3, "de_6db_pct": 8.7, "stress_v": 1.52}
-    assert figures["ss_hot"]["de_6db_pct"] is None
-
-
-@pytest.mark.parametrize("text, message", [
-    ('{"corners": [', "is not valid JSON"),
-    ('{"corners": []}', "has no list corners"),
-    ('{"corners": [{"corner": "tt", "psat_dbm": 11.4, "de_peak_pct": 26.3}]}', "corner tt has no key de_6db_pct"),
-    ('{"corners": [{"corner": "tt", "psat_dbm": null, "de_peak_pct": 26.3, "de_6db_pct": 8.7}]}',
-     "psat_dbm must be a number"),
-    ('{"corners": [{"corner": "tt", "psat_dbm": 11.4, "de_peak_pct": 26.3, "de_6db_pct": 8.7, '
-     '"stress": {"voltage_v": "high"}}]}', "stress_v must be a number"),
-])
-def test_bad_study_fails(tmp_path, text, message):
-    path = tmp_path / "study.json"
-    path.write_text(text)
-    with pytest.raises(SizingError, match=message):
-        sizing.study_figures(path)
-
-
 # COMMAND
-def test_command_writes_the_design(tmp_path, capsys):
+def test_command_writes_the_committed_design(tmp_path, capsys):
+    # The devices of tests/cases are a copy of make devices' output, which the committed file was made from.
     out = tmp_path / "pa_cell.toml"
     study = tmp_path / "study.json"
-    study.write_text(json.dumps(STUDY))
+    study.write_text(json.dumps({"corners": [
+        {"corner": "tt", "psat_dbm": 11.4, "de_peak_pct": 26.3, "de_6db_pct": None, "stress": {"voltage_v": -1.52}},
+        {"corner": "ss_hot", "psat_dbm": 10.6, "de_peak_pct": 25.5, "de_6db_pct": None}]}))
     assert cli.main(["size", SPEC, "--devices", str(DEVICES), "--out", str(out), "--study", str(study)]) == 0
-    assert out.read_text().splitlines()[0].startswith("# Made by `phoutphase size spec/pa10g.toml`")
+    assert out.read_bytes() == (ROOT / "design" / "pa_cell.toml").read_bytes()
     printed = capsys.readouterr().out
     assert "240 fingers of 5 um a device" in printed
     lines = {line.split("  ")[1].strip(): line for line in printed.splitlines() if line.startswith("  ")}
@@ -846,16 +554,6 @@ def test_match_settles_on_its_own_spiral(monkeypatch):
     result = sized()
     # the match is solved with Lt's spiral Q, and the drawn spiral is the one for the settled Lt
     assert result.spirals["trap"].l_h == pytest.approx(result.networks.trap_h, rel=2e-3)
-    monkeypatch.setattr(sizing, "MATCH_PASSES", 0)
+    monkeypatch.setattr(networks, "MATCH_PASSES", 0)
     with pytest.raises(SizingError, match="Lt did not settle within 0 passes"):
         sized()
-
-
-def test_stack_without_an_operating_point_stops():
-    # a diode that carries 1 A/um at any voltage pins the node at the lowest voltage looked at
-    with pytest.raises(SizingError, match="no operating point between 0.5 V and vdd"):
-        sizing.stack_bias_v(lambda volts: 1.0, 1.2, 679.0, 10.0)
-    # just inside: the made-up exponential diode of the hand case has its root above 0.5 V
-    def curve(volts):
-        return 1e-6 * math.exp((volts - 0.5) / 0.05)
-    assert 0.5 < sizing.stack_bias_v(curve, 1.2, 919.6, 40.0) < 1.2

@@ -233,6 +233,17 @@ def spirals_from_design(data, kit, limit_um=spiral.MAX_OUTER_UM):
     return tuple(found)
 
 
+def sized_area(synthesized, data, stack_um, limit_um2):
+    """The cell's area from the sizing's spirals, by design file table, and the capacitors of its design file."""
+    tables = {name: key.rsplit(".", 1)[0] for name, key in SPIRALS}
+    missing = sorted({table for table in tables.values() if table not in synthesized})
+    if missing:
+        raise FloorplanError(f"no spiral for {', '.join(missing)}")
+    parts = Parts(spirals=tuple((name, synthesized[tables[name]].geometry) for name, _ in SPIRALS),
+                  capacitors=capacitors_from_design(data), stack_um=stack_um)
+    return cell_area(parts, limit_um2=limit_um2)
+
+
 def main(argv=None):
     arguments = sys.argv[1:] if argv is None else argv
     if len(arguments) != 2:

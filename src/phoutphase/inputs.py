@@ -1,4 +1,5 @@
-"""The sizing's inputs: the design intent, the rows of the locked table that it answers to, and the kit's passives."""
+"""The sizing's inputs: the design intent, the rows of the locked table that it answers to, the device data of
+every locked corner, and the kit's passives."""
 
 import json
 import math
@@ -105,6 +106,20 @@ def kit_passives():
                cmim_min_um=limits["cmim_minLW"] * 1e6, cmim_max_f=limits["cmim_maxC"],
                rppd_sheet_ohm=sheet, rppd_end_ohm_um=end * 1e6, rppd_width_offset_um=offset * 1e6 + extra,
                rppd_min_um=max(limits["rppd_minL"], limits["rppd_minW"]) * 1e6)
+
+
+@dataclass(frozen=True)
+class Capacitor:
+    side_um: float                    # square plates
+    count: int
+    drawn_f: float
+
+
+@dataclass(frozen=True)
+class Resistor:
+    w_um: float
+    l_um: float
+    drawn_ohm: float
 
 
 def on_grid_um(value_um):
@@ -227,3 +242,63 @@ def targets(limits_path):
             raise SizingError(f"{path} has no row {name} with a numeric {bound}")
         found[name] = float(value)
     return found
+
+
+# DEVICE DATA
+DEVICE_KEYS = ("vth_v", "bias_v", "vds_bias_v", "cgs_f_per_um", "cgd_f_per_um", "cds_f_per_um", "cgd_op_f_per_um",
+               "gm_s_per_um", "ron_ohm_um", "isat_a_per_um", "frequency_hz")
+
+
+@dataclass(frozen=True)
+class Device:
+    corner: corners.Corner
+    cgs_f_per_um: float
+    cgd_f_per_um: float
+    cds_f_per_um: float
+    gm_s_per_um: float
+    ron_ohm_um: float
+    vth_v: float
+
+
+def load_device(path, corner, l_um, finger_w_um):
+    path = Path(path)
+    try:
+        data = json.loads(read_text(path))
+    except ValueError as error:
+        raise SizingError(f"{path} is not valid JSON: {error}") from None
+    if not isinstance(data, dict):
+        raise SizingError(f"{path} holds no JSON object")
+
+    for key in DEVICE_KEYS:
+        value = data.get(key)
+        if key not in data:
+            raise SizingError(f"{path} has no key {key}")
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise SizingError(f"{path}: {key} must be a positive number, not {value!r}")
+
+    # Data of another corner or another unit device would size the wrong circuit without a sign.
+    recorded = data.get("corner")
+    if not isinstance(recorded, dict):
+        raise SizingError(f"{path} has no table corner")
+    expected = {"name": corner.name, "process": corner.process, "vdd": corner.vdd, "temp": corner.temp,
+                "res": corner.res, "cap": corner.cap}
+    for key, value in expected.items():
+        if recorded.get(key) != value:
+            raise SizingError(f"{path}: corner.{key} is {recorded.get(key)!r}, the locked corner has {value!r}")
+    unit = data.get("unit")
+    if not isinstance(unit, dict):
+        raise SizingError(f"{path} has no table unit")
+    for key, value in (("l_um", l_um), ("finger_w_um", finger_w_um)):
+        if not isinstance(unit.get(key), (int, float)) or not math.isclose(unit[key], value, rel_tol=1e-9):
+            raise SizingError(f"{path}: unit.{key} is {unit.get(key)!r}, the design point has {value:g}")
+
+    return Device(corner=corner, **{key: float(data[key]) for key in ("cgs_f_per_um", "cgd_f_per_um", "cds_f_per_um",
+                                                                      "gm_s_per_um", "ron_ohm_um", "vth_v")})
+
+
+def load_devices(folder, locked, l_um, finger_w_um):
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise SizingError(f"no device data folder {folder}; run phoutphase characterise first")
+    return {corner.name: load_device(folder / f"{corner.name}.json", corner, l_um, finger_w_um)
+            for corner in locked}

@@ -33,7 +33,7 @@ At the drain's crest both devices are off, and the upper gate sits on a divider 
 
 ## Equations
 
-Sources are "A 30-GHz CMOS SOI Outphasing Power Amplifier With Current Mode Combining for High Backoff Efficiency and Constant Envelope Operation", Section III, where an equation number is given, and a derivation in the function's docstring in `src/phoutphase/sizing.py` otherwise. Eq. 10 is used in the corrected form that `doc/combiner.md` gives.
+Sources are "A 30-GHz CMOS SOI Outphasing Power Amplifier With Current Mode Combining for High Backoff Efficiency and Constant Envelope Operation", Section III, where an equation number is given, and a derivation in the function's docstring otherwise, in `src/phoutphase/power_path.py` for the load line, the stack, the swing, Psat, the stress at the crest and the drive, and in `src/phoutphase/networks.py` for every network. Eq. 10 is used in the corrected form that `doc/combiner.md` gives.
 
 | quantity | equation | source |
 |---|---|---|
