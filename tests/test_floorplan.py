@@ -5,7 +5,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from phoutphase import floorplan, spiral
+from phoutphase import design, floorplan, spiral
 from phoutphase.floorplan import Capacitor, FloorplanError, Parts
 from phoutphase.spiral import Geometry
 
@@ -158,6 +158,23 @@ def test_whole_cell_from_the_design():
     assert rows["stacks"] == pytest.approx(2 * 131.18 * 27.88)
     assert area.total_um2 == pytest.approx(sum(rows.values()))
     assert not area.over_limit
+
+
+def test_spirals_taken_as_drawn():
+    # Lc as the trial of a spec with spiral.combiner.width_um = 6 draws it, not the synthesis's 6.5 um
+    data = tomllib.loads(DESIGN.read_text())
+    data["combiner"]["lead"].update(width_um=6.0, diameter_um=118.13)
+    found = dict(floorplan.spirals_from_design(data, KIT))
+    assert found["lc"].geometry == Geometry(6.0, 2.1, 118.13, 2)
+    assert found["lc"].l_h == pytest.approx(1.114e-9, rel=5e-3)
+    assert found["ld_lead"].geometry == Geometry(6.5, 2.1, 66.45, 2)
+
+
+def test_spiral_without_its_geometry_fails():
+    data = tomllib.loads(DESIGN.read_text())
+    del data["trap"]["turns"]
+    with pytest.raises(design.DesignError, match="missing key trap.turns"):
+        floorplan.spirals_from_design(data, KIT)
 
 
 @pytest.mark.parametrize("parts, message", [

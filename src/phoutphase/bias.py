@@ -21,6 +21,7 @@ BUILD = "build/bias"
 REPORT = "bias.json"
 
 BRANCHES = ("lead", "lag")
+SPEC_KEYS = ("bias.replica_ratio", "bias.res_ohm", "bias.cap_f")     # the spec's own choices, where given
 CURRENT_MAX_A = 1e-3          # bias current at the nominal corner, against the branches' tens of mA
 WIDTH_STEPS = 8               # rppd widths tried, in multiples of the spec's bias width
 
@@ -412,7 +413,11 @@ def square_capacitor(capacitance_f, kit):
 
 
 def generator_at_ratio(count, curves, locked, spec, target_v, lower_um, finger_w_um, l_um, trap, kit):
-    """The generator with a replica of 1/count of the lower device, bias.res set at the nominal corner."""
+    """The generator with a replica of 1/count of the lower device, bias.res set at the nominal corner.
+
+    The spec's bias.res_ohm and bias.cap_f, where it gives them, take the place of the resistor and capacitor
+    sized here.
+    """
     nominal = curves[spec["operation.nominal_corner"]]
     omega = 2 * math.pi * spec["operation.f0_hz"]
     ratio = spec["passive.bias_reactance_ratio"]
@@ -421,12 +426,13 @@ def generator_at_ratio(count, curves, locked, spec, target_v, lower_um, finger_w
 
     replica = lower_um / count
     density = current_density_a_per_um(target_v, nominal.vgs_v, nominal.id_a_per_um)
-    res = narrowest_rppd(bias_resistance_ohm(nominal.vdd_v, target_v, density, replica), width, kit)
+    res = narrowest_rppd(spec.get("bias.res_ohm", bias_resistance_ohm(nominal.vdd_v, target_v, density, replica)),
+                         width, kit)
     drawn_bias = predicted_bias_v(nominal.vdd_v, res.drawn_ohm, replica, nominal.vgs_v, nominal.id_a_per_um)
     source = source_resistance_ohm(res.drawn_ohm, replica_transconductance_s(drawn_bias, replica, nominal.vgs_v,
                                                                              nominal.id_a_per_um))
     feed = narrowest_rppd(feed_resistance_ohm(source, trap.drawn_f, omega, ratio), width, kit)
-    cap = square_capacitor(decoupling_capacitance_f(feed.drawn_ohm, omega, ratio), kit)
+    cap = square_capacitor(spec.get("bias.cap_f", decoupling_capacitance_f(feed.drawn_ohm, omega, ratio)), kit)
     points = {name: corner_point(curve, by_name[name], replica, res, feed, cap, trap, kit)
               for name, curve in curves.items()}
     return Generator(target_v=target_v, nominal=nominal.name, ratio=count, replica_um=replica,
@@ -447,20 +453,42 @@ def size_generator(curves, locked, spec, target_v, lower_um, finger_w_um, l_um, 
     if spec["operation.nominal_corner"] not in curves:
         raise BiasError(f"the nominal corner {spec['operation.nominal_corner']} has no device data")
     tau_max = spec["passive.bias_tau_max_s"]
+    given = [key for key in SPEC_KEYS if key in spec]
+    ratios = replica_ratios(lower_um, finger_w_um)
+    if "bias.replica_ratio" in spec:
+        if spec["bias.replica_ratio"] not in ratios:
+            raise BiasError(f"spec key bias.replica_ratio = {spec['bias.replica_ratio']} does not give an even "
+                            f"count of whole fingers from the lower device's {lower_um:g} um; "
+                            f"{', '.join(str(count) for count in reversed(ratios))} do")
+        ratios = [spec["bias.replica_ratio"]]
+    # A resistor of the spec's own sets vbias together with the replica, so a ratio is taken only where the two
+    # put vbias on the target.
     tried = []
-    for count in replica_ratios(lower_um, finger_w_um):
+    for count in ratios:
         try:
             generator = generator_at_ratio(count, curves, locked, spec, target_v, lower_um, finger_w_um, l_um, trap,
                                            kit)
         except BiasError as error:
             tried.append(f"N = {count}: {error}")
             continue
+        nominal = generator.points[generator.nominal]
+        if "bias.res_ohm" in spec and abs(nominal.bias_v - target_v) > BIAS_TOLERANCE_V:
+            tried.append(f"N = {count}: vbias {nominal.bias_v:.4f} V at {generator.nominal}")
+            continue
         # the gate settles through both, so its delay, the greater, is the one held to the limit
         slowest = worst({name: point.gate_tau_s for name, point in generator.points.items()})
         tried.append(f"N = {count}: {generator.points[slowest].gate_tau_s * 1e9:.2f} ns at {slowest}")
         if generator.points[slowest].gate_tau_s <= tau_max:
+            failures = limit_failures(generator) if given else []
+            if failures:
+                raise BiasError(f"with spec key{'s' if len(given) > 1 else ''} {', '.join(given)}: "
+                                f"{'; '.join(failures)}")
             return generator
-    raise BiasError(f"no replica settles vbias within {tau_max * 1e9:g} ns at every corner ({'; '.join(tried)})")
+    keys = f" with spec key{'s' if len(given) > 1 else ''} {', '.join(given)}" if given else ""
+    target = (f"puts vbias within {BIAS_TOLERANCE_V * 1e3:g} mV of {target_v:g} V and " if "bias.res_ohm" in spec
+              else "")
+    raise BiasError(f"no replica {target}settles vbias within {tau_max * 1e9:g} ns at every corner{keys} "
+                    f"({'; '.join(tried)})")
 
 
 def limit_failures(generator):

@@ -224,12 +224,16 @@ def capacitors_from_design(data):
     return tuple(found)
 
 
-def spirals_from_design(data, kit, limit_um=spiral.MAX_OUTER_UM):
+def spirals_from_design(data, kit):
+    """Each spiral of the cell as its design file table draws it, rated by the spiral model."""
     made, found = {}, []
     for name, key in SPIRALS:
-        if key not in made:
-            made[key] = spiral.synthesize(design.get(data, key) * 1e-9, limit_um, kit)
-        found.append((name, made[key]))
+        table = key.rsplit(".", 1)[0]
+        if table not in made:
+            keys = ("width_um", "space_um", "diameter_um", "turns")
+            geometry = spiral.Geometry(*(design.get(data, f"{table}.{part}") for part in keys))
+            made[table] = spiral.rate(geometry, kit)
+        found.append((name, made[table]))
     return tuple(found)
 
 

@@ -171,13 +171,19 @@ SPEC_KEYS = {
               "upper_gate_v": "positive", "upper_gate_share": "fraction", "l_um": "length",
               "finger_w_um": "length", "tank_theta_deg": "angle", "drain_capacitance_ratio": "positive",
               "gate_r_ohm": "positive", "gate_x_ohm": "number",
-              "unilateral_resonance_hz": "positive", "rated_drive_dbm": "number"},
+              "unilateral_resonance_hz": "positive", "rated_drive_dbm": "number", "fingers": "even count"},
     "area": {"stack_w_um": "length", "stack_h_um": "length"},
     "input": {"trap_q": "positive", "stabiliser_q": "positive", "stabiliser_hz": "positive"},
     "supply": {"inductance_h": "positive", "resonance_ratio": "fraction", "decap_ratio": "positive",
                "upper_bias_a": "positive"},
+    "bias": {"res_ohm": "positive", "cap_f": "positive", "replica_ratio": "count"},
 }
-OPTIONAL = {"point.rated_drive_dbm"}
+SPIRAL_ROLES = ("tank_lead", "tank_lag", "unilateral", "trap", "combiner")
+SPEC_KEYS |= {f"spiral.{role}": {"width_um": "trace width", "turns": "count"} for role in SPIRAL_ROLES}
+
+# Each optional key takes the place of the sizing's own choice; without it the sizing chooses as before.
+OPTIONAL = {"point.rated_drive_dbm", "point.fingers", "bias.res_ohm", "bias.cap_f", "bias.replica_ratio"}
+OPTIONAL |= {f"spiral.{role}.{key}" for role in SPIRAL_ROLES for key in ("width_um", "turns")}
 ROWS = {"psat": "min", "de_peak": "min", "de_6db": "min", "soa": "max", "area": "max"}
 
 
@@ -193,6 +199,8 @@ def _spec_value(name, kind, value):
         raise garbled("a finite number")
     if kind == "count" and (not isinstance(value, int) or value < 1):
         raise garbled("a whole number above 0")
+    if kind == "even count" and (not isinstance(value, int) or value < 2 or value % 2):
+        raise garbled("an even whole number above 0")
     if kind == "not negative" and value < 0:
         raise garbled("a number not below 0")
     if kind in ("positive", "length") and value <= 0:
@@ -203,7 +211,34 @@ def _spec_value(name, kind, value):
         raise garbled("a number between 0 and 1")
     if kind == "angle" and not 0 < value <= 90:
         raise garbled("an angle above 0 and at most 90 deg")
-    return value if kind == "count" else float(value)
+    if kind == "trace width":
+        from . import spiral
+        steps = value / spiral.WIDTH_STEP_UM
+        if abs(steps - round(steps)) > 1e-6 or not spiral.MIN_WIDTH_UM <= value <= spiral.MAX_WIDTH_UM:
+            raise garbled(f"a trace width from {spiral.MIN_WIDTH_UM:g} to {spiral.MAX_WIDTH_UM:g} um on the "
+                          f"inductor PCell's {spiral.WIDTH_STEP_UM * 1000:g} nm grid")
+    return value if kind in ("count", "even count") else float(value)
+
+
+def _table(data, dotted):
+    node = data
+    for part in dotted.split(".") if dotted else ():
+        node = node.get(part) if isinstance(node, dict) else None
+    return node
+
+
+def _unknown(node, prefix=""):
+    """Dotted names in the spec that no table of SPEC_KEYS knows, so that a misspelt knob can't pass unread."""
+    depth = len(prefix.split(".")) if prefix else 0
+    allowed = set(SPEC_KEYS.get(prefix, {}))
+    allowed |= {table.split(".")[depth] for table in SPEC_KEYS
+                if table and table.startswith(f"{prefix}." if prefix else "") and len(table.split(".")) > depth}
+    for key, value in node.items():
+        name = f"{prefix}.{key}" if prefix else key
+        if key not in allowed:
+            yield name
+        elif isinstance(value, dict) and key not in SPEC_KEYS.get(prefix, {}):
+            yield from _unknown(value, name)
 
 
 def load_spec(path=SPEC):
@@ -214,7 +249,9 @@ def load_spec(path=SPEC):
         raise SizingError(f"{path} is not valid TOML: {error}") from None
     spec = {}
     for table, keys in SPEC_KEYS.items():
-        node = data if not table else data.get(table)
+        node = _table(data, table)
+        if node is None and all(f"{table}.{key}" in OPTIONAL for key in keys):
+            continue
         if not isinstance(node, dict):
             raise SizingError(f"{path} has no table [{table}]")
         for key, kind in keys.items():
@@ -224,6 +261,9 @@ def load_spec(path=SPEC):
                     continue
                 raise SizingError(f"{path} has no key {name}")
             spec[name] = _spec_value(name, kind, node[key])
+    unknown = list(_unknown(data))
+    if unknown:
+        raise SizingError(f"{path} has unknown key{'s' if len(unknown) > 1 else ''} {', '.join(unknown)}")
     return spec
 
 

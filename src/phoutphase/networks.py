@@ -161,29 +161,43 @@ def low_resistance_width_um(resistance_ohm, kit, least_um):
 
 
 # SPIRALS
-def spiral_for(inductance_h, outer_max_um, spiral_kit):
-    """The spiral of greatest Q at f0 for an inductance, from the spiral model's synthesis."""
+def spec_geometry(spec, role):
+    """The spec's own trace width and turns of a spiral, by key, where it gives them."""
+    return {key: spec[f"spiral.{role}.{key}"] for key in ("width_um", "turns") if f"spiral.{role}.{key}" in spec}
+
+
+def spiral_for(inductance_h, spec, role, spiral_kit):
+    """The spiral of greatest Q at f0 for an inductance within the spec's outer size, from the spiral model's
+    synthesis. Where the spec gives the role's trace width or turns, the synthesis keeps them and finds the rest.
+    """
+    chosen = spec_geometry(spec, role)
+    grid = {}
+    if "width_um" in chosen:
+        grid["widths_um"] = (chosen["width_um"],)
+    if "turns" in chosen:
+        grid["turns"] = (chosen["turns"],)
     try:
-        return spiral.synthesize(inductance_h, outer_max_um, spiral_kit)
+        return spiral.synthesize(inductance_h, spec["passive.spiral_outer_max_um"], spiral_kit, **grid)
     except spiral.SpiralError as error:
-        raise SizingError(f"spiral of {inductance_h * 1e9:.4g} nH: {error}") from None
+        keys = " and ".join(f"spiral.{role}.{key} = {value:g}" for key, value in chosen.items())
+        given = f" with spec key{'s' if len(chosen) > 1 else ''} {keys}" if chosen else ""
+        raise SizingError(f"spiral of {inductance_h * 1e9:.4g} nH{given}: {error}") from None
 
 
 def combiner_spiral(spec, xc_ohm, spiral_kit):
     """Lc of reactance Xc as its spiral, whose Q the predictions of Psat take."""
     inductance_h, _ = combiner.series_elements(xc_ohm, spec["operation.f0_hz"])
-    return spiral_for(float(inductance_h), spec["passive.spiral_outer_max_um"], spiral_kit)
+    return spiral_for(float(inductance_h), spec, "combiner", spiral_kit)
 
 
 def spirals(spec, networks, combiner_synthesis, spiral_kit):
     """Every inductor of the cell as its spiral, by design file table."""
     # The bypass sits on the cell's vdd node with the decap and the other tank's bypass, which hold that node
     # at AC ground, so Ld is the tank's inductance itself.
-    outer_max = spec["passive.spiral_outer_max_um"]
     return {"combiner.lead": combiner_synthesis,
-            "tank.lead": spiral_for(networks.tank_lead_h, outer_max, spiral_kit),
-            "tank.lag": spiral_for(networks.tank_lag_h, outer_max, spiral_kit),
-            "unilateral": spiral_for(networks.unilateral_h, outer_max, spiral_kit),
+            "tank.lead": spiral_for(networks.tank_lead_h, spec, "tank_lead", spiral_kit),
+            "tank.lag": spiral_for(networks.tank_lag_h, spec, "tank_lag", spiral_kit),
+            "unilateral": spiral_for(networks.unilateral_h, spec, "unilateral", spiral_kit),
             "trap": networks.trap_spiral}
 
 
@@ -271,15 +285,19 @@ def size_networks(spec, path, devices, nominal, kit, curves, spiral_kit):
                                                         spec["input.stabiliser_q"]))
     # Lt's spiral sets its loss in the match, so the match is solved again with each spiral it asks for until
     # Lt settles.
-    outer_max = spec["passive.spiral_outer_max_um"]
     trap_h, input_f = input_match(omega, gate, trap_res.drawn_ohm, stabiliser_res.drawn_ohm,
                                   spec["passive.inductor_q"], resonance, rl)
-    for _ in range(MATCH_PASSES):
-        trap_spiral = spiral_for(trap_h, outer_max, spiral_kit)
+    # The first pass solves with the spec's Q, and its Lt may lie beyond what a spiral of the spec's own width
+    # and turns reaches within the outer size where the settled Lt does not. That pass therefore takes the
+    # synthesis's own choice for its Q, and only a spiral of the spec's geometry can end the loop.
+    free = {key: value for key, value in spec.items() if not key.startswith("spiral.trap.")}
+    for number in range(MATCH_PASSES):
+        keyed = number > 0 or not spec_geometry(spec, "trap")
+        trap_spiral = spiral_for(trap_h, spec if keyed else free, "trap", spiral_kit)
         previous = trap_h
         trap_h, input_f = input_match(omega, gate, trap_res.drawn_ohm, stabiliser_res.drawn_ohm, trap_spiral.q_f0,
                                       resonance, rl)
-        if abs(trap_h / previous - 1) < MATCH_SETTLED:
+        if keyed and abs(trap_h / previous - 1) < MATCH_SETTLED:
             break
     else:
         raise SizingError(f"Lt did not settle within {MATCH_PASSES} passes of the match with its own spiral")

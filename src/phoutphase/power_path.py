@@ -213,7 +213,8 @@ class PowerPath:
 
 
 def load_line(spec, devices):
-    """Xc, the branch load, and the stack's width and fingers from the knee at the worst corner."""
+    """Xc, the branch load, and the stack's width and fingers from the knee at the worst corner, or the
+    spec's own fingers."""
     rl = spec["operation.rl_ohm"]
     knee = spec["point.knee_v"]
     xc = spec["point.xc_over_rl"] * rl
@@ -227,7 +228,7 @@ def load_line(spec, devices):
         peak = peak_current_a(device.corner.vdd - knee, load)
         needed[name] = device_width_um(peak, 2 * device.ron_ohm_um, knee)
     width_corner = worst_corner(needed, max)
-    fingers = finger_count(needed[width_corner], spec["point.finger_w_um"])
+    fingers = spec.get("point.fingers", finger_count(needed[width_corner], spec["point.finger_w_um"]))
     width = on_grid_um(fingers * spec["point.finger_w_um"])
 
     gate_v = devices[width_corner].corner.vdd - spec["point.lower_gate_v"]

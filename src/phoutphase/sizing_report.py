@@ -5,6 +5,9 @@ from pathlib import Path
 from . import measure
 from .inputs import SizingError, read_text
 
+SPIRAL_TABLES = (("tank_lead", "tank.lead"), ("tank_lag", "tank.lag"), ("unilateral", "unilateral"),
+                 ("trap", "trap"), ("combiner", "combiner.lead"))
+
 
 # BRANCH STUDY
 def study_figures(path):
@@ -85,6 +88,36 @@ def size_rows(result):
     ]
 
 
+def spec_rows(result):
+    """(label, text) of each size that a spec key set in place of the sizing's own choice."""
+    spec = result.spec
+    path = result.path
+    generator = result.generator
+    rows = []
+    if "point.fingers" in spec:
+        rows.append(("point.fingers", f"{path.fingers} fingers, {path.width_um:g} um a device, where the load line "
+                                      f"asks {path.width_needed_um:.1f} um at {path.width_corner}"))
+    for role, table in SPIRAL_TABLES:
+        given = [key for key in ("width_um", "turns") if f"spiral.{role}.{key}" in spec]
+        if given:
+            synthesis = result.spirals[table]
+            geometry = synthesis.geometry
+            rows.append((f"spiral.{role}", f"{' and '.join(given)} given: w {geometry.width_um:g}, "
+                                           f"s {geometry.space_um:g}, d {geometry.diameter_um:g} um, "
+                                           f"{geometry.turns} turns, outer {synthesis.outer_um:g} um, "
+                                           f"Q {synthesis.q_f0:.2f} at f0"))
+    given = [key for key in ("bias.replica_ratio", "bias.res_ohm", "bias.cap_f") if key in spec]
+    if given:
+        nominal = generator.points[generator.nominal]
+        slowest = max(generator.points.values(), key=lambda point: point.gate_tau_s)
+        rows.append((", ".join(given), f"replica 1/{generator.ratio} ({generator.replica_um:g} um), "
+                                       f"bias.res {generator.res.drawn_ohm:.1f} ohm, "
+                                       f"bias.cap {generator.cap.drawn_f * 1e12:.3f} pF; vbias {nominal.bias_v:.4f} V "
+                                       f"and {nominal.current_a * 1e6:.0f} uA at {generator.nominal}, gate settles in "
+                                       f"{slowest.gate_tau_s * 1e9:.2f} ns at {slowest.name}"))
+    return rows
+
+
 # REPORT
 def report(result, out, study=None, study_path=None):
     spec = result.spec
@@ -96,6 +129,10 @@ def report(result, out, study=None, study_path=None):
              f"({path.width_um:g} um, {path.width_needed_um:.1f} um needed at {path.width_corner}), "
              f"Xc {path.xc_ohm:g} ohm, branch load {path.load_ohm:.1f} ohm"]
     lines += [""] + [f"  {name:<24} {value}" for name, value in size_rows(result)]
+    given = spec_rows(result)
+    if given:
+        lines += ["", "  set by the spec in place of the sizing's choice:"]
+        lines += [f"  {name:<24} {value}" for name, value in given]
 
     header = ["figure"] + [f"{name} {kind}" for name in shown for kind in ("predicted", "simulated")]
     simulated = {name: (study or {}).get(name) for name in shown}

@@ -20,6 +20,10 @@ PCELL_GRID_UM = 0.005         # drc_rules grid of the PCell library
 STEP_UM = 0.01                # the PCell's own step: turn pitch, via offsets
 LEAD_UM = 30.0                # leads run this far below the outer turn
 MIN_WIDTH_UM = 2.0            # Wmin
+# The PCell draws any width, but the kit's full DRC deck (Slt.c.TM2) wants slits in TopMetal2 wider than
+# 30 um, which the PCell does not draw. 29.99 um passed that deck and 30 um failed it (doc/spiral.md).
+MAX_WIDTH_UM = 29.99
+WIDTH_STEP_UM = 2 * PCELL_GRID_UM
 MIN_SPACE_UM = 2.1            # Smin
 MIN_TURNS = 1                 # minNr_t
 VIA_UM = 0.9                  # TopVia2 cut
@@ -221,6 +225,9 @@ class Geometry:
             raise SpiralError(f"turns = {self.turns} is below the PCell's minimum of {MIN_TURNS}")
         if self.width_um < MIN_WIDTH_UM:
             raise SpiralError(f"w = {self.width_um:g} um is below the PCell's Wmin of {MIN_WIDTH_UM:g} um")
+        if self.width_um > MAX_WIDTH_UM + 1e-9:
+            raise SpiralError(f"w = {self.width_um:g} um is above {MAX_WIDTH_UM:g} um, the widest TopMetal2 trace "
+                              f"that passes the kit's DRC without slits")
         if self.space_um < MIN_SPACE_UM - 1e-9:
             raise SpiralError(f"s = {self.space_um:g} um is below the PCell's Smin of {MIN_SPACE_UM:g} um")
 

@@ -272,6 +272,31 @@ The predictions take every branch as a voltage source behind the stack's on-resi
 
 ss_hot is the worst corner for Psat. The greatest predicted terminal voltage is 1.464 V, the lower device's gate-drain voltage at ff_hot, below the 1.5 V allowed. The rated run found 1.600 V on the upper device's drain-source voltage at ff_cold, where the rating put it, so at a share of 0.45 the prediction binds the other device. The predicted Psat is 1.5 to 1.9 dB above the study, and the efficiencies are far above it. With the tanks cancelling the susceptance at 90 deg the ideal efficiency is (pi/4) sin(theta), so even stiff branches would give only 39.4 % at 6 dB back-off. The ideal equations hold only for a stiff branch, and the study finds the class-B branch acting partly as a current source (`doc/branch_study.md`). The predictions are therefore upper bounds, and `release1:proof:sizing_psat` stays open. The study does not record the drain current or swing.
 
+## Knobs in the spec
+
+Each optional key below takes the place of one of the sizing's own choices. Without them the sizing chooses as described above, and the committed design is made without them. A trial of the optimiser writes them into its own copy of the spec, so that its design file is one that `phoutphase size` writes.
+
+| key | kind | bounds | in place of |
+|---|---|---|---|
+| `point.fingers` | even whole number | at least 2 | the least even count that gives the load line's width; the width is fingers times `point.finger_w_um` |
+| `spiral.ROLE.width_um` | trace width | 2 to 29.99 um on the PCell's 10 nm grid | the synthesis's width of greatest Q |
+| `spiral.ROLE.turns` | whole number | at least 1 | the synthesis's turns of greatest Q |
+| `bias.replica_ratio` | whole number | 1/N of the lower device an even count of whole fingers | the greatest N that settles the gate within `passive.bias_tau_max_s` |
+| `bias.res_ohm` | positive number | vbias at tt within 5 mV of `point.lower_gate_v` | the resistor that puts vbias on that target |
+| `bias.cap_f` | positive number | at least the kit's least `cap_cmim` | the bias.cap whose reactance at f0 is bias.feed over `passive.bias_reactance_ratio` |
+
+ROLE is `tank_lead`, `tank_lag`, `unilateral`, `trap` or `combiner`. The synthesis keeps the width or turns given and solves the diameter for the target inductance, and `passive.spiral_outer_max_um` stays the bound of every spiral's outer size. The widest trace is that of the kit's DRC (see the spiral notes, Widest trace). A key that the spec reader does not know, in any table, stops the sizing, so a misspelt knob can't pass unread.
+
+A size set by a key still answers to every check of the sizing. Psat, the stress at the crest and the area stop it as for any design. A spiral whose diameter reaches the target nowhere within the outer size stops it with its keys named. Where a bias key is given, the generator must also meet the limits that its own choice meets by construction, which `phoutphase bias` checks as well:
+
+- the vbias, feed and gate time constants within `passive.bias_tau_max_s` at every corner,
+- at most 1 mA at the nominal corner,
+- vbias taking no more than 1/20 of the trap node's RF at f0, and bias.feed at least 20 times the reactance of Ct.
+
+The report of `phoutphase size` lists each key that set a size, with the size, under "set by the spec in place of the sizing's choice".
+
+The generator's resistor sets vbias together with the replica, so `bias.res_ohm` without `bias.replica_ratio` takes the greatest N at which the two put vbias within 5 mV of the target. The slope at which vbias follows the threshold does not depend on N. For a diode fed through R it is gm R / (1 + gm R), and with R = (vdd - V) / (J W) and gm = W dJ/dV, gm R = (vdd - V) d ln J / dV, which the diode curve fixes at a given vbias (derived here). The sizing gives 0.748 V/V from ff_hot to ss_cold for N of 4, 5 and 6 alike, so the tracking follows only from `point.lower_gate_v`. N sets the generator's current and source resistance, and with them how fast vbias settles (review cases B1 and B2). The replica of 1/4 settles the gate in 2.91 ns at ss_hot (Elmore) and draws 955 uA at tt, 1/6 takes 4.06 ns and 636 uA, 1/8 takes 5.17 ns, over the bound, and 1/3 draws 1.27 mA, over the limit.
+
 ## Design file keys
 
 Every numeric key of `design/pa_cell.toml` becomes a Tcl variable for xschem, named from its table path and key without the unit suffix, and the suffix sets the SPICE suffix of the value. For example `pa_core.lower.w_um = 1200.0` renders as `set pa_core_lower_w 1200u`, and `spiral_ld.turns = 2` as `set spiral_ld_turns 2`. `src/phoutphase/design.py` checks each key by its suffix.

@@ -15,7 +15,7 @@ The kit's `inductor` device (PCell `inductor2`, pins `plus minus sub`, parameter
 
 `drawn_path` follows `inductors_code.py` of the kit's PCell library. Turn i (0 innermost) has inner diameter d + 2 i (s + w + 0.01 um) across the flats, so the drawn space is s + 10 nm (Magic reads 2.11 um for s = 2.1 um). Outward from pin LA the path runs up the left half of each even turn, crosses to the next turn at the top on TopMetal2, and runs down the right half of each odd turn, crossing at the bottom on TopMetal1. The outermost turn is closed by a TopMetal2 bar at the top (odd n) or bottom (even n), and the path returns through the other halves, taking the other layer at each crossing. The leads run on TopMetal1 (TopMetal2 for one turn) from the pins 30 um below the outer turn to the inner turn, each through a TopVia2 array of floor((w + 0.06) / 1.96)^2 cuts, as are both ends of every underpass. The PCell rounds (w + 0.06) / 1.96 - 0.5, which picks one row fewer only where that ratio is a whole number (w = 3.86, 5.82, ... um).
 
-The centre-line lengths that the model uses are closed-form expressions in w, s, d and n, and `tests/test_spiral.py` holds them equal to the segment sums for 1 to 5 turns. Against the PCell drawn by KLayout, the outer size agrees to 1 nm and the TopMetal2 area to 1.6 %, the difference being corners and via landings. The geometry is refused where the PCell would quietly change it: w off the 10 nm grid, s off 5 nm, d below the PCell's own `inductor_minD` (which the PCell raises silently), w below Wmin = 2 um, s below Smin = 2.1 um, and fewer than one turn. `check_footprint` refuses an outer size above 150 um.
+The centre-line lengths that the model uses are closed-form expressions in w, s, d and n, and `tests/test_spiral.py` holds them equal to the segment sums for 1 to 5 turns. Against the PCell drawn by KLayout, the outer size agrees to 1 nm and the TopMetal2 area to 1.6 %, the difference being corners and via landings. The geometry is refused where the PCell would quietly change it: w off the 10 nm grid, s off 5 nm, d below the PCell's own `inductor_minD` (which the PCell raises silently), w below Wmin = 2 um, s below Smin = 2.1 um, and fewer than one turn. A trace wider than 29.99 um is refused as well, because the kit's DRC fails it (see Widest trace). `check_footprint` refuses an outer size above 150 um.
 
 ## Kit values
 
@@ -92,6 +92,8 @@ We search this grid of PCell parameters:
 
 For each (w, s, turns), d is solved by brentq between the PCell's least diameter (rounded up to 10 nm) and the largest d whose outer size fits the limit, and then rounded to the nearest 10 nm. Both ends of that range are on the grid, so the rounded d always fits. The candidates are ranked by Q at f0. Equal Q goes to the smaller outer size, then to the narrower trace, so the pick does not depend on the order of the search. A target that no (w, s, turns) reaches within the limit fails, and the message gives the nearest inductance that the grid does reach.
 
+The spec can fix the trace width and the turns of each spiral (`spiral.ROLE.width_um` and `spiral.ROLE.turns`, with ROLE one of `tank_lead`, `tank_lag`, `unilateral`, `trap` and `combiner`). The search then takes only that width or that number of turns, still chooses s by Q, and solves d as above. Where no d within the outer size reaches the target, the sizing stops and names the keys. The trap is solved in passes with the match (see the sizing notes), and its first pass takes the search's own choice, because the Lt of that pass, solved with the spec's Q, can lie beyond what the fixed geometry reaches while the settled Lt does not.
+
 For the five targets of the design file, rounding d moved L by at most 5e-5 of the target.
 
 | table | target (nH) | L (nH) | w (um) | s (um) | d (um) | turns | outer (um) | R DC (ohm) | R f0 (ohm) | Q f0 |
@@ -111,6 +113,23 @@ The other cases, with the same command:
 | 1.0854 nH, the L of w = 7 um, s = 2.1 um, d = 117.79 um, 2 turns (outer 150.01 um) | with a limit of 150.01 um that geometry wins (Q 10.878); with 150 um we take w = 6.5 um, d = 116.69 um (outer 146.91 um, Q 10.409) |
 | 0.99 of 0.04855 nH, the least L of one turn at the least diameter over the grid | fails, nearest reached 0.04855 nH |
 | 10 nH | fails, nearest reached 6.235 nH |
+
+## Widest trace
+
+The PCell draws any width above Wmin, so the upper bound comes from the kit's KLayout DRC. Its full rule set (`sg13g2_maximal.drc`, which `run_drc.py` runs unless `--disable_extra_rules` is given) holds Slt.c.TM2, "Max. TopMetal2 width without requiring a slit = 30.00", and Slt.c.TM1 for the underpasses. The PCell draws no slits, and the rule leaves out only the Recog and pad layers, not IND, so it applies to a spiral. The main rules of TopMetal2 (TM2.a, TM2.b, and TM2.bR, which leaves out the IND region) set no upper width.
+
+We drew `spiral_ld` with `phoutphase layout` from copies of the design file with s = 2.1 um and d just above the PCell's least, and ran `python $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py --path=CELL.gds --topcell=spiral_ld --no_density` on each:
+
+| w (um) | turns | d (um) | result |
+|---|---|---|---|
+| 12, 20, 25, 29 | 1 | 65, 105, 130, 146 | no violation |
+| 29.5, 29.9, 29.98, 29.99 | 1 | 154, 156, 156, 156 | no violation, Slt.c.TM2 0 errors |
+| 30, 30.01, 31 | 1 | 151, 151, 156 | Slt.c.TM2 |
+| 29.99 | 2 | 257 | GFil.i only |
+
+At 30 um the four markers of Slt.c.TM2 cover the octagon's diagonal sides. The widest trace on the PCell's 10 nm grid that passes is therefore 29.99 um (`spiral.MAX_WIDTH_UM`), and `Geometry` and the spec keys refuse a wider one.
+
+The two-turn spiral at 29.99 um (outer 380.7 um) failed GFil.i, "Max. GatPoly:nofill area is 400 um x 400 um", because its no-fill octagon, 440.7 um across, covers more than 160,000 um2. That is a bound near 379 um on the outer size and not a rule of the trace, and it lies far above the 150 um of the spec. Density rules were left out. These runs were made from scratch files outside the project, which were not kept. A run took about 25 s.
 
 ## Coupling between spirals
 
