@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from phoutphase import corners, measure, outphase, simulate
+from phoutphase import corners, measure, outphase, simulate, sizing
 from phoutphase.outphase import Case, OutphaseError, Run, Sample
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -331,22 +331,23 @@ def bench(tmp_path_factory):
     return [ROOT / target for target in targets]
 
 
-def one_point(folder, bench, theta, step, fourier=False):
+def one_point(folder, bench, theta, step, fourier=False, supply_h=0.5e-9):
     """One run of the outphase deck's circuit at tt, 120 cycles at a fixed step, the last 12 written out."""
     cell, testbench = bench
     corner = corners.pick(corners.load(ROOT / corners.LIMITS), ["tt"])[0]
     circuit = testbench.read_text().split("\n.control")[0].split("\n", 1)[1]
+    assert circuit.count("theta=90 offset_db=0 supply_h=0.5n") == 1
     deck = "\n".join([
         "outphasing testbench at one point",
         corner.model_lines(), f".param vdd={corner.vdd}",
         f".include {ROOT / 'models' / 'spiral.lib'}", f".include {cell}",
-        circuit.replace("theta=90", f"theta={theta:g}"),
+        circuit.replace("theta=90 offset_db=0 supply_h=0.5n", f"theta={theta:g} offset_db=0 supply_h={supply_h:g}"),
         ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
         f"tran {step} 12n 10.8n {step}", "linearize",
         "wrdata point_1.txt " + " ".join(WAVES[1:]),
         "fourier 10e9 v(out)" if fourier else "", ".endc", ".end", ""])
     simulate.run(deck, folder, ["point_1.txt"], files={".spiceinit": corners.spiceinit()})
-    write_points(folder, [f"0.5e-9 {theta:g} 0"])
+    write_points(folder, [f"{supply_h:g} {theta:g} 0"])
     return outphase.read_samples(folder)[1][0]
 
 
@@ -364,3 +365,17 @@ def test_bench_step_within_a_tenth_of_a_db_of_a_finer_one(tmp_path, bench):
     bench_step = one_point(tmp_path / "bench", bench, 90, STEP)
     finer = one_point(tmp_path / "finer", bench, 90, "0.25p")
     assert abs(measure.dbm(bench_step.output_w) - measure.dbm(finer.output_w)) <= 0.1
+
+
+# THE SIZING'S PSAT AGAINST THE SCHEMATIC
+def test_sizing_predicts_psat_at_tt_within_1p5_db(tmp_path, bench):
+    # theta_max is 90 deg at tt (doc/pa_cell.md, corner table), and the bench keeps the worse of its two supply
+    # cases, as here. The netlists are those of the committed design, which the sizing writes from these devices.
+    result = sizing.build(ROOT / "spec" / "pa10g.toml", ROOT / "tests" / "cases" / "devices")
+    predicted = measure.dbm(result.path.corners["tt"].psat_w)
+    simulated = min(measure.dbm(one_point(tmp_path / f"supply_{supply_h:g}", bench, 90, STEP,
+                                          supply_h=supply_h).output_w) for supply_h in (0.5e-9, 0.0))
+    print(f"\nPsat at tt: predicted {predicted:.2f} dBm, simulated {simulated:.2f} dBm")
+    assert abs(predicted - simulated) <= 1.5
+    # a stiff branch, the sizing's earlier prediction, lies beyond the same bound
+    assert measure.dbm(result.path.corners["tt"].stiff_psat_w) - simulated > 1.5

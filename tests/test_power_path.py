@@ -1,5 +1,6 @@
 import math
 
+import numpy as np
 import pytest
 
 from phoutphase import power_path
@@ -12,11 +13,6 @@ OMEGA = 2 * math.pi * 10e9
 def test_saturated_power():
     # 2 x 1^2 x 50 / 70^2
     assert power_path.saturated_power_w(1.0, 50.0, 70.0) == pytest.approx(0.0204082, rel=1e-5, abs=0)
-
-
-def test_greatest_xc():
-    assert power_path.greatest_xc_ohm(1.0, 50.0, 0.0204082) == pytest.approx(70.0, rel=1e-5, abs=0)
-    assert power_path.greatest_xc_ohm(0.5, 50.0, 0.0204082) == pytest.approx(35.0, rel=1e-5, abs=0)
 
 
 def test_load_resistance():
@@ -72,6 +68,78 @@ def test_fingers_are_even_and_whole(width, fingers):
 def test_drain_swing():
     # 1.08 / (1 + 2 x (1872.4 / 1200) / 49)
     assert power_path.drain_swing_v(1.08, 1872.4, 1200.0, 49.0) == pytest.approx(1.015337, rel=1e-6, abs=0)
+
+
+# SWING AT THE RATED DRIVE
+# A made-up exponential diode, J = 1 uA/um x exp((V - 0.5) / 0.05), from 0.3 to 0.8 V
+CURVE_V = np.linspace(0.3, 0.8, 101)
+CURVE_A = 1e-6 * np.exp((CURVE_V - 0.5) / 0.05)
+
+
+def test_saturated_gate_source_reads_the_curve_backwards():
+    assert power_path.saturated_gate_source_v(1e-6 * math.e, CURVE_V, CURVE_A) == pytest.approx(0.55, abs=1e-9)
+    assert power_path.saturated_gate_source_v(float(CURVE_A[-1]), CURVE_V, CURVE_A) == pytest.approx(0.8, abs=1e-9)
+
+
+@pytest.mark.parametrize("factor", [1.001, 0.999])
+def test_saturated_gate_source_just_past_the_curve_stops(factor):
+    density = float(CURVE_A[-1] if factor > 1 else CURVE_A[0]) * factor
+    with pytest.raises(SizingError, match="lies outside the diode curve"):
+        power_path.saturated_gate_source_v(density, CURVE_V, CURVE_A)
+
+
+def test_knee_swing_by_hand():
+    # Upper gate at 1.1 V with a share of 0.5, R = 50 ohm, W = 1000 um, ron 500 ohm um. At V = 0.8 V the crest
+    # is 32 mA, 32 uA/um, so the middle node sits at 16 mV and the upper device needs 0.5 + 0.05 ln 32 =
+    # 0.67329 V: 1.1 - 0.4 - 0.016 - 0.67329 = 0.01071 V to spare. The root lies where that is zero.
+    def gap(swing):
+        density = 2 * swing / 50.0 / 1000.0
+        return 1.1 - 0.5 * swing - density * 500.0 - (0.5 + 0.05 * math.log(density / 1e-6))
+    assert gap(0.8) == pytest.approx(0.01071, abs=1e-5)
+    found = power_path.knee_swing_v(1.1, 0.5, 50.0, 500.0, 1000.0, CURVE_V, CURVE_A, 2.0)
+    assert gap(found) == pytest.approx(0.0, abs=1e-6)
+    assert 0.8 < found < 0.85
+
+
+def test_knee_beyond_a_stiff_branch_leaves_the_stiff_swing():
+    assert power_path.knee_swing_v(1.1, 0.5, 50.0, 500.0, 1000.0, CURVE_V, CURVE_A, 0.7) == 0.7
+
+
+def test_knee_without_crest_current_stops():
+    # the least current of the curve, 0.0454 uA/um, needs 0.3 V on the upper device
+    with pytest.raises(SizingError, match="leaves the upper device no crest current"):
+        power_path.knee_swing_v(0.29, 0.5, 50.0, 500.0, 1000.0, CURVE_V, CURVE_A, 2.0)
+
+
+def test_knee_above_the_curve_stops():
+    # a curve that ends at 0.6 V (7.39 uA/um) can't read a knee that lies at 32 uA/um
+    with pytest.raises(SizingError, match="above its diode curve"):
+        power_path.knee_swing_v(1.1, 0.5, 50.0, 500.0, 1000.0, CURVE_V[:61], CURVE_A[:61], 2.0)
+
+
+def test_gate_amplitude_by_hand():
+    # 1 mW from 50 ohm is 0.6325 V open-circuit; into a matched 50 ohm it drives 6.325 mA, and a gate node of
+    # 30 - j40 ohm (50 ohm in size) takes 0.3162 V
+    found = power_path.gate_amplitude_v(1e-3, 50.0, complex(50.0, 0.0), complex(30.0, -40.0))
+    assert found == pytest.approx(math.sqrt(0.1), rel=1e-9)
+    # a mismatch lowers it: 100 ohm at the input leaves 2/3 of the current
+    assert power_path.gate_amplitude_v(1e-3, 50.0, complex(100.0, 0.0), 50.0) == pytest.approx(
+        math.sqrt(0.4) / 150 * 50, rel=1e-9)
+
+
+def test_drive_swing_by_hand():
+    # 0.13 mS/um x 1200 um x 0.5 V / 2 = 39 mA into 1/49 + 12 mS
+    assert power_path.drive_swing_v(0.13e-3, 1200.0, 0.5, 49.0) == pytest.approx(0.039 / (1 / 49 + 0.012), rel=1e-9)
+    without = power_path.drive_swing_v(0.13e-3, 1200.0, 0.5, 49.0, branch_conductance_s=0.0)
+    assert without == pytest.approx(0.039 * 49, rel=1e-9)
+
+
+@pytest.mark.parametrize("swings, expected", [
+    ((1.0, 0.9, 1.2), (0.9, "knee")), ((1.0, 1.2, 0.9), (0.9, "drive")), ((0.9, 1.0, 1.2), (0.9, "supply")),
+    ((1.2, 1.0, 0.9), (0.9, "drive")), ((1.0, 1.0, 1.2), (1.0, "supply")), ((1.2, 1.0, 1.0), (1.0, "knee")),
+])
+def test_least_swing_in_every_order(swings, expected):
+    assert power_path.least_swing(*swings) == expected
 
 
 # STRESS AT THE CREST

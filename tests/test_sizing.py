@@ -222,9 +222,9 @@ def test_generated_design_loads_and_renders():
 
 
 def test_rated_drive_reaches_the_design(tmp_path):
-    spec = edited_spec(tmp_path, "rated_drive_dbm = ", "rated_drive_dbm = -1.5 #")
+    spec = edited_spec(tmp_path, "rated_drive_dbm = ", "rated_drive_dbm = 2.5 #")
     data = tomllib.loads(design_file.render(sized(spec), str(spec)))
-    assert data["drive"]["rated_dbm"] == -1.5
+    assert data["drive"]["rated_dbm"] == 2.5
     bare = edited_spec(tmp_path, "rated_drive_dbm = ", "# rated_drive_dbm = ")
     assert "rated_dbm" not in tomllib.loads(design_file.render(sized(bare), str(bare)))["drive"]
 
@@ -270,10 +270,10 @@ def test_point_carries_the_sized_values(tmp_path):
 
 
 def test_point_takes_the_rated_drive_where_the_spec_gives_it(tmp_path):
-    spec = edited_spec(tmp_path, "rated_drive_dbm = ", "rated_drive_dbm = -1.5 #")
+    spec = edited_spec(tmp_path, "rated_drive_dbm = ", "rated_drive_dbm = 2.5 #")
     path = tmp_path / "rated.toml"
     path.write_text(design_file.render_point(sized(spec), str(spec)))
-    assert branch.load_point(path).drive.level == -1.5
+    assert branch.load_point(path).drive.level == 2.5
 
     bare = sized(edited_spec(tmp_path, "rated_drive_dbm = ", "# rated_drive_dbm = "))
     path.write_text(design_file.render_point(bare))
@@ -338,13 +338,30 @@ def test_every_element_scales_as_one_over_f(tmp_path):
 
 # LIMITS
 def test_psat_just_out_of_reach(tmp_path):
-    reached = 10 * math.log10(sized().path.corners["ss_hot"].psat_w / 1e-3)
+    path = sized().path
+    assert path.worst == "ss_cold"
+    reached = 10 * math.log10(path.corners["ss_cold"].psat_w / 1e-3)
+    assert all(item.psat_w > path.corners["ss_cold"].psat_w for name, item in path.corners.items() if name != "ss_cold")
     margin = reached - 8.0
     passing = edited_spec(tmp_path, "psat_db = 1.0", f"psat_db = {margin - 0.005:.4f}")
-    assert sized(passing).path.worst == "ss_hot"
+    assert sized(passing).path.worst == "ss_cold"
     failing = edited_spec(tmp_path, "psat_db = 1.0", f"psat_db = {margin + 0.005:.4f}")
-    with pytest.raises(SizingError, match=rf"Psat at ss_hot reaches {reached:.2f} dBm"):
+    with pytest.raises(SizingError, match=rf"Psat at ss_cold reaches {reached:.2f} dBm with 0\.540 V on the lower "
+                                          rf"gate after the loss of Lc at its Q of 10\.47"):
         sized(failing)
+
+
+@pytest.mark.parametrize("rated, passes", [(0.6, True), (0.5, False)])
+def test_rated_drive_just_too_low_for_psat(tmp_path, rated, passes):
+    # below about 0.55 dBm the drive, not the knee, sets the swing at ss_hot, and Psat falls under 9 dBm
+    spec = edited_spec(tmp_path, "rated_drive_dbm = 4.24", f"rated_drive_dbm = {rated}")
+    if passes:
+        result = sized(spec)
+        assert result.path.corners["ss_hot"].limit == "drive"
+        assert 10 * math.log10(result.path.corners["ss_hot"].psat_w / 1e-3) >= 9.0
+    else:
+        with pytest.raises(SizingError, match="Psat at ss_hot reaches 8.92 dBm with 0.351 V on the lower gate"):
+            sized(spec)
 
 
 def test_upper_gate_bias_off_the_diode_curve_stops(tmp_path):
@@ -382,7 +399,7 @@ def test_efficiency_row_just_out_of_reach(tmp_path, row, bound, passes):
 def test_knee_at_the_lowest_supply_stops(tmp_path):
     with pytest.raises(SizingError, match=r"leaves no swing below the lowest vdd \(1\.08 V\)"):
         sized(edited_spec(tmp_path, "knee_v = 0.065", "knee_v = 1.08"))
-    assert sized(edited_spec(tmp_path, "knee_v = 0.065", "knee_v = 0.1")).path.fingers < 240
+    assert sized(edited_spec(tmp_path, "knee_v = 0.065", "knee_v = 0.07")).path.fingers == 222
 
 
 def test_spirals_within_the_greatest_outer_size(tmp_path):
@@ -426,8 +443,18 @@ def test_width_follows_the_highest_resistance(tmp_path, first, second):
             data["ron_ohm_um"] = value
         return edit
     folder = device_copy(tmp_path, {first: ron(1000.0), second: ron(990.0), "ss_hot_cap_low": ron(900.0)})
-    result = sized(devices_path=folder)
-    assert result.path.width_corner == first
+    assert sized(devices_path=folder).path.width_corner == first
+
+
+@pytest.mark.parametrize("first, second", [("ss_hot", "ss_cold"), ("ss_cold", "ss_hot")])
+def test_worst_psat_follows_the_weakest_drive(tmp_path, first, second):
+    # gm low enough at both corners that the drive sets their swing, about 0.70 V against 0.71 V
+    def gm(value):
+        def edit(data):
+            data["gm_s_per_um"] = value
+        return edit
+    result = sized(devices_path=device_copy(tmp_path, {first: gm(0.070e-3), second: gm(0.071e-3)}))
+    assert result.path.corners[first].limit == result.path.corners[second].limit == "drive"
     assert result.path.worst == first
 
 

@@ -126,9 +126,15 @@ def test_fingers_set_the_width(tmp_path, nominal):
     assert result.networks.upper_f == pytest.approx(nominal.networks.upper_f * 200 / 240, rel=1e-9)
 
 
-def test_least_fingers_miss_psat(tmp_path):
-    with pytest.raises(SizingError, match="Psat at .* below 9 dBm"):
-        sized(keyed(tmp_path, "fingers = 2"))
+@pytest.mark.parametrize("fingers, passes", [(170, True), (168, False)])
+def test_fewest_fingers_just_past_psat(tmp_path, fingers, passes):
+    # the knee swing falls with the width, and Psat at ss_hot crosses 9 dBm between 168 and 170 fingers
+    path = keyed(tmp_path, f"fingers = {fingers}")
+    if passes:
+        assert sized(path).path.fingers == fingers
+    else:
+        with pytest.raises(SizingError, match=r"Psat at ss_hot reaches 8\.96 dBm"):
+            sized(path)
 
 
 # SPIRAL.<ROLE>

@@ -229,6 +229,7 @@ class Networks:
     input_f: float
     input_cap: Capacitor
     input_ohm: complex            # predicted at f0 with the drawn parts
+    gate_node_ohm: complex        # the gate with the trap across it, at f0 with the drawn parts
     upper_top: Resistor
     upper_stack_fingers: int
     upper_bias: dict              # corner -> V at the upper gates
@@ -305,8 +306,8 @@ def size_networks(spec, path, devices, nominal, kit, curves, spiral_kit):
     trap_cap, input_cap = Capacitor(*cmim_size(trap_f, kit)), Capacitor(*cmim_size(input_f, kit))
     # the drawn plates, with Lt taken as sized, predict what the match presents
     drawn_trap_h = 1 / ((2 * math.pi * resonance) ** 2 * trap_cap.drawn_f)
-    input_ohm = (match_node_ohm(omega, gate, drawn_trap_h, trap_res.drawn_ohm, stabiliser_res.drawn_ohm,
-                                trap_spiral.q_f0, resonance) + 1 / (1j * omega * input_cap.drawn_f))
+    gate_node = match_node_ohm(omega, gate, drawn_trap_h, trap_res.drawn_ohm, 0.0, trap_spiral.q_f0, resonance)
+    input_ohm = stabiliser_res.drawn_ohm + gate_node + 1 / (1j * omega * input_cap.drawn_f)
 
     # SUPPLY
     decap_f, damping, supply_resonance = supply_decoupling(
@@ -338,6 +339,7 @@ def size_networks(spec, path, devices, nominal, kit, curves, spiral_kit):
                     block_cap=Capacitor(*cmim_size(block_f, kit)), gate_ohm=gate, trap_h=trap_h,
                     trap_spiral=trap_spiral, trap_res=trap_res, trap_f=trap_f, trap_cap=trap_cap,
                     stabiliser_res=stabiliser_res, input_f=input_f, input_cap=input_cap, input_ohm=input_ohm,
+                    gate_node_ohm=gate_node,
                     upper_top=upper_top, upper_stack_fingers=stack_fingers, upper_bias=upper_bias, decap_f=decap_f,
                     decap_cap=Capacitor(*cmim_size(decap_f, kit)), decap_res=resistor(damping),
                     supply_resonance_hz=supply_resonance)

@@ -9,6 +9,7 @@ from .inputs import SizingError, on_grid_um
 
 BACKOFF_DB = 6.0
 HALF_PI = math.pi / 2
+BRANCH_CONDUCTANCE_S = 12e-3    # output conductance of the class-B branch, the branch study's attempt 3
 
 
 # COMBINER AND LOAD LINE
@@ -19,11 +20,6 @@ def saturated_power_w(swing_v, rl_ohm, xc_ohm):
     Backoff Efficiency and Constant Envelope Operation" (Section III), twice one branch's P_RF.
     """
     return 2 * float(combiner.current_mode_power(HALF_PI, swing_v, rl_ohm, xc_ohm)[0])
-
-
-def greatest_xc_ohm(swing_v, rl_ohm, power_w):
-    """The largest Xc at which the pair still delivers power_w, eq. 11a solved for Xc (Section III)."""
-    return swing_v * math.sqrt(2 * rl_ohm / power_w)
 
 
 def load_resistance_ohm(rl_ohm, xc_ohm, theta_rad=HALF_PI):
@@ -110,11 +106,79 @@ def finger_count(width_um, finger_w_um):
 
 
 def drain_swing_v(vdd_v, ron_stack_ohm_um, width_um, load_ohm):
-    """Drain swing of a branch whose knee is its crest current times the stack's resistance, derived here.
+    """Drain swing of a stiff branch, whose knee is its crest current times the stack's resistance, derived here.
 
     V = vdd - Ipk Rs with Ipk = 2 V / R gives V = vdd / (1 + 2 Rs / R).
     """
     return vdd_v / (1 + 2 * ron_stack_ohm_um / width_um / load_ohm)
+
+
+# SWING AT THE RATED DRIVE
+def saturated_gate_source_v(density_a_per_um, curve_vgs_v, curve_id_a_per_um):
+    """Gate-source voltage at which a saturated device carries density, the diode curve read backwards.
+
+    The diode-connected device has Vds = Vgs, so it is saturated over the whole curve. The log of the current
+    is interpolated linearly against the voltage, as bias.current_density_a_per_um does the other way.
+    """
+    low, high = float(curve_id_a_per_um[0]), float(curve_id_a_per_um[-1])
+    if not low <= density_a_per_um <= high:
+        raise SizingError(f"{density_a_per_um * 1e6:.4g} uA/um lies outside the diode curve, "
+                          f"{low * 1e6:.3g} to {high * 1e6:.3g} uA/um")
+    return float(np.interp(math.log(density_a_per_um), np.log(curve_id_a_per_um), curve_vgs_v))
+
+
+def knee_swing_v(upper_bias_v, share, load_ohm, ron_ohm_um, width_um, curve_vgs_v, curve_id_a_per_um, highest_v):
+    """Drain swing at which the upper device just carries the crest current, or highest_v where it carries it
+    beyond that, derived here.
+
+    At the drain's trough the upper gate has fallen by the share of the swing that Cgd and C2 divide onto it,
+    the same share as at the crest. The lower device is fully on and holds the middle node at Ipk ron / W. The
+    upper device, saturated, then needs Vgs(Ipk / W) from its diode curve, so the swing V solves
+    Vb - a V = Ipk ron / W + Vgs(Ipk / W) with Ipk = 2 V / R, the class-B crest into the real load of eq. 10.
+    """
+    least, most = float(curve_id_a_per_um[0]), float(curve_id_a_per_um[-1])
+
+    def gap(swing):
+        # the ends of the bracket map back onto the curve's ends, within rounding
+        density = min(max(2 * swing / load_ohm / width_um, least), most)
+        return (upper_bias_v - share * swing - density * ron_ohm_um
+                - saturated_gate_source_v(density, curve_vgs_v, curve_id_a_per_um))
+
+    lowest = least * width_um * load_ohm / 2
+    top = min(highest_v, most * width_um * load_ohm / 2)
+    if gap(lowest) <= 0:
+        raise SizingError(f"an upper gate at {upper_bias_v:.3f} V leaves the upper device no crest current "
+                          f"within its diode curve")
+    if gap(top) >= 0:
+        if top < highest_v:
+            raise SizingError(f"the upper device's crest current at the knee lies above its diode curve "
+                              f"({most * 1e6:.3g} uA/um)")
+        return highest_v
+    return float(optimize.brentq(gap, lowest, top, xtol=1e-9))
+
+
+def least_swing(stiff_v, knee_v, drive_v):
+    """The least of the three swings and what sets it; on a tie the supply, then the knee."""
+    return min(((stiff_v, "supply"), (knee_v, "knee"), (drive_v, "drive")), key=lambda item: item[0])
+
+
+def gate_amplitude_v(available_w, source_ohm, input_ohm, gate_node_ohm):
+    """Amplitude on the lower gate from a source of available_w behind source_ohm, derived here.
+
+    The source's open-circuit amplitude sqrt(8 Rs P) drives Rs + Zin, and the gate node, the gate with the trap
+    across it, takes that current through its own impedance Zp.
+    """
+    return abs(math.sqrt(8 * source_ohm * available_w) / (source_ohm + input_ohm) * gate_node_ohm)
+
+
+def drive_swing_v(gm_s_per_um, width_um, gate_v, load_ohm, branch_conductance_s=BRANCH_CONDUCTANCE_S):
+    """Drain swing that the drive alone pushes into the load, derived here.
+
+    A lower device of transconductance gm above its class-B bias and off below it passes a half sine of crest
+    gm W Vg, whose fundamental is half of that. It flows into the real load of eq. 10 in parallel with the
+    branch's own output conductance.
+    """
+    return gm_s_per_um * width_um * gate_v / 2 / (1 / load_ohm + branch_conductance_s)
 
 
 # STRESS AT THE CREST
@@ -181,7 +245,12 @@ def worst_corner(values, pick):
 class Corner:
     name: str
     vdd_v: float
-    swing_v: float
+    stiff_swing_v: float          # of a stiff branch, held back only by the stack's on-resistance
+    knee_swing_v: float           # where the upper device just carries the crest current
+    drive_swing_v: float          # what the rated drive pushes into the load
+    swing_v: float                # the least of the three
+    limit: str                    # which of them sets swing_v
+    stiff_psat_w: float
     lossless_w: float
     psat_w: float
     peak_a: float
@@ -204,12 +273,13 @@ class PowerPath:
     fingers: int
     width_um: float
     gate_v: float                 # lower gate crest at the vdd of the width's corner
-    swings: dict                  # corner -> V
+    stiff_swings: dict            # corner -> V of a stiff branch, which the stress at the crest takes
+    available_dbm: float = None   # predicted for gate_v
+    rated_dbm: float = None       # the spec's rated drive, where it gives one
+    rated_gate_v: float = None    # lower gate amplitude at the drive that Psat is predicted at
     corners: dict = None          # corner -> Corner
     worst: str = None             # corner of the least Psat
-    greatest_xc_ohm: float = None
     balance: tuple = None         # share, and the corners of the upper d-s and the lower g-d, at the balance
-    available_dbm: float = None
 
 
 def load_line(spec, devices):
@@ -232,19 +302,37 @@ def load_line(spec, devices):
     width = on_grid_um(fingers * spec["point.finger_w_um"])
 
     gate_v = devices[width_corner].corner.vdd - spec["point.lower_gate_v"]
-    swings = {name: drain_swing_v(device.corner.vdd, 2 * device.ron_ohm_um, width, load)
-              for name, device in devices.items()}
+    stiff = {name: drain_swing_v(device.corner.vdd, 2 * device.ron_ohm_um, width, load)
+             for name, device in devices.items()}
     return PowerPath(xc_ohm=xc, load_ohm=load, width_corner=width_corner, width_needed_um=needed[width_corner],
-                     fingers=fingers, width_um=width, gate_v=gate_v, swings=swings)
+                     fingers=fingers, width_um=width, gate_v=gate_v, stiff_swings=stiff)
 
 
-def saturated(path, spec, rows, devices, combiner_q):
-    """Psat of every corner after the loss of Lc at its own Q, held to row psat and its margin."""
+def saturated(path, spec, rows, devices, curves, networks, combiner_q):
+    """Psat of every corner at the rated drive after the loss of Lc at its own Q, held to row psat and its margin.
+
+    The swing is the least of a stiff branch's, the upper device's knee and what the drive pushes, with the
+    upper gates at the stack's own bias at each corner.
+    """
     rl = spec["operation.rl_ohm"]
+    share = spec["point.upper_gate_share"]
+    # Without a rating the drive is the sizing's own, the one meant to put gate_v on the lower gate.
+    rated = spec.get("point.rated_drive_dbm")
+    gate_v = path.gate_v if rated is None else gate_amplitude_v(1e-3 * 10 ** (rated / 10), rl, networks.input_ohm,
+                                                                 networks.gate_node_ohm)
     corners = {}
     for name, device in devices.items():
-        swing = path.swings[name]
-        corners[name] = Corner(name=name, vdd_v=device.corner.vdd, swing_v=swing,
+        stiff = path.stiff_swings[name]
+        try:
+            knee = knee_swing_v(networks.upper_bias[name], share, path.load_ohm, device.ron_ohm_um, path.width_um,
+                                curves[name].vgs_v, curves[name].id_a_per_um, stiff)
+        except SizingError as error:
+            raise SizingError(f"swing at {name}: {error}") from None
+        pushed = drive_swing_v(device.gm_s_per_um, path.width_um, gate_v, path.load_ohm)
+        swing, limit = least_swing(stiff, knee, pushed)
+        corners[name] = Corner(name=name, vdd_v=device.corner.vdd, stiff_swing_v=stiff, knee_swing_v=knee,
+                               drive_swing_v=pushed, swing_v=swing, limit=limit,
+                               stiff_psat_w=output_power_w(HALF_PI, stiff, rl, path.xc_ohm, combiner_q),
                                lossless_w=saturated_power_w(swing, rl, path.xc_ohm),
                                psat_w=output_power_w(HALF_PI, swing, rl, path.xc_ohm, combiner_q),
                                peak_a=peak_current_a(swing, path.load_ohm), stress_v=math.nan)
@@ -253,11 +341,10 @@ def saturated(path, spec, rows, devices, combiner_q):
     needed_dbm = rows["psat"] + spec["margin.psat_db"]
     reached_dbm = measure.dbm(corners[worst].psat_w)
     if reached_dbm < needed_dbm:
-        raise SizingError(f"Psat at {worst} reaches {reached_dbm:.2f} dBm after the loss of Lc at Q "
-                          f"{spec['passive.inductor_q']:g}, below {needed_dbm:g} dBm (row psat {rows['psat']:g} dBm "
-                          f"and {spec['margin.psat_db']:g} dB margin)")
-    greatest = greatest_xc_ohm(corners[worst].swing_v, rl, 1e-3 * 10 ** (needed_dbm / 10))
-    return replace(path, corners=corners, worst=worst, greatest_xc_ohm=greatest)
+        raise SizingError(f"Psat at {worst} reaches {reached_dbm:.2f} dBm with {gate_v:.3f} V on the lower gate "
+                          f"after the loss of Lc at its Q of {combiner_q:.2f}, below {needed_dbm:g} dBm "
+                          f"(row psat {rows['psat']:g} dBm and {spec['margin.psat_db']:g} dB margin)")
+    return replace(path, rated_dbm=rated, rated_gate_v=gate_v, corners=corners, worst=worst)
 
 
 def ideal_efficiency(spec, rows):
@@ -274,14 +361,18 @@ def ideal_efficiency(spec, rows):
 
 
 def crest_stress(path, spec, rows, devices, upper_bias, lower_bias):
-    """The worst terminal of every corner at the drain's crest, held to row soa, and the balanced share."""
+    """The worst terminal of every corner at the drain's crest, held to row soa, and the balanced share.
+
+    The stress takes a stiff branch's swing, the greatest the stack can give, and not the swing at the rated
+    drive, because row soa is judged 1 dB above that drive.
+    """
     share = spec["point.upper_gate_share"]
-    balance = upper_gate_share({name: (device.corner.vdd, path.swings[name], device.vth_v)
+    balance = upper_gate_share({name: (device.corner.vdd, path.stiff_swings[name], device.vth_v)
                                 for name, device in devices.items()}, upper_bias, lower_bias, path.gate_v)
     corners = dict(path.corners)
     for name, device in devices.items():
-        stresses = crest_stresses_v(share, device.corner.vdd, path.swings[name], device.vth_v, upper_bias[name],
-                                    lower_bias[name], path.gate_v)
+        stresses = crest_stresses_v(share, device.corner.vdd, path.stiff_swings[name], device.vth_v,
+                                    upper_bias[name], lower_bias[name], path.gate_v)
         corners[name] = replace(corners[name], stress_v=max(stresses))
     stressed = worst_corner({name: item.stress_v for name, item in corners.items()}, max)
     allowed = rows["soa"] - spec["margin.stress_v"]

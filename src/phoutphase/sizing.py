@@ -62,19 +62,21 @@ def size(spec, rows, devices, kit, curves):
     path = power_path.load_line(spec, devices)
     spiral_kit = spiral.kit_values()
     combiner = networks.combiner_spiral(spec, path.xc_ohm, spiral_kit)
-    path = power_path.saturated(path, spec, rows, devices, combiner.q_f0)
     efficiency = power_path.ideal_efficiency(spec, rows)
 
     # NETWORKS
     parts = networks.size_networks(spec, path, devices, nominal, kit, curves, spiral_kit)
 
+    # DRIVE AND PSAT
+    path = power_path.drive(path, spec, nominal, parts.trap_spiral.q_f0)
+    path = power_path.saturated(path, spec, rows, devices, curves, parts, combiner.q_f0)
+
     # GATE BIAS
     generator = gate_bias(spec, curves, devices, path.width_um, parts.trap_cap, kit)
 
-    # STRESS AND DRIVE
+    # STRESS AT THE CREST
     lower_bias = {name: point.bias_v for name, point in generator.points.items()}
     path = power_path.crest_stress(path, spec, rows, devices, parts.upper_bias, lower_bias)
-    path = power_path.drive(path, spec, nominal, parts.trap_spiral.q_f0)
 
     # FLOORPLAN
     result = Sizing(spec=spec, targets=rows, path=path, efficiency=efficiency, networks=parts, generator=generator,

@@ -77,7 +77,8 @@ def size_rows(result):
         ("vdd decap", f"{networks.decap_cap.drawn_f * 1e12:.1f} pF with {networks.decap_res.drawn_ohm:.2f} ohm, "
                       f"supply resonance {networks.supply_resonance_hz / 1e9:.2f} GHz"),
         ("drive", f"{path.gate_v:.3f} V at the lower gate, {path.available_dbm:.2f} dBm available"),
-        ("greatest Xc for Psat", f"{path.greatest_xc_ohm:.1f} ohm at {path.worst}"),
+        ("rated drive", "none in the spec, so Psat is taken at the drive above" if path.rated_dbm is None else
+                        f"{path.rated_dbm:.2f} dBm available puts {path.rated_gate_v:.3f} V on the lower gate"),
         ("eq. 12 efficiency", f"{100 * efficiency.backoff:.1f} % at 6 dB back-off, {100 * efficiency.peak:.1f} % "
                               f"at best ({efficiency.peak_deg:.1f} deg)"),
         ("cell area estimate", "not estimated" if area is None else
@@ -155,12 +156,17 @@ def report(result, out, study=None, study_path=None):
 
     corners = path.corners
     efficiency = result.efficiency
+    row("Psat of a stiff branch (dBm)", lambda name: measure.dbm(corners[name].stiff_psat_w), None, ".2f")
     row("Psat without loss (dBm)", lambda name: measure.dbm(corners[name].lossless_w), None, ".2f")
     row("Psat (dBm)", lambda name: measure.dbm(corners[name].psat_w), "psat_dbm", ".2f")
     row("drain efficiency at 6 dB (%)", lambda name: 100 * efficiency.backoff, "de_6db_pct", ".1f")
     row("peak drain efficiency (%)", lambda name: 100 * efficiency.peak, "de_peak_pct", ".1f")
     row("peak drain current (mA)", lambda name: 1e3 * corners[name].peak_a, None, ".1f")
+    row("drain swing of a stiff branch (V)", lambda name: corners[name].stiff_swing_v, None, ".3f")
+    row("drain swing at the knee (V)", lambda name: corners[name].knee_swing_v, None, ".3f")
+    row("drain swing that the drive gives (V)", lambda name: corners[name].drive_swing_v, None, ".3f")
     row("drain swing (V)", lambda name: corners[name].swing_v, None, ".3f")
+    row("swing set by", lambda name: corners[name].limit, None, "s")
     row("worst terminal at the drain crest (V)", lambda name: corners[name].stress_v, None, ".3f")
     row("worst terminal voltage (V)", None, "stress_v", ".3f")
     widths = [max(len(line[column]) for line in [header] + table) for column in range(len(header))]

@@ -431,4 +431,15 @@ The 30 samples took 165 s (2 min 45 s) of wall time under `taskset -c 2,3`, in t
 
 ## Sizing against simulation
 
-The sizing predicts Psat 13.72 dBm at tt from the voltage-source equations. The PA cell's schematic gives 11.46 dBm, 2.26 dB lower, so `release1:proof:sizing_psat` stays open. The branch bench of the sizing gave 11.39 dBm for the same path with ideal gate biases, so the difference lies in the equations, which treat each branch as a voltage source (`doc/branch_study.md`), and not in the cell.
+The sizing predicts Psat at the rated drive from the drain swing that the stack reaches there. At the drain's trough the upper gate has fallen with the drain through Cgd and C2, so the upper device carries the class-B crest current only up to a knee, which sets the swing below what a stiff branch would give (see the sizing notes, Predictions). At tt it predicts 11.92 dBm against 11.46 dBm on the schematic, 0.46 dB apart, where the voltage-source equations gave 13.72 dBm. `test_sizing_predicts_psat_at_tt_within_1p5_db` runs the outphase deck's circuit at tt and theta 90 deg with and without the 0.5 nH lead and holds the prediction to the lesser within 1.5 dB.
+
+| corner | Psat predicted (dBm) | Psat on the schematic (dBm) | difference (dB) |
+| --- | --- | --- | --- |
+| tt | 11.92 | 11.46 | +0.46 |
+| ss_hot | 10.34 | 9.39 | +0.95 |
+| ss_hot_cap_low | 10.34 | 8.53 | +1.81 |
+| ss_cold | 9.95 | 9.42 | +0.53 |
+| ff_cold | 13.03 | 12.65 | +0.38 |
+| ff_hot | 12.90 | 12.32 | +0.58 |
+
+The schematic's figures are those of the corner table above. The prediction leaves out the capacitor corners, which is why ss_hot_cap_low lies furthest from it.

@@ -8,7 +8,7 @@ Each branch of the PA is a stack of two `sg13_lv_nmos` (l = 0.13 um, 5 um finger
 - the rows psat, de_peak, de_6db and soa and the six corners of the locked table `signoff/pa_cell.limits.toml`, read by name,
 - the device data of every locked corner written by `phoutphase characterise`.
 
-`make size` runs it on `build/devices` once `make devices` has run. The committed design file and branch-study point were made by `phoutphase size spec/pa10g.toml --devices tests/cases/devices --point benches/branch/points/sized.toml`, on commit 6b018bf with the sizing changes uncommitted. `tests/test_sizing.py` makes both again from the same inputs and requires them to be identical, so a size is changed in the sizing or the spec and never by hand.
+`make size` runs it on `build/devices` once `make devices` has run. The committed design file and branch-study point were made by `phoutphase size spec/pa10g.toml --devices tests/cases/devices --point benches/branch/points/sized.toml`, on commit 6b018bf with the sizing changes uncommitted. `tests/test_sizing.py` makes both again from the same inputs and requires them to be identical, the design file byte for byte through the command, so a size is changed in the sizing or the spec and never by hand. The files of `tests/cases/devices` are the same as those that `make devices` writes into `build/devices`, so `phoutphase size spec/pa10g.toml --devices build/devices` writes the same file.
 
 ## Design point
 
@@ -38,13 +38,16 @@ Sources are "A 30-GHz CMOS SOI Outphasing Power Amplifier With Current Mode Comb
 | quantity | equation | source |
 |---|---|---|
 | Psat of the pair | 2 V^2 RL / Xc^2 | eq. 11a |
-| greatest Xc for a Psat target | V sqrt(2 RL / P) | eq. 11a |
 | branch load at theta | R = Xc^2 / (2 RL sin^2 theta), 49 ohm at 90 deg | eq. 10 |
 | branch susceptance | B = 1/Xc - sin(2 theta) RL / Xc^2, -B leading and +B lagging | eq. 10 |
 | crest drain current | Ipk = 2 V / R (class B) | derived |
 | device width | W = 2 ron Ipk / Vknee with V = vdd - Vknee, greatest over the corners | derived |
 | fingers | least even count of whole 5 um fingers giving W | derived |
-| drain swing at a corner | V = vdd / (1 + 2 Rs / R), Rs = 2 ron / W | derived |
+| drain swing of a stiff branch | V = vdd / (1 + 2 Rs / R), Rs = 2 ron / W | derived |
+| drain swing at the upper device's knee | root of Vu - a V = Ipk ron / W + Vgs(Ipk / W) with Ipk = 2 V / R, Vu the upper gates' bias at the corner and Vgs the saturated gate-source voltage that the diode curve gives for that current | derived |
+| gate amplitude at the rated drive | abs(sqrt(8 Rs P) Zp / (Rs + Zin)), Zp the gate with the trap across it and Zin the predicted input, with the drawn parts | derived |
+| drain swing that the drive gives | gm W Vg / 2 into 1/R + gd, gd = 12 mS the branch's output conductance (the branch study, attempt 3) | derived |
+| drain swing at the rated drive | the least of the three above | derived |
 | upper gate capacitor | C2 = Cgd W (1/a - 1) with a = `upper_gate_share`, Cgd of tt | derived |
 | upper gate bias | Rb = 20 / (omega C2), Rb C2 below 5 ns | derived |
 | drain tank | 1/(omega Lt) = omega Cdrain -/+ B (leading/lagging), Cdrain = r (Cds + Cgd) W, r = `drain_capacitance_ratio` | derived |
@@ -52,16 +55,16 @@ Sources are "A 30-GHz CMOS SOI Outphasing Power Amplifier With Current Mode Comb
 | bypass and DC block | reactance 0.02 RL at f0 | stated criterion |
 | unilateralisation | Lu = 1 / (omega^2 Cgd (1 - (omega_s/omega)^2)), Cu = 1 / (omega_s^2 Lu) | derived |
 | combiner | Lc = Xc / omega, Cc = 1 / (omega Xc) | Section III |
-| Psat with the loss of Lc | output node with Z1 = Xc/Q + j Xc, Z2 = -j Xc | derived, eq. 8 without loss |
+| Psat with the loss of Lc | output node with Z1 = Xc/Q + j Xc, Z2 = -j Xc, Q that of Lc's spiral | derived, eq. 8 without loss |
 | efficiency at 6 dB back-off | eq. 12 with the tanks cancelling the branch susceptance at theta_c: (pi/2) sin^2 theta / sqrt(4 sin^4 theta + (sin 2 theta - sin 2 theta_c)^2) at sin theta = 10^(-6/20) | eq. 10 and 12, derived (`combiner.compensated_efficiency`) |
 | gate amplitude | Vg = vdd - 0.45 V at the corner that sets the width | derived |
 | available power | Vg^2 omega Cgs / (2 Q) | derived |
-| terminals at the drain's crest | upper d-s = vdd + V - Vm, lower g-d = Vm - (Vg0 - Vg) with Vm = Vb + a V - Vth, worst of the two at each corner | derived |
+| terminals at the drain's crest | upper d-s = vdd + V - Vm, lower g-d = Vm - (Vg0 - Vg) with Vm = Vb + a V - Vth and V the swing of a stiff branch, worst of the two at each corner | derived |
 | balanced share | a at which the greatest upper d-s over the corners equals the greatest lower g-d, printed only | derived |
 
-The device data gives ron at Vgs = vdd and small Vds, gm at the class-B bias, and Cgs, Cgd and Cds from `.ac` Y-parameters. Widths and the terminal voltages answer to every corner. Cdrain, Cgd and Cgs of the reactive elements, of the upper gate and of the drive come from the nominal corner (tt).
+The device data gives ron at Vgs = vdd and small Vds, gm at the class-B bias, the diode-connected curve, and Cgs, Cgd and Cds from `.ac` Y-parameters. Widths and the terminal voltages answer to every corner. Cdrain, Cgd and Cgs of the reactive elements, of the upper gate and of the drive come from the nominal corner (tt).
 
-The command stops, naming the figure it reached, when Psat at the worst corner after the loss of Lc falls below row psat plus the 1 dB margin, when a terminal at the drain's crest exceeds row soa less the 0.1 V margin at any corner, when eq. 12 with the tanks' shunts misses row de_6db or de_peak, when no share balances the two terminals, or when a tank, capacitor or resistor can't be drawn. A missing or garbled spec key, device file or device key stops it with the key's name.
+The command stops, naming the figure it reached, when Psat at the worst corner at the rated drive falls below row psat plus the 1 dB margin, when the upper device's knee lies outside its diode curve, when a terminal at the drain's crest exceeds row soa less the stress margin at any corner, when eq. 12 with the tanks' shunts misses row de_6db or de_peak, when no share balances the two terminals, or when a tank, capacitor or resistor can't be drawn. A missing or garbled spec key, device file or device key stops it with the key's name.
 
 ## Input, supply and bias networks
 
@@ -247,7 +250,7 @@ Note that the kit's xschem symbol of `rppd` counts only 6 nm of width offset, so
 | Cc | 0.227 pF | `cap_cmim` 12.26 x 12.26 um |
 | output DC block | 15.92 pF | two `cap_cmim` 72.785 x 72.785 um |
 | gate amplitude | 0.630 V | |
-| available power | 0.07 dBm per branch predicted, 4.24 dBm rated | |
+| available power | -0.09 dBm per branch predicted, 4.24 dBm rated | |
 
 The best known point of the branch study has Ld of 0.577 and 0.283 nH, Lu 0.574 nH, Cu 6 pF, C2 0.6 pF and a 20 pF DC block. Its tanks were tuned in simulation so that each branch's load is real at 90 deg, and they resonate 0.667 pF on average, against 0.719 pF of small-signal Cds + Cgd at tt. A likely reason, which was not measured, is that the drain swings to twice the supply, where its junction capacitance is lower than at the quiescent point of the device data. The spec holds the ratio of the two (`drain_capacitance_ratio` = 0.928) and the sized tanks land within 0.2 % of the study's. Sized from the small-signal capacitance they were 11 % (leading) and 5 % (lagging) lower, and the sized path then rated only 1.31 dBm.
 
@@ -257,20 +260,35 @@ Note that 240 fingers is above 100, where one dropped finger (-0.42 %) lies insi
 
 ## Predictions
 
-The predictions take every branch as a voltage source behind the stack's on-resistance. We printed them beside the branch study's rated run of the sized path with `phoutphase size spec/pa10g.toml --devices tests/cases/devices --point benches/branch/points/sized.toml --study build/final/sized/rated.json`. That JSON was made by `phoutphase branch-study benches/branch/points/sized.toml --rate --corners tt,ss_hot,ss_hot_cap_low,ss_cold,ff_cold,ff_hot --workers 4 --build-dir build/final` on commit 6b018bf with the sizing changes uncommitted. Without `--study` the simulated columns read "not simulated".
+Psat is predicted at the rated drive, `point.rated_drive_dbm` (or, where the spec gives none, at the sizing's own drive, which puts the gate amplitude above on the lower gate). The drain swing of each branch is the least of three:
 
-| figure | tt predicted | tt simulated | ss_hot predicted | ss_hot simulated |
-|---|---|---|---|---|
-| Psat without loss | 14.32 dBm | | 13.23 dBm | |
-| Psat after the loss of Lc | 13.69 dBm | 11.79 dBm | 12.60 dBm | 11.14 dBm |
-| drain efficiency at 6 dB back-off (eq. 12, tanks at 90 deg) | 39.4 % | 8.2 % | 39.4 % | 8.1 % |
-| peak drain efficiency (eq. 12, tanks at 90 deg) | 78.5 % | 25.2 % | 78.5 % | 24.7 % |
-| crest drain current | 47.0 mA | | 41.4 mA | |
-| drain swing | 1.151 V | | 1.015 V | |
-| worst terminal at the drain's crest | 1.282 V | | 1.234 V | |
-| worst terminal voltage, 1 dB above the rated drive | | 1.414 V | | 1.416 V |
+- a stiff branch's, held back only by the stack's on-resistance at its crest current, as eqs. 8 to 11 assume,
+- the upper device's knee. At the drain's trough the upper gate has fallen by the same share a of the swing that sets it at the crest, so the upper device carries the crest current only while its gate, less the middle node, still covers the saturated gate-source voltage of that current,
+- what the drive gives, a class-B half sine of crest gm W Vg into the branch load and the branch's own output conductance.
 
-ss_hot is the worst corner for Psat. The greatest predicted terminal voltage is 1.464 V, the lower device's gate-drain voltage at ff_hot, below the 1.5 V allowed. The rated run found 1.600 V on the upper device's drain-source voltage at ff_cold, where the rating put it, so at a share of 0.45 the prediction binds the other device. The predicted Psat is 1.5 to 1.9 dB above the study, and the efficiencies are far above it. With the tanks cancelling the susceptance at 90 deg the ideal efficiency is (pi/4) sin(theta), so even stiff branches would give only 39.4 % at 6 dB back-off. The ideal equations hold only for a stiff branch, and the study finds the class-B branch acting partly as a current source (`doc/branch_study.md`). The predictions are therefore upper bounds, and `release1:proof:sizing_psat` stays open. The study does not record the drain current or swing.
+Psat then follows from the swing with the loss of Lc at its spiral's Q. The stress at the crest keeps the stiff branch's swing, which bounds it from above, since row soa is judged 1 dB above the rated drive.
+
+At 4.24 dBm the predicted lower gate amplitude is 0.540 V, and the knee sets the swing at every corner but ff_hot, where the drive sets it 2 mV below the knee. Against the PA cell's schematic (`signoff run signoff/pa_cell.toml` at commit 37b1c48, the corner table of the PA cell notes):
+
+| corner | stiff branch (V) | knee (V) | drive (V) | set by | crest current (mA) | Psat of a stiff branch (dBm) | Psat predicted (dBm) | Psat simulated (dBm) | predicted less simulated (dB) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.151 | 0.935 | 1.300 | knee | 38.2 | 13.72 | 11.92 | 11.46 | +0.46 |
+| ss_hot | 1.015 | 0.780 | 1.018 | knee | 31.8 | 12.63 | 10.34 | 9.39 | +0.95 |
+| ss_hot_cap_low | 1.015 | 0.780 | 1.018 | knee | 31.8 | 12.63 | 10.34 | 8.53 | +1.81 |
+| ss_cold | 1.029 | 0.745 | 1.479 | knee | 30.4 | 12.75 | 9.95 | 9.42 | +0.53 |
+| ff_cold | 1.276 | 1.063 | 1.421 | knee | 43.4 | 14.62 | 13.03 | 12.65 | +0.38 |
+| ff_hot | 1.260 | 1.049 | 1.047 | drive | 42.8 | 14.51 | 12.90 | 12.32 | +0.58 |
+
+- At tt the prediction lies 0.46 dB above the schematic, against 2.26 dB for a stiff branch. `test_sizing_predicts_psat_at_tt_within_1p5_db` in `tests/test_outphase.py` holds it within 1.5 dB of its own two runs of the outphase deck's circuit at tt and theta 90 deg (11.46 dBm with the 0.5 nH lead, the lesser), and requires the stiff branch's figure to lie beyond that bound.
+- At the other corners it lies 0.38 to 0.95 dB above, except ss_hot_cap_low (+1.81 dB). The sizing takes every capacitor at tt, so the low MIM corner, which detunes the tanks and lowers C2, does not enter it. The prediction also leaves out the loss of the tanks and of Lu, and the rise of the spirals' resistance at 125 C.
+- The least predicted Psat is at ss_cold (9.95 dBm), which the psat check holds to 9 dBm. The schematic's least is at ss_hot_cap_low (8.53 dBm), so the check does not see that corner's shortfall.
+- Below about 0.55 dBm of rated drive the drive, not the knee, sets the swing at ss_hot, and Psat there falls under the 9 dBm of the check (`test_rated_drive_just_too_low_for_psat`).
+
+A run of the same circuit at tt, theta 90 deg and the rated drive, made from a scratch script outside the project and not kept, shows the knee. The drains swing 0.904 V (leading) and 0.874 V (lagging) at f0, against 0.935 V predicted. The lower gate takes 0.468 V against 0.540 V predicted. At the drain's trough of 0.272 V the upper gate sits at 0.676 V, 0.456 V below its mean of 1.132 V, which is 0.51 of the drain's fall against the share of 0.49, and the middle node sits at 0.037 V. Each 2 dB more drive from 0.24 to 8.24 dBm raised the output by 1.11, 0.78, 0.56 and 0.52 dB, so at the rated drive the branch is well into its knee.
+
+The efficiencies are still eq. 12's for stiff branches, 39.4 % at 6 dB back-off and 78.5 % at best, far above the schematic (the branch study's analysis, `doc/branch_study.md`). With the tanks cancelling the susceptance at 90 deg the ideal efficiency is (pi/4) sin(theta).
+
+`phoutphase size --study JSON` prints a branch-study run's figures beside the predictions, and "not simulated" without it.
 
 ## Knobs in the spec
 
@@ -317,7 +335,5 @@ A new size is therefore an edit of the sizing, the schematic and the generator. 
 - A rating of the bias networks together with a partial tracking of the threshold, and an upper gate bias that holds near 1.1 V at the ss corners.
 - The stabiliser's criterion against mu margin, and corners other than tt in the S-parameter check.
 - The drain's large-signal capacitance from the device data, in place of the study's ratio.
-- The benches with the spiral model in place of Q = 10, and the input match with Lt's own Q.
-- The area estimate of the whole cell against row area.
-- The loss of Lu and of the tanks, which fall on the drive and the supply of a stiff branch, and are left out of Psat.
-- The geometry of the spirals, which waits for the spiral model.
+- The loss of Lu and of the tanks, the capacitor corners and the spirals' resistance at 125 C, which the Psat prediction leaves out.
+- A drive prediction through the whole input network. The design file's predicted `available_dbm` counts only Lt's loss, while Psat takes the gate amplitude through the match, the trap and the stabiliser, by which the -0.09 dBm of the design file would put 0.33 V and not 0.63 V on the lower gate.
