@@ -224,13 +224,28 @@ def capacitors_from_design(data):
     return tuple(found)
 
 
-def spirals_from_design(data, kit, limit_um=spiral.MAX_OUTER_UM):
+def spirals_from_design(data, kit):
+    """Each spiral of the cell as its design file table draws it, rated by the spiral model."""
     made, found = {}, []
     for name, key in SPIRALS:
-        if key not in made:
-            made[key] = spiral.synthesize(design.get(data, key) * 1e-9, limit_um, kit)
-        found.append((name, made[key]))
+        table = key.rsplit(".", 1)[0]
+        if table not in made:
+            keys = ("width_um", "space_um", "diameter_um", "turns")
+            geometry = spiral.Geometry(*(design.get(data, f"{table}.{part}") for part in keys))
+            made[table] = spiral.rate(geometry, kit)
+        found.append((name, made[table]))
     return tuple(found)
+
+
+def sized_area(synthesized, data, stack_um, limit_um2):
+    """The cell's area from the sizing's spirals, by design file table, and the capacitors of its design file."""
+    tables = {name: key.rsplit(".", 1)[0] for name, key in SPIRALS}
+    missing = sorted({table for table in tables.values() if table not in synthesized})
+    if missing:
+        raise FloorplanError(f"no spiral for {', '.join(missing)}")
+    parts = Parts(spirals=tuple((name, synthesized[tables[name]].geometry) for name, _ in SPIRALS),
+                  capacitors=capacitors_from_design(data), stack_um=stack_um)
+    return cell_area(parts, limit_um2=limit_um2)
 
 
 def main(argv=None):
