@@ -1,15 +1,13 @@
 """Figures of the outphasing, gain and stress benches, read from the runs that their decks wrote."""
 
 import math
-import os
 import re
-import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from . import measure, simulate
+from . import measure, post, simulate
 from .branch import (BACKOFF_DB, BRANCHES, HEADROOM_DB, PERIOD_DEG, RESOLUTION_DEG, STRESS_CYCLES,
                      STRESS_NEAR)
 
@@ -22,7 +20,8 @@ COLUMNS = ("point", "supply_h", "theta_deg", "offset_db")
 WINDOW_CYCLES = 5             # the FFT window, and each of the two groups of row steady
 PERIODIC_CYCLES = 10          # the goal on v(t) - v(t - T)
 CROSSING_TIE_DEG = 5.0        # the sweep's last step about theta_max, plus measure.SAME_ANGLE_DEG (1e-6 deg)
-SEARCHES = {0: "backoff", 1: "gain", 2: "stress"}
+SEARCHES = {0: "backoff", 1: "gain", 2: "stress", 3: "full"}
+FULL_POWER_DEG = 90.0         # the full-power deck's one angle, eq. 8's theta of greatest output
 
 # STRESS SWEEP, as benches/outphase/stress.ctl runs it
 STRESS_COARSE_DEG = (10.0, 30.0, 50.0, 70.0, 90.0, 110.0, 130.0, 150.0, 170.0)
@@ -68,13 +67,7 @@ class Run:
 
 
 def _number(text, where):
-    try:
-        value = float(text)
-    except ValueError:
-        raise OutphaseError(f"{where}: {text!r} is not a number") from None
-    if not math.isfinite(value):
-        raise OutphaseError(f"{where}: {text!r} is not finite")
-    return value
+    return post.number(text, where, OutphaseError)
 
 
 def read_points(folder):
@@ -303,10 +296,17 @@ def refined_peaks(samples):
 def case_figures(samples, header):
     if not samples:
         raise OutphaseError("no runs")
-    drive = HEADROOM_DB if header.search == "stress" else 0.0
-    sweep, angles = theta_sweep(samples, drive)
+    if header.search == "full":
+        if [(sample.run.theta_deg, sample.run.offset_db) for sample in samples] != [(FULL_POWER_DEG, 0.0)]:
+            raise OutphaseError(f"supply lead {samples[0].run.supply_h * 1e9:g} nH: the full-power deck ran "
+                                f"{', '.join(f'{sample.run.theta_deg:g}' for sample in samples)} deg, "
+                                f"not {FULL_POWER_DEG:g} deg alone at the rated drive")
+        sweep, angles, top = samples, [FULL_POWER_DEG], 0
+    else:
+        drive = HEADROOM_DB if header.search == "stress" else 0.0
+        sweep, angles = theta_sweep(samples, drive)
+        top = measure.peak(angles, [sample.output_w for sample in sweep])
     power = [sample.output_w for sample in sweep]
-    top = measure.peak(angles, power)
     peak = sweep[top]
     figures = {"missing": []}
 
@@ -328,7 +328,7 @@ def case_figures(samples, header):
             figures["gain_db"] = drive_gain(samples, peak, header)
         except (OutphaseError, measure.MeasureError) as error:
             figures["missing"].append(f"gain: {error}")
-    else:
+    elif header.search == "stress":
         figures["stress"] = greatest_stress(samples)
         figures["peaks"] = refined_peaks(samples)
 
@@ -343,10 +343,10 @@ def cases(samples, header):
     groups = {}
     for sample in samples:
         groups.setdefault(sample.run.supply_h, []).append(sample)
-    if header.search == "stress" and sorted(groups) != sorted(SUPPLY_LEADS_H):
+    if header.search in ("stress", "full") and sorted(groups) != sorted(SUPPLY_LEADS_H):
         found = ", ".join(f"{lead * 1e9:g}" for lead in sorted(groups))
         wanted = " and ".join(f"{lead * 1e9:g}" for lead in SUPPLY_LEADS_H)
-        raise OutphaseError(f"the stress runs have supply leads of {found} nH, not {wanted} nH")
+        raise OutphaseError(f"the {header.search} runs have supply leads of {found} nH, not {wanted} nH")
     return [case_figures(group, header) for _, group in sorted(groups.items())]
 
 
@@ -442,22 +442,8 @@ HELP = "print the figures of an outphasing, gain or stress bench run from the fo
 
 
 def add_arguments(parser):
-    parser.add_argument("folder", nargs="?", type=Path,
-                        help="the run's folder (default: $SIGNOFF_DIR, as signoff's post script)")
+    post.add_folder(parser)
 
 
 def run(args):
-    folder = args.folder or os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("phoutphase outphase: give a folder or set SIGNOFF_DIR", file=sys.stderr)
-        return 2
-    try:
-        lines, notes = report(folder)
-    except (OutphaseError, measure.MeasureError) as error:
-        print(f"phoutphase outphase: {error}", file=sys.stderr)
-        return 1
-    for note in notes:
-        print(note)
-    for name, value in lines:
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post.report_figures("phoutphase outphase", args.folder, lambda folder: report(folder), (OutphaseError, measure.MeasureError), 6)
