@@ -25,20 +25,30 @@ def test_every_knob_is_a_key_that_the_sizing_reads():
 
 
 def test_seed_values_lie_on_their_knobs_grids():
+    data = tomllib.loads(SPEC.read_text())
     values = optimise.seed_values(SPEC.read_text())
-    assert set(values) == {knob.name for knob in optimise.KNOBS}
-    for knob in optimise.KNOBS:
-        assert knob.low <= values[knob.name] <= knob.high
-        assert optimise.knob_value(knob, values[knob.name]) == values[knob.name]
+    assert set(values) == {knob.name for knob in optimise.KNOBS if optimise._lookup(data, knob.key) is not None}
+    assert {"xc_over_rl", "lower_gate_v", "upper_gate_share", "tank_theta_deg"} <= set(values)
+    for name, value in values.items():
+        knob = next(knob for knob in optimise.KNOBS if knob.name == name)
+        assert knob.low <= value <= knob.high
+        assert optimise.knob_value(knob, value) == value
+
+
+OUTER = next(knob for knob in optimise.KNOBS if knob.key == "passive.spiral_outer_max_um")
 
 
 @pytest.mark.parametrize("knob", optimise.KNOBS, ids=lambda knob: knob.name)
 @pytest.mark.parametrize("edge", ["low", "high"])
 def test_the_sizing_takes_each_knob_at_either_end(tmp_path, knob, edge):
+    # A spiral's widest trace or fewest turns fits only within the greatest outer size.
+    values = {knob.key: optimise.knob_value(knob, getattr(knob, edge))}
+    if knob.key.startswith("spiral."):
+        values[OUTER.key] = OUTER.high
     path = tmp_path / "spec.toml"
-    path.write_text(optimise.spec_with(SPEC.read_text(), {knob.key: getattr(knob, edge)}))
+    path.write_text(optimise.spec_with(SPEC.read_text(), values))
     result = sizing.build(path, DEVICES)
-    assert result.spec[knob.key] == getattr(knob, edge)
+    assert result.spec[knob.key] == values[knob.key]
 
 
 KNEE = Knob("knee_v", "point.knee_v", 0.06, 0.12, "float", 0.001)
@@ -361,3 +371,16 @@ def test_a_stage_past_its_cap_fails():
     bench.reserve("steady", 2)
     with pytest.raises(OptimiseError, match="stage steady would take 3 runs, above its cap of 2"):
         bench.reserve("steady", 1)
+
+
+# AREA
+def test_sizes_over_the_area_constraint_stop_the_trial_before_any_run(tmp_path):
+    spec = SPEC.read_text()
+    context = optimise.Context(str(SPEC), spec, str(DEVICES), optimise.Plan(), optimise.read_rows(), ())
+    hooks = optimise.Hooks()
+    values = optimise.seed_values(spec) | {"spiral_outer_max_um": 250.0}
+    with pytest.raises(optimise.Infeasible, match="above 720000 um2, row area less 10% for routing"):
+        optimise.evaluate(context, tmp_path, values, hooks)
+    assert hooks.constraints["area"] > 0
+    assert hooks.attributes["area_um2"] > 720000
+    assert not (tmp_path / "rating" / "netlist").exists()

@@ -171,12 +171,16 @@ class Trial:
     def should_prune(self):
         return self.prune
 
+    def set_user_attr(self, name, value):
+        self.user_attrs[name] = value
+
 
 def test_a_trial_below_the_median_is_pruned_after_the_screen():
     trial = Trial(prune=True)
     with pytest.raises(optuna.TrialPruned, match="below the median"):
         optimise.StudyHooks(trial, seed=False).screened(-0.5)
     assert trial.reported == [(optimise.PRUNE_STEP, -0.5)]
+    assert "below the median" in trial.user_attrs["pruned"]
 
 
 def test_the_seed_is_never_pruned():
@@ -201,3 +205,10 @@ def test_pruner_holds_the_median_of_completed_trials():
         trial.report(value, optimise.PRUNE_STEP)
         assert bool(trial.should_prune()) is pruned
         study.tell(trial, state=TrialState.PRUNED if pruned else TrialState.COMPLETE, values=None if pruned else value)
+
+
+def test_a_trial_whose_area_breaks_its_constraint_is_pruned_before_any_run():
+    trial = Trial(prune=False)
+    with pytest.raises(optuna.TrialPruned, match="area"):
+        optimise.StudyHooks(trial, seed=False).infeasible("the estimated area lies above the limit")
+    assert trial.user_attrs["pruned"] == "the estimated area lies above the limit"

@@ -12,7 +12,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
-from . import corners, design, measure, outphase, params, simulate, sizing, sparam
+from . import corners, design, design_file, measure, outphase, params, simulate, sizing, sparam
 from .branch import HEADROOM_DB
 from .inputs import SizingError
 
@@ -43,6 +43,10 @@ class TrialFailure(RuntimeError):
     """A trial that could not be judged; the study records it as failed with this message."""
 
 
+class Infeasible(RuntimeError):
+    """A trial stopped before its runs because its sizes already break a constraint."""
+
+
 # KNOBS
 @dataclass(frozen=True)
 class Knob:
@@ -55,13 +59,22 @@ class Knob:
 
 
 KNOBS = (
-    Knob("xc_over_rl", "point.xc_over_rl", 1.25, 1.7, "float", 0.01),
-    Knob("knee_v", "point.knee_v", 0.06, 0.12, "float", 0.001),
+    Knob("xc_over_rl", "point.xc_over_rl", 1.25, 1.5, "float", 0.01),
+    Knob("fingers", "point.fingers", 200, 320, "count", 2),
     Knob("lower_gate_v", "point.lower_gate_v", 0.45, 0.6, "float", 0.005),
     Knob("upper_gate_share", "point.upper_gate_share", 0.38, 0.49, "float", 0.005),
     Knob("tank_theta_deg", "point.tank_theta_deg", 60.0, 90.0, "float", 1.0),
     Knob("unilateral_resonance_hz", "point.unilateral_resonance_hz", 1.9e9, 3.5e9, "float", 0.05e9),
     Knob("spiral_outer_max_um", "passive.spiral_outer_max_um", 125.0, 250.0, "float", 5.0),
+    Knob("tank_lead_width_um", "spiral.tank_lead.width_um", 3.0, 14.0, "float", 0.5),
+    Knob("tank_lead_turns", "spiral.tank_lead.turns", 1, 2, "count", 1),
+    Knob("tank_lag_width_um", "spiral.tank_lag.width_um", 3.0, 20.0, "float", 0.5),
+    Knob("unilateral_width_um", "spiral.unilateral.width_um", 3.0, 14.0, "float", 0.5),
+    Knob("unilateral_turns", "spiral.unilateral.turns", 1, 2, "count", 1),
+    Knob("trap_width_um", "spiral.trap.width_um", 5.0, 14.0, "float", 0.5),
+    Knob("combiner_width_um", "spiral.combiner.width_um", 3.0, 14.0, "float", 0.5),
+    Knob("bias_res_ohm", "bias.res_ohm", 800.0, 1300.0, "float", 10.0),
+    Knob("bias_cap_f", "bias.cap_f", 7.5e-12, 30e-12, "float", 0.5e-12),
 )
 DRIVE_KEY = "point.rated_drive_dbm"
 
@@ -267,7 +280,7 @@ class Plan:
     screen_runs: int = 30
     full_runs: int = 288
     sparam_decks: int = 6
-    steady_runs: int = 6
+    steady_runs: int = 12
 
     def cap(self, stage):
         return getattr(self, f"{stage}_runs" if stage != "sparam" else "sparam_decks")
@@ -797,6 +810,12 @@ def full_corner(bench, name):
         gain_lines, gain_notes = outphase.figures([outphase.case_figures(case, gain) for case in cases], gain)
     except (outphase.OutphaseError, measure.MeasureError) as error:
         raise OptimiseError(f"full sweep at {name}: {error}") from None
+    table = [f"# full sweep at {name}, {bench.plan.sweep.words()}, drive {header.available_dbm:g} dBm plus the offset",
+             "point supply_h theta_deg offset_db output_dbm efficiency_pct unsteady_pct"]
+    table += [f"{sample.run.number} {sample.run.supply_h:g} {sample.run.theta_deg:.6f} {sample.run.offset_db:.6f} "
+              f"{measure.dbm(sample.output_w):.6f} {sample.efficiency_pct:.6f} {sample.unsteady_pct:.6f}"
+              for sample in samples]
+    (folder / RUN_TABLE).write_text("\n".join(table) + "\n")
     for path in folder.glob("point_*.txt"):
         path.unlink()
     figures = dict(lines) | {key: value for key, value in gain_lines if key == "branch_gain_db"}
@@ -822,11 +841,18 @@ def sparam_corner(bench, name):
 
 
 def steady_corner(bench, name, swept):
-    """Row steady's figure at the run whose short record settled least, run again with the steady record."""
-    worst_sample = max(swept.samples, key=lambda sample: sample.unsteady_pct)
-    run = worst_sample.run
-    sample = bench.points("steady", name, [Point(run.supply_h, run.theta_deg, run.offset_db)], bench.plan.steady)[0]
-    return sample.unsteady_pct, run, worst_sample.unsteady_pct
+    """Row steady's figure at one corner: the full-drive run of least output of each supply lead, run again with
+    the steady record, since the shorter record's own steady figure does not rank the runs as 120 cycles do."""
+    chosen = []
+    for lead in LEADS_H:
+        full = [sample for sample in swept.samples if sample.run.supply_h == lead and sample.run.offset_db == 0]
+        if not full:
+            raise OptimiseError(f"steady at {name}: the full sweep holds no run at full drive with the "
+                                f"{lead * 1e9:g} nH lead")
+        least = min(full, key=lambda sample: sample.output_w).run
+        chosen.append(Point(least.supply_h, least.theta_deg, least.offset_db))
+    samples = bench.points("steady", name, chosen, bench.plan.steady)
+    return max(sample.unsteady_pct for sample in samples)
 
 
 # ONE TRIAL
@@ -866,6 +892,9 @@ class Hooks:
     def screened(self, value):
         self.intermediate = value
 
+    def infeasible(self, message):
+        raise Infeasible(message)
+
 
 def size_spec(folder, context, values):
     """Write a trial's spec, size it and write its design file, as `phoutphase size` would."""
@@ -874,7 +903,7 @@ def size_spec(folder, context, values):
     spec_path.write_text(spec_with(context.spec_text, values, context.spec_path))
     result = sizing.build(spec_path, context.devices)
     design_path = folder / "pa_cell.toml"
-    design_path.write_text(sizing.render(result, str(spec_path)))
+    design_path.write_text(design_file.render(result, str(spec_path)))
     return result, design_path
 
 
@@ -891,6 +920,9 @@ def evaluate(context, folder, values, hooks):
     area_limit = (1 - ROUTING_SHARE) * rows["area"].limit
     hooks.attribute("area_um2", result.area.total_um2)
     hooks.constraint("area", (result.area.total_um2 - area_limit) / area_limit)
+    if result.area.total_um2 > area_limit:
+        hooks.infeasible(f"the estimated area of {result.area.total_um2:.0f} um2 lies above {area_limit:.0f} um2, "
+                         f"row area less {ROUTING_SHARE:.0%} for routing")
     start_dbm = result.spec.get(DRIVE_KEY)
     if start_dbm is None:
         raise OptimiseError(f"{context.spec_path} gives no {DRIVE_KEY}, where the rating starts")
@@ -928,7 +960,7 @@ def evaluate(context, folder, values, hooks):
     # FULL SWEEP, MU AND STEADY
     def full(name):
         swept = full_corner(bench, name)
-        return swept, sparam_corner(bench, name), steady_corner(bench, name, swept)[0]
+        return swept, sparam_corner(bench, name), steady_corner(bench, name, swept)
 
     figures = {row_name: {} for row_name in OBJECTIVE_ROWS + ("de_6db",)}
     for name, (swept, found, steady) in each(plan.full_corners, full, workers).items():
@@ -1038,7 +1070,14 @@ class StudyHooks(Hooks):
         super().screened(value)
         self.trial.report(value, PRUNE_STEP)
         if not self.seed and self.trial.should_prune():
-            raise optuna.TrialPruned(f"screen margin {value:+.4f} lies below the median of the completed trials")
+            message = f"screen margin {value:+.4f} lies below the median of the completed trials"
+            self.trial.set_user_attr("pruned", message)
+            raise optuna.TrialPruned(message)
+
+    def infeasible(self, message):
+        import optuna
+        self.trial.set_user_attr("pruned", message)
+        raise optuna.TrialPruned(message)
 
 
 def suggest(trial, seed_names=None):

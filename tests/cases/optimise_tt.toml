@@ -10,4 +10,4 @@ rating_runs = 60
 screen_runs = 10
 full_runs = 48
 sparam_decks = 1
-steady_runs = 1
+steady_runs = 2
