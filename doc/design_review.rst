@@ -354,12 +354,12 @@ One reviewer read the requirements, the lock and the plan as changed after the b
      - high
      - The rating puts the worst terminal at 1.6 V at 1 dB above the rated drive, within the bisection's 0.03 dB, so soa's margin is about 0 in every trial and a score would rank trials by bisection residue. The stress moved by 23 to 28 mV between the branch bench and the cell's schematic, so extraction can fail soa.
      - Row soa is out of the optimiser's score. It is the rating's constraint, rated to 1.55 V at 1 dB above the drive, which keeps 50 mV for extraction.
-     - Not yet: the optimiser (``release1:part:optimiser``). The branch study's rating still rates to the model limit of 1.6 V (``MODEL_LIMIT_V`` in ``src/phoutphase/branch.py``), and signoff's stress bench runs on the schematic only (``pa_cell:spec:soa``).
+     - ``phoutphase optimise`` rates every trial to 1.55 V at 1 dB above its drive at ff_cold and ff_hot, with both supply leads, and row soa is not in its objective (``doc/optimiser.md``, Rating). ``test_rating_takes_the_greater_of_two_unequal_peaks_in_both_orders``, ``test_a_far_peak_that_overtakes_at_the_rated_drive_is_caught`` and the other rating cases in ``tests/test_optimise.py`` hold the search to the limit on a circuit of formulae. On the seed the rating read 1.5704 V at ff_cold and 1.5787 V at ff_hot 1 dB above 4.24 dBm, where the stress bench reads 1.572 and 1.577 V, and it rated the seed 3.08 dBm. ``phoutphase optimise --check-rating`` rated the seed and the two trials farthest from it at all six corners (``doc/optimiser.md``). Not yet: the stress bench on the extracted cell (``pa_cell:spec:soa``). The branch study's own rating still rates to the model limit of 1.6 V (``MODEL_LIMIT_V`` in ``src/phoutphase/branch.py``).
    * - P3
      - high
      - A tie-break on de_6db never acts on a float score, and the tanks' tuning angle trades de_6db away for peak DE (attempt 3: +0.17 points of peak DE, -1.1 points at the nearer crossing at ss_hot).
      - de_6db's worst-corner figure is a constraint, no lower than the seed's.
-     - Not yet: the optimiser (``release1:part:optimiser``).
+     - ``phoutphase optimise`` sets the constraint de_6db on every completed trial with ``trial.set_constraint``, (seed - trial) / 18 %, after the seed has run alone, and a study keeps the seed's figure (``test_seed_that_fails_a_row_still_completes`` in ``tests/test_optimise_study.py`` holds the seed's constraint at 0; ``doc/optimiser.md``, Objective and constraints). Not yet: the study's table of trials against the seed, which the next step's study of 100 trials gives.
    * - P4
      - medium
      - The budget counted on 60 cycles once the bias settles within 5 ns, but at tt the bias settles with about 4 ns and row steady reads 0.35 % at 60 cycles. The listed stage times added to 40.7 min, not 37, and the stress bench at 0.25 deg refinement takes about 10 min, not part of 5.
@@ -369,7 +369,7 @@ One reviewer read the requirements, the lock and the plan as changed after the b
      - high
      - A staged trial of about 60 runs of 1.3 s took the branch bench's 40-cycle run, but the cell's schematic takes 3.5 s a run and the branch study's rating about 350 runs a corner, so 200 trials were 2.5 to 19 hours. A fixed "wide miss" prune at the slow corners prunes the seed's whole neighbourhood, since the seed misses de_peak by 7.7 points, and leaves no completed trial.
      - Each stage has a cap on its runs and the budget is stated from the caps. Trials may use a shorter record whose error against the signoff bench is measured on the seed. The prune is relative (below the median at the stage), and the seed is enqueued first and never pruned.
-     - Not yet: the optimiser, its timed trial and the test that a study with a failing seed still completes a trial (``release1:part:optimiser``).
+     - Each stage of a trial has a cap on its runs, and a trial that would pass one fails (``test_a_stage_past_its_cap_fails``, ``test_rating_runs_stay_within_the_stage_cap``). The trials' shorter record and its error against the signoff record on the seed, the timed trial and the budget from the caps are in ``doc/optimiser.md``. The prune is optuna's ``MedianPruner`` on the screen's least margin after four completed trials, and the seed is enqueued first and never pruned (``test_the_seed_is_never_pruned``, ``test_pruner_holds_the_median_of_completed_trials``). ``test_seed_that_fails_a_row_still_completes`` runs the CI case, four trials at tt, whose seed misses rows and completes with a negative margin.
 
 Review of the branch study, networks, spiral model and PA schematic
 -------------------------------------------------------------------

@@ -19,9 +19,17 @@ LIMIT = 1.55
 # KNOBS
 def test_every_knob_is_a_key_that_the_sizing_reads():
     keys = {f"{table}.{key}" if table else key for table, keys in inputs.SPEC_KEYS.items() for key in keys}
-    for knob in optimise.KNOBS:
+    for knob in optimise.ALL_KNOBS:
         assert knob.key in keys, knob.name
     assert optimise.DRIVE_KEY in keys
+    assert len({knob.name for knob in optimise.ALL_KNOBS}) == len(optimise.ALL_KNOBS)
+    assert len({knob.key for knob in optimise.ALL_KNOBS}) == len(optimise.ALL_KNOBS)
+
+
+def test_every_knob_left_out_of_the_study_is_named_in_the_notes():
+    notes = (ROOT / "doc" / "optimiser.md").read_text()
+    for knob in optimise.ALL_KNOBS:
+        assert f"`{knob.key}`" in notes, knob.key
 
 
 def test_seed_values_lie_on_their_knobs_grids():
@@ -209,6 +217,15 @@ def test_vertex_by_hand():
     assert optimise.vertex(angles[::-1], values[::-1]) == pytest.approx((23.0, 1.6))
 
 
+def test_vertex_beyond_the_points_within_its_reach():
+    # -2 (x - 34)^2 + 1.6 through 20, 25 and 30, whose top lies 4 beyond the last point
+    angles = [20.0, 25.0, 30.0]
+    values = [-2 * (angle - 34) ** 2 + 1.6 for angle in angles]
+    assert optimise.vertex(angles, values) == pytest.approx((30.0, values[2]))
+    assert optimise.vertex(angles, values, reach=6.0) == pytest.approx((34.0, 1.6))
+    assert optimise.vertex(angles, values, reach=2.0) == pytest.approx((32.0, -2 * 4 + 1.6))
+
+
 def test_vertex_of_points_without_a_top_is_the_greatest():
     assert optimise.vertex([10, 20, 30], [1.0, 0.5, 1.2]) == (30, 1.2)
     assert optimise.vertex([10, 20, 30], [1.0, 1.1, 1.2]) == (30, 1.2)
@@ -221,7 +238,8 @@ def test_secant_root_by_hand():
     peak.history.append((1.0, 1.53))
     assert peak.root(1.55) == pytest.approx(1.0 + 0.02 / 0.03)
     peak.history.append((2.0, 1.70))
-    assert peak.root(1.0) == pytest.approx(2.0 - optimise.LARGEST_STEP_DB)
+    assert peak.root(1.0) == pytest.approx(2.0 - 0.7 / 0.17)
+    assert peak.root(0.0) == pytest.approx(2.0 - optimise.LARGEST_STEP_DB)
 
 
 # RATING ON A CIRCUIT OF FORMULAE
@@ -300,6 +318,11 @@ def test_a_far_peak_that_overtakes_at_the_rated_drive_is_caught():
 def test_a_peak_that_moves_with_the_drive_is_followed():
     found, _ = allowed([(0.0, 22.0, 1.62, 0.05, 3.0)], -1.4)
     assert found.theta_deg == pytest.approx(22.0 + 3.0 * (found.offset_db - 1 + 1), abs=1.5)
+
+
+def test_a_peak_that_moves_far_with_a_large_step_of_the_drive_is_followed():
+    found, bench = allowed([(0.0, 22.0, 1.75, 0.04, 2.5), (0.5e-9, 158.0, 1.74, 0.04, -2.5)], -5.0)
+    assert bench.counts["rating"] <= optimise.Plan().rating_runs // 2
 
 
 def test_rating_runs_stay_within_the_stage_cap():

@@ -96,6 +96,32 @@ def test_least_margin_without_a_row_fails():
         optimise.least_margin({"psat": PSAT, "steady": STEADY}, {"psat": {"tt": 9.0}}, ("tt",), ("psat", "steady"))
 
 
+# CONSTRAINTS
+@pytest.mark.parametrize("value, feasible", [(4.77 + 1e-9, True), (4.77, True), (4.77 - 1e-9, False)])
+def test_de_6db_just_past_the_seed(value, feasible):
+    # the seed's worst-corner de_6db is the bound, scaled by the row's 18 %
+    found = optimise.breach("min", value, 4.77, 18.0)
+    assert (found <= 0) is feasible
+    assert found == pytest.approx((4.77 - value) / 18.0)
+
+
+@pytest.mark.parametrize("value, feasible", [(0.2 - 1e-9, True), (0.2 + 1e-9, False)])
+def test_steady_just_past_its_row(value, feasible):
+    assert (optimise.breach("max", value, 0.2, 0.2) <= 0) is feasible
+
+
+@pytest.mark.parametrize("area, feasible", [(720000 - 1, True), (720000 + 1, False)])
+def test_area_just_past_the_routing_share(area, feasible):
+    limit = (1 - optimise.ROUTING_SHARE) * 800000
+    assert limit == pytest.approx(720000)
+    assert (optimise.breach("max", area, limit, limit) <= 0) is feasible
+
+
+def test_constraint_of_a_garbled_figure_fails():
+    with pytest.raises(OptimiseError, match="constraint"):
+        optimise.breach("min", None, 4.77, 18.0)
+
+
 # ROWS OF THE LOCKED TABLE
 def test_rows_read_by_name():
     rows = optimise.read_rows()

@@ -56,26 +56,34 @@ class Knob:
     high: float
     kind: str                 # "float" or "count"
     step: float
+    enabled: bool = True
 
 
-KNOBS = (
+# A row that is not enabled keeps its key at the sizing's own choice; doc/optimiser.md gives each one's reason.
+ALL_KNOBS = (
     Knob("xc_over_rl", "point.xc_over_rl", 1.25, 1.5, "float", 0.01),
-    Knob("fingers", "point.fingers", 200, 320, "count", 2),
+    Knob("fingers", "point.fingers", 204, 312, "count", 12),    # 12 keeps the replica of ratio 6 an even count
+    Knob("knee_v", "point.knee_v", 0.06, 0.12, "float", 0.001, enabled=False),
     Knob("lower_gate_v", "point.lower_gate_v", 0.45, 0.6, "float", 0.005),
     Knob("upper_gate_share", "point.upper_gate_share", 0.38, 0.49, "float", 0.005),
     Knob("tank_theta_deg", "point.tank_theta_deg", 60.0, 90.0, "float", 1.0),
     Knob("unilateral_resonance_hz", "point.unilateral_resonance_hz", 1.9e9, 3.5e9, "float", 0.05e9),
     Knob("spiral_outer_max_um", "passive.spiral_outer_max_um", 125.0, 250.0, "float", 5.0),
-    Knob("tank_lead_width_um", "spiral.tank_lead.width_um", 3.0, 14.0, "float", 0.5),
-    Knob("tank_lead_turns", "spiral.tank_lead.turns", 1, 2, "count", 1),
-    Knob("tank_lag_width_um", "spiral.tank_lag.width_um", 3.0, 20.0, "float", 0.5),
-    Knob("unilateral_width_um", "spiral.unilateral.width_um", 3.0, 14.0, "float", 0.5),
-    Knob("unilateral_turns", "spiral.unilateral.turns", 1, 2, "count", 1),
-    Knob("trap_width_um", "spiral.trap.width_um", 5.0, 14.0, "float", 0.5),
-    Knob("combiner_width_um", "spiral.combiner.width_um", 3.0, 14.0, "float", 0.5),
-    Knob("bias_res_ohm", "bias.res_ohm", 800.0, 1300.0, "float", 10.0),
-    Knob("bias_cap_f", "bias.cap_f", 7.5e-12, 30e-12, "float", 0.5e-12),
+    Knob("tank_lead_width_um", "spiral.tank_lead.width_um", 3.0, 14.0, "float", 0.5, enabled=False),
+    Knob("tank_lead_turns", "spiral.tank_lead.turns", 1, 2, "count", 1, enabled=False),
+    Knob("tank_lag_width_um", "spiral.tank_lag.width_um", 3.0, 20.0, "float", 0.5, enabled=False),
+    Knob("tank_lag_turns", "spiral.tank_lag.turns", 1, 2, "count", 1, enabled=False),
+    Knob("unilateral_width_um", "spiral.unilateral.width_um", 3.0, 14.0, "float", 0.5, enabled=False),
+    Knob("unilateral_turns", "spiral.unilateral.turns", 1, 2, "count", 1, enabled=False),
+    Knob("trap_width_um", "spiral.trap.width_um", 5.0, 14.0, "float", 0.5, enabled=False),
+    Knob("trap_turns", "spiral.trap.turns", 1, 2, "count", 1, enabled=False),
+    Knob("combiner_width_um", "spiral.combiner.width_um", 3.0, 14.0, "float", 0.5, enabled=False),
+    Knob("combiner_turns", "spiral.combiner.turns", 1, 2, "count", 1, enabled=False),
+    Knob("bias_res_ohm", "bias.res_ohm", 800.0, 1300.0, "float", 10.0, enabled=False),
+    Knob("bias_cap_f", "bias.cap_f", 7.5e-12, 10e-12, "float", 0.5e-12, enabled=False),
+    Knob("bias_replica_ratio", "bias.replica_ratio", 4, 6, "count", 1, enabled=False),
 )
+KNOBS = tuple(knob for knob in ALL_KNOBS if knob.enabled)
 DRIVE_KEY = "point.rated_drive_dbm"
 
 
@@ -235,6 +243,14 @@ def margin(row, value):
     return (row.limit - value) / abs(row.limit)
 
 
+def breach(bound, value, limit, scale):
+    """A constraint's value for optuna: how far value lies past limit, over scale; 0 or less is feasible."""
+    value = _figure(value, "constraint")
+    if bound == "min":
+        return (limit - value) / abs(scale)
+    return (value - limit) / abs(scale)
+
+
 def least_margin(rows, figures, names, chosen):
     """The least margin over the chosen rows at each one's worst corner, with the row and corner it comes from."""
     found = []
@@ -276,7 +292,7 @@ class Plan:
     stress: Record = Record(40, 0.5)      # every other run of the rating
     sweep: Record = Record(60, 1.0)       # the screen and the full sweep
     steady: Record = SIGNOFF_RECORD
-    rating_runs: int = 90                 # caps, for the whole stage
+    rating_runs: int = 120                # caps, for the whole stage
     screen_runs: int = 30
     full_runs: int = 288
     sparam_decks: int = 6
@@ -534,17 +550,21 @@ class Bench:
 RATING_NEAR = outphase.STRESS_NEAR
 RATING_KEEP = 0.005           # a peak this far below the greatest is run only once, at the rated drive
 PROBE_DEG = 2.0
+PROBE_REACH_DEG = 6.0         # how far beyond its flanks a moving peak is followed in one step
 RATING_TOLERANCE_V = 2e-3
-RATING_ROUNDS = 6
+RATING_ROUNDS = 12
 FIRST_SLOPE_V_PER_DB = 0.05
-LARGEST_STEP_DB = 3.0
+LARGEST_STEP_DB = 6.0
 COARSE_DEG = outphase.STRESS_COARSE_DEG
 COARSE_STEP_DEG = outphase.STRESS_STEP_DEG
 PERIOD_DEG = outphase.PERIOD_DEG
 
 
-def vertex(angles, values):
-    """(angle, value) at the top of the parabola through three points, or the greatest point where it has none."""
+def vertex(angles, values, reach=0.0):
+    """(angle, value) at the top of the parabola through three points, or the greatest point where it has none.
+
+    A top beyond the points is taken up to reach outside them, and no further.
+    """
     (a, fa), (b, fb), (c, fc) = sorted(zip(angles, values))
     best = max(((a, fa), (b, fb), (c, fc)), key=lambda item: item[1])
     if not a < b < c:
@@ -553,8 +573,8 @@ def vertex(angles, values):
     if curvature >= 0:
         return best
     slope = (fb - fa) / (b - a) - curvature * (b - a)      # of the parabola at a
-    top = a - slope / (2 * curvature)
-    if not a <= top <= c:
+    top = min(max(a - slope / (2 * curvature), a - reach), c + reach)
+    if reach == 0 and not a <= top <= c:
         return best
     return top, fa + slope * (top - a) + curvature * (top - a) ** 2
 
@@ -565,16 +585,20 @@ class Peak:
     theta_deg: float
     history: list = field(default_factory=list)     # (offset dB, greatest terminal voltage at offset + headroom)
     device: str = ""
+    first_slope: float = FIRST_SLOPE_V_PER_DB
+
+    def slope(self):
+        """V/dB on the secant of the last two runs, or the first slope before there are two."""
+        if len(self.history) > 1:
+            (earlier, before), (offset, volts) = self.history[-2:]
+            if offset != earlier and (volts - before) / (offset - earlier) > 1e-4:
+                return (volts - before) / (offset - earlier)
+        return self.first_slope
 
     def root(self, target):
         """The offset at which the voltage reaches target, on the secant of the last two runs."""
         offset, volts = self.history[-1]
-        slope = FIRST_SLOPE_V_PER_DB
-        if len(self.history) > 1:
-            earlier, before = self.history[-2]
-            if offset != earlier and (volts - before) / (offset - earlier) > 1e-4:
-                slope = (volts - before) / (offset - earlier)
-        return offset + max(-LARGEST_STEP_DB, min(LARGEST_STEP_DB, (target - volts) / slope))
+        return offset + max(-LARGEST_STEP_DB, min(LARGEST_STEP_DB, (target - volts) / self.slope()))
 
 
 @dataclass(frozen=True)
@@ -639,17 +663,26 @@ def allowed_drive(bench, name, limit_v, start_db=0.0):
     offset = start_db
     for _ in range(RATING_ROUNDS):
         binding = max(peaks, key=lambda peak: peak.history[-1][1])
-        if limit_v - RATING_TOLERANCE_V <= binding.history[-1][1] <= limit_v:
+        volts = binding.history[-1][1]
+        if limit_v - RATING_TOLERANCE_V <= volts <= limit_v:
             # Settled: run the far peaks once and the binding peak's flanks, since its angle moves with the drive.
-            extra = checked + [Peak(binding.supply_h, (binding.theta_deg + shift) % PERIOD_DEG)
-                               for shift in (-PROBE_DEG / 2, PROBE_DEG / 2)]
+            flanks = [Peak(binding.supply_h, (binding.theta_deg + shift) % PERIOD_DEG) for shift in (-PROBE_DEG, PROBE_DEG)]
+            _run_peaks(bench, name, checked + flanks, offset)
+            over = [peak for peak in checked if peak.history[-1][1] > limit_v]
             checked = []
-            _run_peaks(bench, name, extra, offset)
-            above = [peak for peak in extra if peak.history[-1][1] > binding.history[-1][1]]
-            if not any(peak.history[-1][1] > limit_v for peak in above):
-                chosen = max([binding] + above, key=lambda peak: peak.history[-1][1])
-                return Allowed(name, offset, chosen.history[-1][1], chosen.device, chosen.theta_deg, chosen.supply_h)
-            peaks += [peak for peak in above if peak.history[-1][1] > limit_v]
+            angles = [binding.theta_deg - PROBE_DEG, binding.theta_deg, binding.theta_deg + PROBE_DEG]
+            values = [flanks[0].history[-1][1], volts, flanks[1].history[-1][1]]
+            top, predicted = vertex(angles, values, reach=PROBE_REACH_DEG)
+            if not over and max(values) <= limit_v and predicted <= limit_v:
+                chosen = max([binding] + flanks, key=lambda peak: peak.history[-1][1])
+                return Allowed(name, offset, chosen.history[-1][1], chosen.device, chosen.theta_deg,
+                               chosen.supply_h)
+            peaks += over
+            if max(values) > limit_v or predicted > limit_v:
+                # The binding peak moves to where the flanks put its top, and is run there at this drive.
+                moved = Peak(binding.supply_h, top % PERIOD_DEG, first_slope=binding.slope())
+                _run_peaks(bench, name, [moved], offset)
+                peaks[peaks.index(binding)] = moved
         offset = min(peak.root(target) for peak in peaks)
         _run_peaks(bench, name, peaks, offset)
     raise OptimiseError(f"rating at {name}: the greatest terminal voltage did not settle within "
@@ -919,7 +952,7 @@ def evaluate(context, folder, values, hooks):
     result, design_path = size_spec(folder / "rating", context, keys | start)
     area_limit = (1 - ROUTING_SHARE) * rows["area"].limit
     hooks.attribute("area_um2", result.area.total_um2)
-    hooks.constraint("area", (result.area.total_um2 - area_limit) / area_limit)
+    hooks.constraint("area", breach("max", result.area.total_um2, area_limit, area_limit))
     if result.area.total_um2 > area_limit:
         hooks.infeasible(f"the estimated area of {result.area.total_um2:.0f} um2 lies above {area_limit:.0f} um2, "
                          f"row area less {ROUTING_SHARE:.0%} for routing")
@@ -979,9 +1012,9 @@ def evaluate(context, folder, values, hooks):
     de_6db = worst(rows["de_6db"], figures["de_6db"], plan.full_corners)[1]
     hooks.attribute("de_6db_pct", de_6db)
     reference = de_6db if context.seed_de_6db is None else context.seed_de_6db
-    hooks.constraint("de_6db", (reference - de_6db) / abs(rows["de_6db"].limit))
+    hooks.constraint("de_6db", breach("min", de_6db, reference, rows["de_6db"].limit))
     steady = worst(rows["steady"], figures["steady"], plan.full_corners)[1]
-    hooks.constraint("steady", (steady - rows["steady"].limit) / abs(rows["steady"].limit))
+    hooks.constraint("steady", breach("max", steady, rows["steady"].limit, rows["steady"].limit))
     least, row, corner = least_margin(rows, figures, plan.full_corners, OBJECTIVE_ROWS)
     hooks.attribute("least", f"{least:+.4f} ({row} at {corner})")
     return least
@@ -1168,11 +1201,14 @@ def adopt(study, number, out, context, build, command):
 
 # RATING AT EVERY CORNER
 def farthest(study, count, seed):
-    """The trials that got through the rating farthest from the seed in normalised knobs, farthest first."""
+    """The trials sized at their rated drive farthest from the seed, farthest first.
+
+    The distance is taken in normalised knobs over the knobs that the seed sets.
+    """
     origin = normalised(seed.params)
     rated = [trial for trial in study.get_trials(deepcopy=False)
-             if "rated_dbm" in trial.user_attrs and trial.number != seed.number
-             and set(trial.params) == set(seed.params)]
+             if "screen_margin" in trial.user_attrs and trial.number != seed.number
+             and set(origin) <= set(trial.params)]
 
     def distance(trial):
         place = normalised(trial.params)

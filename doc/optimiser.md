@@ -1,0 +1,166 @@
+# Optimiser
+
+`phoutphase optimise` tunes the sizing's knobs with optuna against the worst corner of the PA cell's schematic. It sets no size itself. Each trial writes a copy of `spec/pa10g.toml` with its knobs changed, sizes it as `phoutphase size` would, renders the parameter file as `phoutphase params` does, netlists `pa_cell` and the outphasing and S-parameter testbenches with xschem, and runs ngspice at the corners with each corner's model lines, the kit's `.spiceinit` beside the deck and `models/spiral.lib`. A trial's design file is therefore one that `phoutphase size` writes from the trial's spec, and its circuit is the one that signoff judges.
+
+The study lives in SQLite under `build/optimise/` unless `--storage` gives another RDB URL, through which workers on other machines can join the same study. We wrote no scheduler.
+
+## Running
+
+    phoutphase optimise --trials 100 --workers 8                    # TPE, study pa_cell_tpe
+    phoutphase optimise --trials 100 --workers 8 --sampler random   # optuna's random sampler, study pa_cell_random
+    phoutphase optimise --trials 20 --workers 8                     # 20 more trials in the stored study
+    phoutphase optimise --adopt 37 --out design/pa_cell.toml        # trial 37's design file
+    phoutphase optimise --check-rating                              # the rating's corners, see below
+
+| option | meaning | default |
+| --- | --- | --- |
+| `SPEC` | the design intent whose values seed the study | `spec/pa10g.toml` |
+| `--study` | the study's name | `pa_cell_tpe` or `pa_cell_random` |
+| `--storage` | an RDB URL | `sqlite:///build/optimise/STUDY.db` |
+| `--sampler` | `tpe`, or `random` for the comparison | `tpe` |
+| `--seed` | the sampler's seed | 1 |
+| `--trials` | trials to run in this call | 0 |
+| `--workers` | trials at once, each in its own folder | 1 |
+| `--plan` | a TOML file whose keys take the place of the plan's stage corners, records and caps | |
+| `--devices` | device data of the locked corners | `build/devices` |
+| `--build-dir` | where the study's trial folders go | `build/optimise` |
+
+The command runs from the project's root, as `phoutphase size` does. A study keeps the sampler, its seed, the spec, the plan and the list of knobs that it was made with, and a call that gives others is refused. After each trial a progress line gives the trials so far, how many completed, were pruned and failed, and the best margin among the completed trials that meet every constraint, with its row and corner. A trial that fails also prints its message.
+
+`--workers N` runs N trials as optuna's threads, each driving one ngspice or xschem process at a time, so a study takes N cores. Every ngspice run has `set num_threads=1`. With one worker a study repeats exactly. With several, the order in which trials finish changes what TPE has seen when it samples the next one.
+
+`--adopt TRIAL --out FILE` sizes a completed trial's spec again and writes its design file with a first line that names the study, the sampler, its seed and the trial. The trial is judged by the signoff benches on that file, which is the next step and not part of a study.
+
+## Knobs
+
+Each knob is one row of `ALL_KNOBS` in `src/phoutphase/optimise.py`: a name, the spec key, its range, its kind and its step. A trial writes the value into its copy of the spec, so the sizing's spec keys are the whole interface. The seed is enqueued first with the committed spec's own values. A knob whose key the committed spec leaves out is not set for the seed, which keeps the sizing's own choice there.
+
+| knob | spec key | range | step | seed |
+| --- | --- | --- | --- | --- |
+| Xc | `point.xc_over_rl` | 1.25 to 1.5 | 0.01 | 1.4 |
+| device width | `point.fingers` | 204 to 312 fingers of 5 um | 12 | sizing's own, 240 |
+| lower gate bias | `point.lower_gate_v` | 0.45 to 0.6 V | 5 mV | 0.45 V |
+| upper gate's share | `point.upper_gate_share` | 0.38 to 0.49 | 0.005 | 0.49 |
+| tanks' tuning angle | `point.tank_theta_deg` | 60 to 90 deg | 1 deg | 90 deg |
+| Lu-Cu resonance | `point.unilateral_resonance_hz` | 1.9 to 3.5 GHz | 50 MHz | 2.5 GHz |
+| spirals' outer size | `passive.spiral_outer_max_um` | 125 to 250 um | 5 um | 150 um |
+
+The width moves in steps of 12 fingers, so that a replica of 1/6 of the lower device is always an even count of whole fingers, as the bias generator needs (`bias.replica_ratios`). In a first study with steps of 2, 6 of the 15 trials after the seed failed in the sizing because no replica of their finger count settled vbias within 5 ns; every count from 204 to 312 in steps of 12 sizes with the other knobs at the seed. Every range is taken by the sizing at both of its ends with the other knobs at the seed (`test_the_sizing_takes_each_knob_at_either_end`). The ends are set by the sizing's own checks: Xc 1.55 misses Psat at ss_cold with the margin, 160 fingers misses Psat at ss_hot, a lower gate bias of 0.44 V or a share of 0.5 puts the predicted crest stress above row soa, and 1.8 GHz leaves no replica that settles vbias within 5 ns. Inside the ranges the sizing still refuses part of the box. Of 60 random draws over these seven knobs, sized without simulation (`python benches/optimise/size_draws.py`), 44 were sized within the area constraint, 10 above it and 6 refused: 4 because no replica of the bias generator settles vbias within 5 ns at every corner, one because the input's matched node came out capacitive and one above row area. With the width in steps of 2 fingers, the same count gave 25 within the area constraint, 6 above it and 29 refused. A refused draw is a failed trial of about 2 s, and TPE leaves failed trials out of its model.
+
+### Keys that are not knobs
+
+The sizing split added more spec keys. We tried each one and left these at the sizing's own choice. Each stays a row of `ALL_KNOBS` with `enabled=False`, so turning one on is a one-word change.
+
+| spec key | why it is not a knob |
+| --- | --- |
+| `point.knee_v` | with `point.fingers` given the knee no longer sets the width, only which corner names the gate amplitude, so fingers is the width knob |
+| `spiral.tank_lead.width_um`, `spiral.tank_lag.width_um`, `spiral.unilateral.width_um`, `spiral.trap.width_um`, `spiral.combiner.width_um` | the synthesis already takes the spiral of greatest Q within `passive.spiral_outer_max_um`, which is a knob, so a fixed width can only lower Q at a given outer size; at 150 um a width above 6.5 um finds no geometry for Ld leading, Lu or Lc, and with the five widths added only 6 of 60 random draws were sized |
+| `spiral.tank_lead.turns`, `spiral.tank_lag.turns`, `spiral.unilateral.turns`, `spiral.trap.turns`, `spiral.combiner.turns` | within 250 um three turns never sized, Ld lagging and Lt sized only with one turn and Lc only with two, and one turn for Ld leading or Lu needs an outer size whose area lies above the area constraint |
+| `bias.res_ohm` | the sizing holds vbias within 5 mV of `point.lower_gate_v` at tt and solves the replica for the resistor, so the resistor has no freedom of its own once the gate bias is a knob; in a first study of 12 trials with it, 6 failed there |
+| `bias.cap_f` | a capacitor above the sizing's least one only slows vbias, and in a study of 16 trials with 7.5 to 10 pF, 9 failed the generator's own limits (1 mA at tt, 1/20 of the trap node's RF, 5 ns) |
+| `bias.replica_ratio` | 1/N of the lower device must be an even count of fingers, which ties N to `point.fingers`; at 240 fingers only 4, 5 and 6 sized |
+
+The bias generator's resistor and capacitor were meant as knobs for review cases B1 and B2. With the sizing's rules as they are, they move only with the gate bias and the width, and the steady figure holds every trial to row steady as a constraint.
+
+## A trial
+
+A trial runs in stages, each with a cap on its count of runs. A stage that would pass its cap fails the trial. No stage has a time limit.
+
+| stage | corners | record | runs in the seed | cap |
+| --- | --- | --- | --- | --- |
+| rating | ff_cold, ff_hot | 30 cycles at 1 ps to place the peaks, 40 cycles at 0.5 ps for the rest | 58 | 90 |
+| screen | ss_hot_cap_low, ss_hot, ss_cold | 60 cycles at 1 ps | 18 | 30 |
+| full sweep | all six | 60 cycles at 1 ps | 264 | 288 |
+| S-parameters | all six | the sparam bench's own | 6 decks | 6 |
+| steady | all six | 120 cycles at 0.5 ps | 12 | 12 |
+
+Every run writes its last 12 cycles, and the outphase bench's post script takes its figures from them (`outphase.measure_run`, `case_figures` and `figures`). The point files are removed once read. Each batch folder keeps its deck, its ngspice log and a `runs.txt` with every run's figures.
+
+A trial sizes twice. The first sizing, at the spec's drive (at the seed's rated drive for every trial after the seed), gives the area and the netlists of the rating. The second writes the rated drive into the trial's spec as `point.rated_drive_dbm`, floored to 0.01 dB, which is how the design file prints it, and gives the design file, `params.tcl` and the netlists of the later stages.
+
+A trial whose estimated area lies above 0.9 of row area (720,000 um2) is pruned before any run, with the reason in its user attribute `pruned`.
+
+### Rating
+
+The rated drive is the greatest available drive a branch at which every terminal stays within 1.55 V at 1 dB above it, at ff_cold and ff_hot, with both supply leads. The 50 mV under row soa is kept for extraction (review case P2). Each terminal is one of those that the stress bench reads: the six pairs of both stack devices and the bias generator's three diode-connected devices.
+
+At each corner:
+
+- The stress bench's coarse sweep (10 to 170 deg in 20 deg steps, both leads, 18 runs) at the starting drive places the peaks. Every periodic local maximum within 0.9 of the greatest is a peak, as in the stress bench.
+- A parabola through each peak's coarse neighbours places it, and the best of three runs 2 deg apart about that place is its reading. A peak more than 0.5 % under the greatest is run only once, at the final drive.
+- The drive follows the secant of each peak's voltage against the drive, every peak run again at each step, until the greatest lies within 2 mV under 1.55 V.
+- There the far peaks run once, and the binding peak runs 2 deg either side. Where a run or the parabola through the three lies above 1.55 V, the peak moves to the parabola's top, up to 6 deg beyond its flanks, and the search goes on. At most eight steps are taken.
+
+The rated drive is the least of the two corners' drives. The refinement is cheaper than the stress bench's golden section to 0.25 deg. The peaks are flat (at ff_cold on the seed, 1.5590 to 1.5598 V over 14.7 to 20.7 deg), and the check of the flanks at the final drive catches a peak that the drive has moved. See below for how it reads against the stress bench.
+
+### Screen
+
+At each slow corner, with the 0.5 nH supply lead, runs at 70, 90 and 110 deg place theta_max by a parabola, and one more run at its top gives Psat. Peak DE is the greatest over the runs, with one more run at the top of the efficiency's parabola where that lies apart from them. For the gain the drive is lowered to 6 dB below the rated drive at theta_max, and a secant in the drive brackets Psat - 6 dB within three runs, interpolated in dB as the gain bench does. On the seed the 0.5 nH lead gave the worse Psat, peak DE and de_6db at tt, ss_hot and ss_hot_cap_low in the gain and outphase benches, so the screen runs that lead alone.
+
+The screen's least margin over psat, de_peak and gain at its three corners goes to optuna as the trial's intermediate value. A trial below the median of the completed trials there is pruned (optuna's `MedianPruner`, which counts completed trials only). The seed misses de_peak by 7.7 points on the schematic, so a fixed bound would prune every trial near it (review case P5). No trial is pruned before four have completed, and the seed is enqueued first and never pruned.
+
+### Full sweep
+
+Each corner runs the outphase bench's control script, `benches/outphase/sweep.ctl`, with the trial's record and with the gain bench's drive search run at theta_max after the back-off search, in place of the gain deck's second coarse sweep and peak search. `derived_sweep` makes this control from the bench's own file by three exact substitutions, and fails where one does not match once. With the signoff record the derived deck gave, on the committed design at tt, the outphase and gain benches' figures to the last printed digit (psat 11.4637 dBm, de_peak 24.0381 %, de_6db 7.8329 %, gain 6.0568 dB, steady 0.11823 %). The sweep takes 17 to 24 runs a supply lead.
+
+The S-parameter stage runs the sparam bench's deck at each corner and reads mu_lead and mu_lag with its post script.
+
+### Steady
+
+Row steady needs 120 cycles at 0.5 ps (review cases B1 and B2), and the shorter record's own steady figure reads the lower gates' bias still settling (0.34 to 0.71 % at 60 cycles on the committed design). It does not rank the runs as the signoff record does either: on the committed design the run of greatest steady figure at 120 cycles ranked 1st to 7th of 34 to 44 by the shorter record's figure.
+
+A trial therefore runs, at each corner, the full-drive run of least output of each supply lead again with the signoff record, and its steady figure is the greatest of these. On the committed design at 4.24 dBm this reads 0.1819 % at ss_hot, which is row steady's figure from the signoff benches, though it reads up to 0.025 points low at single corners (ss_cold: 0.108 against 0.133 %). On the seed at its rated drive it read 0.18239 % at ss_hot, equal to the signoff record's own reading at that corner to four digits.
+
+## Objective and constraints
+
+The objective is the least normalised margin over rows psat, de_peak, gain, mu_lead, mu_lag and steady, each at its worst corner. The margin is (value - limit) / abs(limit) for a lower bound and (limit - value) / abs(limit) for an upper bound, with the limits read by row name from the locked table. The worst corner is the least value for a lower bound and the greatest for an upper bound, the first corner in the plan's order on a tie. A missing corner or a value that is not a finite number fails the trial. Row soa is not in the objective, because the rating sets it.
+
+The constraints go to optuna with `trial.set_constraint`, normalised so that 0 is the bound and a positive value a breach:
+
+| constraint | value |
+| --- | --- |
+| area | (estimated area - 720,000 um2) / 720,000 um2, 0.9 of row area for routing |
+| de_6db | (the seed's worst-corner de_6db - the trial's) / 18 %, so de_6db may not fall below the seed's (review case P3) |
+| steady | (steady figure - 0.2 %) / 0.2 % |
+
+TPE ranks a trial that breaks a constraint behind every feasible one, by the sum of its breaches. A pruned trial carries only the area constraint. The seed runs alone before any other trial, with its corners at once over the workers, so that every later trial has the seed's de_6db to hold against.
+
+## Failed trials
+
+A trial whose spec is garbled, whose sizing refuses its knobs or whose simulation fails is recorded as failed, with its message in the user attribute `failure`, and has no value. It never counts as a zero. The study goes on. Where the seed itself fails, the command stops with its message, since no other trial has a de_6db to hold against, and exits 1.
+
+## The shorter record against the signoff record
+
+We ran the seed through its stages twice: with the plan's record and with the signoff record (120 cycles at 0.5 ps) in the screen and the full sweep (`--plan tests/cases/optimise_signoff_record.toml`). Both rated it at 3.08 dBm, so the designs and drives are equal. The table gives the shorter record's figure less the signoff record's.
+
+| figure | tt | ss_hot_cap_low | ss_hot | ss_cold | ff_cold | ff_hot |
+| --- | --- | --- | --- | --- | --- | --- |
+| Psat (dB) | -0.28 | -0.42 | -0.60 | -0.50 | -0.16 | -0.21 |
+| peak DE (points) | -0.66 | -0.73 | -1.18 | -1.03 | -0.51 | -0.39 |
+| gain (dB) | -0.11 | -0.17 | -0.27 | -0.25 | -0.07 | -0.07 |
+| de_6db (points) | -0.29 | -0.36 | -0.48 | -0.43 | -0.21 | -0.27 |
+
+The signoff record gave Psat 11.04 dBm at tt and 8.08 dBm at ss_hot_cap_low, peak DE 23.40 and 16.75 %, and gain 5.95 and 2.33 dB. The shorter record reads every figure low, most at the slow hot corners, where the bias settles slowest. The worst-corner margins move by the same sign, so at ss_hot_cap_low, the seed's worst corner for all three, the margins read 0.052 (psat), 0.029 (de_peak) and 0.035 (gain) low against the signoff record. A trial whose bias settles faster reads less low, which favours it, as row steady does. A record of 50 cycles at 1 ps saved 13 % of the full sweep's time and read up to 0.17 points of peak DE and 0.11 dB of gain lower still, so we kept 60.
+
+The stress record of the rating was measured at single runs of the committed design 1 dB above 4.24 dBm, at the stress bench's angles of greatest stress: 40 cycles at 0.5 ps read +1.2 mV (ff_hot, 0.5 nH), +4.9 mV (ff_hot, 0 nH), -2.0 mV (ff_cold, 0 nH) and -2.2 mV (ff_cold, 0.5 nH) against 120 cycles. A 1 ps step read 11 to 18 mV low, which the rating can't take, so only its coarse sweep runs at 1 ps.
+
+## The rating against the stress bench
+
+At the committed design's drive, 4.24 dBm, the rating's first readings 1 dB above it were 1.5704 V at ff_cold (lagging upper d-s, 0 nH, 21.87 deg) and 1.5787 V at ff_hot (leading lower g-d, 0.5 nH, 161.25 deg). The stress bench reads 1.572 and 1.577 V there (`doc/pa_cell.md`). The stress falls slowly with the drive at ff_cold (18.5 mV/dB on the seed) and fast at ff_hot (83 mV/dB), so the seed is rated 3.08 dBm, bound by ff_cold, with ff_hot allowing 3.88 dBm. The committed 4.24 dBm rated to 1.6 V on the branch bench, so the 50 mV for extraction costs the seed 1.16 dB of drive.
+
+RATING_CHECK
+
+## Timed trial and budget
+
+TIMING
+
+## CI case
+
+CI_CASE
+
+## Not covered
+
+- The study of 100 trials with each sampler and the adoption of its best trial, which are the next step.
+- The signoff benches on a trial other than the seed.
+- The knobs left out above, and a bias generator whose resistor and capacitor can move without breaking the sizing's own limits.
+- The screen and the full sweep at a record whose error against the signoff benches is below 0.1 dB; the errors above hold for the seed only.
