@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from phoutphase import inputs, measure, optimise, outphase, sizing
+from phoutphase import inputs, measure, optimise, outphase, power_path, sizing
 from phoutphase.optimise import Knob, OptimiseError, Point
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -407,3 +407,45 @@ def test_sizes_over_the_area_constraint_stop_the_trial_before_any_run(tmp_path):
     assert hooks.constraints["area"] > 0
     assert hooks.attributes["area_um2"] > 720000
     assert not (tmp_path / "rating" / "netlist").exists()
+
+
+# THE SIZING'S PSAT PREDICTION IN A TRIAL
+def trial_context():
+    text = SPEC.read_text()
+    return optimise.Context(str(SPEC), text, str(DEVICES), optimise.Plan(), optimise.read_rows(), ())
+
+
+def test_a_trial_spec_holds_the_psat_prediction_to_the_row_itself(tmp_path):
+    result, _ = optimise.size_spec(tmp_path, trial_context(), {})
+    assert tomllib.loads((tmp_path / "spec.toml").read_text())["margin"]["psat_db"] == 0
+    assert result.spec["margin.psat_db"] == 0
+
+
+def shortfall_db(folder, drive):
+    """How far the sizing's predicted Psat at this drive lies below row psat, or None where it does not."""
+    try:
+        optimise.size_spec(folder / f"{drive:.5f}", trial_context(), {optimise.DRIVE_KEY: drive})
+    except power_path.PsatShortfall as error:
+        assert error.needed_dbm == optimise.read_rows()["psat"].limit
+        return error.reached_dbm - error.needed_dbm
+    return None
+
+
+@pytest.fixture(scope="module")
+def psat_edge_dbm(tmp_path_factory):
+    """The drive at which the prediction meets row psat, by bisection to 0.002 dB."""
+    folder = tmp_path_factory.mktemp("edge")
+    low, high = -20.0, 4.0
+    assert shortfall_db(folder, low) < 0 and shortfall_db(folder, high) is None
+    while high - low > 0.002:
+        middle = (low + high) / 2
+        low, high = (middle, high) if shortfall_db(folder, middle) is not None else (low, middle)
+    return high
+
+
+@pytest.mark.parametrize("offset_db, short", [(-0.01, True), (0.01, False)])
+def test_psat_shortfall_just_past_the_row(tmp_path, psat_edge_dbm, offset_db, short):
+    found = shortfall_db(tmp_path, psat_edge_dbm + offset_db)
+    assert (found is not None) is short
+    if short:
+        assert -0.05 < found < 0

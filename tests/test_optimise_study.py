@@ -212,3 +212,18 @@ def test_a_trial_whose_area_breaks_its_constraint_is_pruned_before_any_run():
     with pytest.raises(optuna.TrialPruned, match="area"):
         optimise.StudyHooks(trial, seed=False).infeasible("the estimated area lies above the limit")
     assert trial.user_attrs["pruned"] == "the estimated area lies above the limit"
+
+
+def test_a_trial_that_the_sizing_predicts_short_of_psat_is_pruned_with_the_prediction():
+    trial = Trial(prune=False)
+    with pytest.raises(optuna.TrialPruned, match="predicts Psat"):
+        optimise.StudyHooks(trial, seed=False).predicted(-0.25, "the sizing predicts Psat 6.00 dBm")
+    assert trial.reported == [(optimise.PRUNE_STEP, -0.25)]
+    assert trial.user_attrs["pruned"] == "the sizing predicts Psat 6.00 dBm"
+
+
+def test_a_seed_that_the_sizing_predicts_short_of_psat_fails():
+    trial = Trial(prune=False)
+    with pytest.raises(optimise.OptimiseError, match="predicts Psat"):
+        optimise.StudyHooks(trial, seed=True).predicted(-0.25, "the sizing predicts Psat 6.00 dBm")
+    assert trial.reported == []

@@ -12,7 +12,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
-from . import corners, design, design_file, measure, outphase, params, simulate, sizing, sparam
+from . import corners, design, design_file, measure, outphase, params, power_path, simulate, sizing, sparam
 from .branch import HEADROOM_DB
 from .inputs import SizingError
 
@@ -928,12 +928,22 @@ class Hooks:
     def infeasible(self, message):
         raise Infeasible(message)
 
+    def predicted(self, value, message):
+        """The sizing predicts a miss of row psat at the rated drive: value is the prediction's margin."""
+        self.intermediate = value
+        raise Infeasible(message)
+
+
+# Every trial's spec holds the sizing's Psat prediction to row psat itself: the 1 dB margin is kept for a design
+# that no simulation checks, and a trial's Psat is simulated.
+TRIAL_KEYS = {"margin.psat_db": 0.0}
+
 
 def size_spec(folder, context, values):
     """Write a trial's spec, size it and write its design file, as `phoutphase size` would."""
     folder.mkdir(parents=True, exist_ok=True)
     spec_path = folder / "spec.toml"
-    spec_path.write_text(spec_with(context.spec_text, values, context.spec_path))
+    spec_path.write_text(spec_with(context.spec_text, values | TRIAL_KEYS, context.spec_path))
     result = sizing.build(spec_path, context.devices)
     design_path = folder / "pa_cell.toml"
     design_path.write_text(design_file.render(result, str(spec_path)))
@@ -972,7 +982,12 @@ def evaluate(context, folder, values, hooks):
                               f"{binding.theta_deg:.2f} deg with the {binding.supply_h * 1e9:g} nH lead")
 
     # SIZING AT THE RATED DRIVE
-    result, design_path = size_spec(folder, context, keys | {DRIVE_KEY: rated})
+    try:
+        result, design_path = size_spec(folder, context, keys | {DRIVE_KEY: rated})
+    except power_path.PsatShortfall as error:
+        value = margin(rows["psat"], error.reached_dbm)
+        hooks.predicted(value, f"at the rated drive the sizing predicts Psat {error.reached_dbm:.2f} dBm at "
+                               f"{error.corner}, below row psat ({value:+.4f}): {error}")
     control = folder / "sweep.ctl"
     control.write_text(derived_sweep(SWEEP_CONTROL.read_text(), plan.sweep))
     bench.netlists = render_netlists(folder, design_path, control, with_sparam=True)
@@ -1109,6 +1124,15 @@ class StudyHooks(Hooks):
 
     def infeasible(self, message):
         import optuna
+        self.trial.set_user_attr("pruned", message)
+        raise optuna.TrialPruned(message)
+
+    def predicted(self, value, message):
+        import optuna
+        if self.seed:
+            raise OptimiseError(message)
+        super().screened(value)
+        self.trial.report(value, PRUNE_STEP)
         self.trial.set_user_attr("pruned", message)
         raise optuna.TrialPruned(message)
 

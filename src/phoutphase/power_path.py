@@ -7,6 +7,16 @@ from scipy import optimize
 from . import combiner, measure
 from .inputs import SizingError, on_grid_um
 
+
+class PsatShortfall(SizingError):
+    """The predicted Psat at the rated drive lies below row psat and its margin."""
+
+    def __init__(self, message, corner, reached_dbm, needed_dbm):
+        super().__init__(message)
+        self.corner = corner
+        self.reached_dbm = reached_dbm
+        self.needed_dbm = needed_dbm
+
 BACKOFF_DB = 6.0
 HALF_PI = math.pi / 2
 BRANCH_CONDUCTANCE_S = 12e-3    # output conductance of the class-B branch, the branch study's attempt 3
@@ -341,9 +351,10 @@ def saturated(path, spec, rows, devices, curves, networks, combiner_q):
     needed_dbm = rows["psat"] + spec["margin.psat_db"]
     reached_dbm = measure.dbm(corners[worst].psat_w)
     if reached_dbm < needed_dbm:
-        raise SizingError(f"Psat at {worst} reaches {reached_dbm:.2f} dBm with {gate_v:.3f} V on the lower gate "
-                          f"after the loss of Lc at its Q of {combiner_q:.2f}, below {needed_dbm:g} dBm "
-                          f"(row psat {rows['psat']:g} dBm and {spec['margin.psat_db']:g} dB margin)")
+        raise PsatShortfall(f"Psat at {worst} reaches {reached_dbm:.2f} dBm with {gate_v:.3f} V on the lower gate "
+                            f"after the loss of Lc at its Q of {combiner_q:.2f}, below {needed_dbm:g} dBm "
+                            f"(row psat {rows['psat']:g} dBm and {spec['margin.psat_db']:g} dB margin)",
+                            worst, reached_dbm, needed_dbm)
     return replace(path, rated_dbm=rated, rated_gate_v=gate_v, corners=corners, worst=worst)
 
 

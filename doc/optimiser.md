@@ -80,6 +80,8 @@ A trial sizes twice. The first sizing, at the spec's drive (at the seed's rated 
 
 A trial whose estimated area lies above 0.9 of row area (720,000 um2) is pruned before any run, with the reason in its user attribute `pruned`.
 
+The sizing holds its Psat prediction at the rated drive to row psat and a margin of 1 dB (`margin.psat_db`), and refuses a design that misses it. That margin is kept for a design that no simulation checks; a trial's Psat is simulated, so every trial's spec sets `margin.psat_db = 0` (`TRIAL_KEYS`). A trial whose prediction at its rated drive still lies below row psat is pruned before the screen, with the prediction's margin against row psat as its intermediate value, so that TPE ranks it among the pruned trials by how far it falls short; the seed is never pruned and fails there instead. In a first study of 12 trials that refused such designs as failures, 6 of the 11 trials after the seed ended so, predicted 3.6 to 9.0 dBm after ratings of -3.2 to 1.5 dBm, and TPE learned nothing from them.
+
 ### Rating
 
 The rated drive is the greatest available drive a branch at which every terminal stays within 1.55 V at 1 dB above it, at ff_cold and ff_hot, with both supply leads. The 50 mV under row soa is kept for extraction (review case P2). Each terminal is one of those that the stress bench reads: the six pairs of both stack devices and the bias generator's three diode-connected devices.
