@@ -34,7 +34,7 @@ First review
      - high
      - With the combiner capacitor given the inductor's sign the output goes as cos^2(theta) and vanishes at 90 deg, where Psat was taken, so the drive search crashes and the fault counts as not caught.
      - Psat is taken at theta_max, the angle of greatest output at the rated drive, and de_6db at the first crossing from theta_max towards falling output.
-     - ``test_lagging_path_given_inductor_sign_misses_backoff`` in ``tests/test_ideal_switch.py`` applies ``tests/faults/combiner_lag_inductive.patch`` to a copy of the ideal-switch deck, which then misses eq. 12 by 69.9 points at 6 dB back-off. On the PA cell, ``tests/faults/combiner_capacitor_sign.patch`` gives the lagging path a spiral of equal reactance. Run before its entries on the schematic at every corner (1 ps step), it moved theta_max to 22 to 26 deg and gave Psat 5.58 to 9.52 dBm, three corners below 8 dBm, and de_6db 2.3 to 3.3 %. Entry ``combiner_capacitor_sign_loss`` catches it through the stretch row combiner_loss in every CI run (317.7 dB at tt against 0.8 dB), and entry ``combiner_capacitor_sign_psat`` through psat at a release. Entry ``combiner_capacitor_sign`` on de_6db can't, because de_6db misses on the clean schematic; it is planted at a release only, because signoff fails a pending fault row whose entry did not run, and the miss is listed as ``release1:fault:combiner_capacitor_sign``.
+     - ``test_lagging_path_given_inductor_sign_misses_backoff`` in ``tests/test_ideal_switch.py`` applies ``tests/faults/combiner_lag_inductive.patch`` to a copy of the ideal-switch deck, which then misses eq. 12 by 69.9 points at 6 dB back-off. On the PA cell, ``tests/faults/combiner_capacitor_sign.patch`` gives the lagging path a spiral of equal reactance. Run before its entries on the schematic at every corner (1 ps step), it moved theta_max to 22 to 26 deg and gave Psat 5.58 to 9.52 dBm, three corners below 8 dBm, and de_6db 2.3 to 3.3 %. Entry ``combiner_capacitor_sign_psat90`` catches it through the project's binding row psat_90 in every CI run (-0.19 dBm at ss_hot_cap_low against 8 dBm), and entry ``combiner_capacitor_sign_psat`` through psat at a release. Entry ``combiner_capacitor_sign`` on de_6db can't, because de_6db misses on the clean schematic; it is planted at a release only, because signoff fails a pending fault row whose entry did not run, and the miss is listed as ``release1:fault:combiner_capacitor_sign``.
    * - DR5
      - high
      - Magic writes one transistor per finger, and an 80-finger branch made one outphasing run 11 s instead of 1.1 s.
@@ -64,7 +64,7 @@ First review
      - medium
      - Doubling Lu leaves about half of Cgd unneutralised, and the reference reports 24 % at 6 dB back-off with no unilateralisation, above the 18 % row. The fault may escape or the cell may oscillate and void the run.
      - Each fault patch is run on the schematic benches before its entry is written, and an uncaught fault stays as a listed miss. A non-steady output fails row steady instead of voiding the run.
-     - Row steady is measured by the outphase bench, whose post script prints every figure whatever the output does (``test_unsteady_output_keeps_its_figures`` in ``tests/test_outphase.py``); it is met on the schematic at every corner (``doc/pa_cell.md``). ``tests/faults/unilateral_inductor_doubled.patch`` gives Lu the synthesized geometry of 1.096 nH. Run before its entries on the schematic at every corner (1 ps step), the cell stayed steady (0.15 % at most) and gave Psat 6.74 to 9.56 dBm, three corners below 8 dBm, and de_6db 4.0 to 5.2 %, so the reference's 24 % without unilateralisation does not carry over. Entry ``unilateral_inductor_doubled_psat90`` catches it through the stretch row psat_90 in every CI run (6.98 dBm at ss_hot_cap_low against 8 dBm), and ``unilateral_inductor_doubled_psat`` through psat at a release; the entry on de_6db is planted at a release only and its miss is listed as ``release1:fault:unilateral_inductor_doubled``. Not yet: the entry on mu_lead (the same row).
+     - Row steady is measured by the outphase bench, whose post script prints every figure whatever the output does (``test_unsteady_output_keeps_its_figures`` in ``tests/test_outphase.py``); it is met on the schematic at every corner (``doc/pa_cell.md``). ``tests/faults/unilateral_inductor_doubled.patch`` gives Lu the synthesized geometry of 1.096 nH. Run before its entries on the schematic at every corner (1 ps step), the cell stayed steady (0.15 % at most) and gave Psat 6.74 to 9.56 dBm, three corners below 8 dBm, and de_6db 4.0 to 5.2 %, so the reference's 24 % without unilateralisation does not carry over. Entry ``unilateral_inductor_doubled_psat90`` catches it through the project's binding row psat_90 in every CI run (6.98 dBm at ss_hot_cap_low against 8 dBm), and ``unilateral_inductor_doubled_psat`` through psat at a release; the entry on de_6db is planted at a release only and its miss is listed as ``release1:fault:unilateral_inductor_doubled``. Not yet: the entry on mu_lead (the same row).
    * - DR11
      - medium
      - Repeating a drive search for every mismatch sample and every de_6db fault took 52 to 78 minutes of CI on 2 cores.
@@ -485,3 +485,8 @@ Building the two benches and running them on the PA cell's schematic found these
      - The words of row combiner_loss ("the load's power against the power fed in") can be read as load over input, a negative number of dB that would meet 0.8 dB for any network.
      - The bench prints the power fed in over the load's, positive for a lossy network, and the post script fails where the load takes more than the sources feed in.
      - ``tests/test_combiner_loss.py``; the hand figure at tt (0.391 dB against 0.430 dB simulated, ``doc/pa_cell.md``).
+   * - M4
+     - high
+     - The project's CI at commit ab24a15 failed in the faults check: entries ``combiner_capacitor_sign_loss`` (on stretch row combiner_loss) and ``unilateral_inductor_doubled_psat90`` (on stretch row psat_90) gave "the check judged nothing", because a stretch row gates nothing and so gives the fault run no item to turn. In the same run the combiner bench measured nothing, since its deck never used the corner's vdd.
+     - Row psat_90 binds (psat's bound at theta 90 deg alone, which asks no less than psat), and both CI entries run against it: ``combiner_capacitor_sign_psat90`` (-0.19 dBm at ss_hot_cap_low against 8 dBm) and ``unilateral_inductor_doubled_psat90`` (6.98 dBm). The combiner's sources sit at vdd, as the drains do in the cell; the loss is unchanged (0.42967 dB at tt either way).
+     - The faults check of every CI run (``signoff/pa_cell.toml``); ``doc/pa_cell.md``, sections Combiner bench and Planted faults.

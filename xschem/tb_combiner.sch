@@ -5,13 +5,14 @@ V {}
 S {}
 E {}
 T {Combiner testbench. Ideal sources of equal amplitude drive both inputs at +90 and -90 deg, theta = 90 deg.} 0 -420 0 0 0.3 0.3 {}
+T {Both sources sit at vdd, as the drains do in the cell through their tanks, so each MIM capacitor takes the voltage that it takes there.} 0 -360 0 0 0.3 0.3 {}
 T {Vload is a 0 V source that carries the load's current, so the post script takes the load's power as V I.} 0 -390 0 0 0.3 0.3 {}
 N 560 -60 560 -40 {lab=drain_lead}
 N 560 40 560 60 {lab=drain_lag}
-C {devices/vsource.sym} 100 -50 0 0 {name=Vlead value="dc 0 ac 1 90"}
+C {devices/vsource.sym} 100 -50 0 0 {name=Vlead value="dc \{vdd\} ac 1 90"}
 C {devices/gnd.sym} 100 -20 0 0 {name=l1 lab=0}
 C {devices/lab_pin.sym} 100 -80 0 0 {name=l2 lab=drain_lead}
-C {devices/vsource.sym} 100 150 0 0 {name=Vlag value="dc 0 ac 1 -90"}
+C {devices/vsource.sym} 100 150 0 0 {name=Vlag value="dc \{vdd\} ac 1 -90"}
 C {devices/gnd.sym} 100 180 0 0 {name=l3 lab=0}
 C {devices/lab_pin.sym} 100 120 0 0 {name=l4 lab=drain_lag}
 C {pa_combiner.sym} 660 0 0 0 {name=xdut}

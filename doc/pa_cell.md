@@ -47,7 +47,7 @@ The Makefile netlists the same schematic into four decks, which differ only in t
 
 Each run is 120 cycles of 10 GHz at a fixed 0.5 ps step with Gear integration, and the last 12 cycles are written out. At 1 ps the output read 0.13 to 0.22 dB low and the gain 0.08 dB high against finer steps, while 0.5, 0.25 and 0.125 ps agree within about 0.06 dB (review case O2). The sweep is coarse and then refined. Nine angles from 10 to 170 deg in 20 deg steps come first. The greatest output is then refined twice by halving the step (10 and 5 deg) around it. The output repeats every 180 deg of theta, so the walk from the peak to the first coarse angle below Psat - 6 dB wraps around, and each side's bracket is bisected twice, to 5 deg, before the interpolation. The gain deck lowers the drive at theta_max in 6 dB steps until the output lies below Psat - 6 dB and bisects that bracket three times, to 0.75 dB. For each supply case a corner takes 17 runs of the outphase deck, 18 of the gain deck and one of the full-power deck.
 
-The full-power deck feeds the project's stretch row psat_90, the output at theta = 90 deg at the rated drive, bounded to 8 dBm as row psat is. Its two runs a corner make it the bench that CI's fault entry for a doubled Lu runs against, in place of the outphase deck's 34 (see [Planted faults](#planted-faults)). At every corner theta_max lies at 90 deg or 95 deg, so psat_90 reads what psat reads there, and 0.04 dB less at ff_cold.
+The full-power deck feeds the project's row psat_90, the output at theta = 90 deg at the rated drive, bounded to 8 dBm as row psat is. Psat is the greatest output over theta, so psat_90 never reads above psat, and the row binds: it asks no less than psat does, and it stands pending with psat until the layout exists. Its two runs a corner make it the bench that CI's fault entries for a doubled Lu and for the combiner's sign run against, in place of the outphase deck's 34 (see [Planted faults](#planted-faults)). At every corner theta_max lies at 90 deg or 95 deg, so psat_90 reads what psat reads there, and 0.04 dB less at ff_cold.
 
 `phoutphase outphase` is the post script of all three. The figures of the outphase and gain benches are below, and those of the stress bench are in its own section. It takes each run's output fundamental from an FFT over the last five cycles, the supply power from the mean of V I over the same cycles, and the power that the input ports take in the same way.
 
@@ -289,12 +289,12 @@ Signoff's bench `combiner` measures stretch row combiner_loss on `pa_combiner` a
 
 | element | nodes | value |
 | --- | --- | --- |
-| `Vlead` | `drain_lead` to ground | ac 1 V at +90 deg |
-| `Vlag` | `drain_lag` to ground | ac 1 V at -90 deg |
+| `Vlead` | `drain_lead` to ground | dc vdd, ac 1 V at +90 deg |
+| `Vlag` | `drain_lag` to ground | dc vdd, ac 1 V at -90 deg |
 | `Vload` | `out` to `load` | 0 V |
 | `Rload` | `load` to ground | 50 ohm |
 
-`vss` of the cell is ground. The control block, inlined in the schematic and netlisted by the Makefile into `build/netlist/tb_combiner.spice`, runs one `.ac` point at f0 (`ac lin 1 10e9 10e9`) and writes the phasors of the three nodes and the three sources to `combiner.raw`. We chose `.ac` over a short transient with an FFT because the cell is linear. The `.ac` point gives the steady-state phasors at f0 exactly, in 0.4 s of ngspice, with no settling, time step or window to choose.
+`vss` of the cell is ground. Both sources sit at vdd, as the drains do in the cell through their tanks, so each MIM capacitor takes the bias that it takes there; signoff refuses a bench whose deck never uses the corner's vdd. With the kit's `cap_cmim` free of voltage coefficient the bias does not move the loss: the deck with the sources at 0 V gave the same 0.42967 dB at tt. The control block, inlined in the schematic and netlisted by the Makefile into `build/netlist/tb_combiner.spice`, runs one `.ac` point at f0 (`ac lin 1 10e9 10e9`) and writes the phasors of the three nodes and the three sources to `combiner.raw`. We chose `.ac` over a short transient with an FFT because the cell is linear. The `.ac` point gives the steady-state phasors at f0 exactly, in 0.4 s of ngspice, with no settling, time step or window to choose.
 
 The loss does not depend on the amplitude. The spiral model is R, L and C whose values move with temperature only, and the kit's `cap_cmim` is a capacitor with 55 mohm in series and no voltage coefficient. Every power therefore goes with the square of the amplitude, and their ratio stays. `test_loss_does_not_move_with_the_drive` runs the deck at 0.5 V and at 1 V, and the two losses agree within 1e-9 dB.
 
@@ -444,16 +444,16 @@ The 30 samples took 165 s (2 min 45 s) of wall time under `taskset -c 2,3`, in t
 
 ## Planted faults
 
-Each schematic fault is planted by a patch that signoff applies to a copy of the project before it netlists and runs the row that the entry names. The outphase bench takes 34 runs a corner, so an entry on psat would add about 27 minutes on one core to a CI run. The entries that CI runs therefore use the cheapest row that each patch turns from met to missed, and the entries on psat and de_6db run at a release only.
+Each schematic fault is planted by a patch that signoff applies to a copy of the project before it netlists and runs the row that the entry names. The outphase bench takes 34 runs a corner, so an entry on psat would add about 27 minutes on one core to a CI run. The entries that CI runs therefore use the cheapest binding row that each patch turns from met to missed, and the entries on psat and de_6db run at a release only. A stretch row can't serve: it gates nothing, so signoff's fault check judges nothing on it. An entry on stretch row combiner_loss failed CI that way at commit ab24a15.
 
 | patch | entry run in CI | its row on the patched copy | entries at a release only |
 | --- | --- | --- | --- |
-| `combiner_capacitor_sign.patch` (Cc becomes a spiral of equal reactance) | `combiner_capacitor_sign_loss` | combiner_loss 317.7 dB at tt and 317.9 dB at ss_hot, against 0.8 dB, since two inductive paths in antiphase cancel at the output | `combiner_capacitor_sign` (de_6db), `combiner_capacitor_sign_psat` |
+| `combiner_capacitor_sign.patch` (Cc becomes a spiral of equal reactance) | `combiner_capacitor_sign_psat90` | psat_90 -0.19 dBm at ss_hot_cap_low, 2.34 dBm at tt and 3.08 dBm at ff_hot, against 8 dBm, since two inductive paths in antiphase cancel at the output (combiner_loss 317.7 dB at tt) | `combiner_capacitor_sign` (de_6db), `combiner_capacitor_sign_psat` |
 | `unilateral_inductor_doubled.patch` (Lu of twice its inductance) | `unilateral_inductor_doubled_psat90` | psat_90 from 6.98 dBm (ss_hot_cap_low) to 9.74 dBm (ff_hot), below 8 dBm at ss_hot, ss_hot_cap_low and ss_cold | `unilateral_inductor_doubled` (de_6db), `unilateral_inductor_doubled_psat` |
 | `unilateral_inductor_doubled.patch` | `unilateral_inductor_doubled_mu` | mu_lead unchanged to four figures, a listed miss (see [S-parameter bench](#planted-faults-on-mu_lead)) | |
 | `trap_resistor_shorted.patch` (the leading Rt becomes metal) | `trap_resistor_shorted` | mu_lead unchanged to four figures, a listed miss | |
 
-The figures come from `signoff sim signoff/pa_cell.toml BENCH --schematic --corner C` on patched copies of the work tree after commit dacd587: the combiner bench at tt and ss_hot, and the full-power deck at all six corners, where the clean cell gives 8.53 dBm (ss_hot_cap_low) to 12.61 dBm (ff_cold).
+The figures come from `signoff sim signoff/pa_cell.toml BENCH --schematic --corner C` on patched copies of the work tree after commit dacd587 (the combiner bench at tt and ss_hot, and the full-power deck under the Lu patch at all six corners) and at commit ab24a15 (the full-power deck under the combiner patch at ss_hot_cap_low, tt and ff_hot), where the clean cell gives 8.53 dBm (ss_hot_cap_low) to 12.61 dBm (ff_cold).
 
 ## Sizing against simulation
 
