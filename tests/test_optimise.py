@@ -449,3 +449,18 @@ def test_psat_shortfall_just_past_the_row(tmp_path, psat_edge_dbm, offset_db, sh
     assert (found is not None) is short
     if short:
         assert -0.05 < found < 0
+
+
+# NETLISTS OF A TRIAL
+def test_stress_netlist_sets_the_stress_search(tmp_path):
+    found = optimise.render_netlists(tmp_path, ROOT / "design" / "pa_cell.toml", optimise.STRESS_CONTROL,
+                                     search="stress")
+    assert "\nset search = 2\n" in found.outphase.read_text()
+    (tmp_path / "plain").mkdir()
+    plain = optimise.render_netlists(tmp_path / "plain", ROOT / "design" / "pa_cell.toml")
+    assert "\nset search = 0\n" in plain.outphase.read_text()
+
+
+def test_a_search_that_the_deck_lacks_is_refused(tmp_path):
+    with pytest.raises(OptimiseError, match="no search 'nosearch'"):
+        optimise.render_netlists(tmp_path, ROOT / "design" / "pa_cell.toml", search="nosearch")

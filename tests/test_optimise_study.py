@@ -227,3 +227,38 @@ def test_a_seed_that_the_sizing_predicts_short_of_psat_fails():
     with pytest.raises(optimise.OptimiseError, match="predicts Psat"):
         optimise.StudyHooks(trial, seed=True).predicted(-0.25, "the sizing predicts Psat 6.00 dBm")
     assert trial.reported == []
+
+
+# THE TRIALS THAT --check-rating RATES AT EVERY CORNER
+def stored_study(places):
+    """A study in memory whose trials sit at these normalised places of the first two knobs; trial 0 is the seed."""
+    study = optuna.create_study(direction="maximize")
+    first, second = optimise.KNOBS[:2]
+    distributions = {knob.name: optuna.distributions.FloatDistribution(knob.low, knob.high) for knob in (first, second)}
+    for number, (x, y, rated) in enumerate(places):
+        params = {first.name: first.low + x * (first.high - first.low),
+                  second.name: second.low + y * (second.high - second.low)}
+        attrs = {"seed": True} if number == 0 else {}
+        if rated:
+            attrs["rated_dbm"] = 1.0
+        study.add_trial(optuna.trial.create_trial(params=params, distributions=distributions, value=0.0,
+                                                  user_attrs=attrs))
+    return study
+
+
+@pytest.mark.parametrize("order", [(1, 2, 3), (3, 2, 1)])
+def test_farthest_rated_trials_in_either_order(order):
+    places = {1: (0.5, 0.6, True), 2: (0.9, 0.9, True), 3: (0.1, 0.5, True)}
+    study = stored_study([(0.5, 0.5, True)] + [places[number] for number in order])
+    seed = study.trials[0]
+    chosen, distance = optimise.farthest(study, 2, seed)
+    # 2 lies 0.566 from the seed, 3 lies 0.4 and 1 lies 0.1
+    numbers = [order.index(place) + 1 for place in (2, 3)]
+    assert [trial.number for trial in chosen] == numbers
+    assert distance(chosen[0]) == pytest.approx(0.4 * 2 ** 0.5)
+
+
+def test_a_trial_that_was_not_rated_is_not_chosen():
+    study = stored_study([(0.5, 0.5, True), (1.0, 1.0, False), (0.6, 0.6, True)])
+    chosen, _ = optimise.farthest(study, 2, study.trials[0])
+    assert [trial.number for trial in chosen] == [2]

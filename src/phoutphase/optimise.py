@@ -383,8 +383,14 @@ class Netlists:
     sparam: Path = None
 
 
-def render_netlists(folder, design_path, control=None, with_sparam=False):
-    """params.tcl of the design file, the cell's netlist and the testbenches, all in the folder."""
+def render_netlists(folder, design_path, control=None, with_sparam=False, search="backoff"):
+    """params.tcl of the design file, the cell's netlist and the testbenches, all in the folder.
+
+    search names what the outphasing deck's control script searches, as the Makefile's SEARCH does.
+    """
+    numbers = {name: number for number, name in outphase.SEARCHES.items()}
+    if search not in numbers:
+        raise OptimiseError(f"the outphasing deck has no search {search!r}")
     try:
         text = params.render(design.load(design_path), str(design_path))
     except design.DesignError as error:
@@ -396,7 +402,8 @@ def render_netlists(folder, design_path, control=None, with_sparam=False):
     if not re.search(r"^\.subckt pa_cell ", cell.read_text(), re.MULTILINE):
         raise OptimiseError(f"{cell} holds no subcircuit pa_cell")
     bench = netlist(OUTPHASE_SCHEMATIC, out, "tb_outphase.spice", tcl,
-                    f"set outphase_search 0; set outphase_control {control or SWEEP_CONTROL}")
+                    f"set outphase_search {numbers[search]}; "
+                    f"set outphase_control {control or SWEEP_CONTROL}")
     found = Netlists(cell, bench)
     if with_sparam:
         found = replace(found, sparam=netlist(SPARAM_SCHEMATIC, out, "tb_sparam.spice", tcl,
@@ -1225,13 +1232,13 @@ def adopt(study, number, out, context, build, command):
 
 # RATING AT EVERY CORNER
 def farthest(study, count, seed):
-    """The trials sized at their rated drive farthest from the seed, farthest first.
+    """The trials that the rating rated farthest from the seed, farthest first.
 
     The distance is taken in normalised knobs over the knobs that the seed sets.
     """
     origin = normalised(seed.params)
     rated = [trial for trial in study.get_trials(deepcopy=False)
-             if "screen_margin" in trial.user_attrs and trial.number != seed.number
+             if "rated_dbm" in trial.user_attrs and trial.number != seed.number
              and set(origin) <= set(trial.params)]
 
     def distance(trial):
@@ -1278,7 +1285,7 @@ def check_rating(study, numbers, context, build, workers, stream=sys.stdout):
 
         # STRESS BENCH AT THE RATED DRIVE
         result, design_path = size_spec(folder, context, keys | {DRIVE_KEY: rated})
-        bench_netlists = render_netlists(folder, design_path, STRESS_CONTROL)
+        bench_netlists = render_netlists(folder, design_path, STRESS_CONTROL, search="stress")
 
         locked = {corner.name: corner for corner in context.locked}
         with ThreadPoolExecutor(max_workers=workers) as pool:

@@ -80,7 +80,7 @@ A trial sizes twice. The first sizing, at the spec's drive (at the seed's rated 
 
 A trial whose estimated area lies above 0.9 of row area (720,000 um2) is pruned before any run, with the reason in its user attribute `pruned`.
 
-The sizing holds its Psat prediction at the rated drive to row psat and a margin of 1 dB (`margin.psat_db`), and refuses a design that misses it. That margin is kept for a design that no simulation checks; a trial's Psat is simulated, so every trial's spec sets `margin.psat_db = 0` (`TRIAL_KEYS`). A trial whose prediction at its rated drive still lies below row psat is pruned before the screen, with the prediction's margin against row psat as its intermediate value, so that TPE ranks it among the pruned trials by how far it falls short; the seed is never pruned and fails there instead. In a first study of 12 trials that refused such designs as failures, 6 of the 11 trials after the seed ended so, predicted 3.6 to 9.0 dBm after ratings of -3.2 to 1.5 dBm, and TPE learned nothing from them.
+The sizing holds its Psat prediction at the rated drive to row psat and a margin of 1 dB (`margin.psat_db`), and refuses a design that misses it. That margin is kept for a design that no simulation checks; a trial's Psat is simulated, so every trial's spec sets `margin.psat_db = 0` (`TRIAL_KEYS`). A trial whose prediction at its rated drive still lies below row psat is pruned before the screen, with the prediction's margin against row psat as its intermediate value, so that TPE ranks it among the pruned trials by how far it falls short; the seed is never pruned and fails there instead. In a first study of 12 trials that refused such designs as failures, 6 of the 11 trials after the seed ended so, predicted 3.6 to 9.0 dBm after ratings of -6.4 to 1.0 dBm (study `study19`, `build/optimise/study19.db`, at commit f884dbc), and TPE learned nothing from them.
 
 ### Rating
 
@@ -154,11 +154,28 @@ RATING_CHECK
 
 ## Timed trial and budget
 
-TIMING
+Study `study19` (`phoutphase optimise --trials 12 --workers 6 --study study19` at commit f884dbc, on the 8-core machine of this project with other work running) timed its trials stage by stage. A stage's seconds add up the runs of its corners, so they count CPU time, one ngspice run a core.
+
+| stage | the seed (trial 0): runs, s | trial 1: runs, s | s a run | cap | s at the cap |
+| --- | --- | --- | --- | --- | --- |
+| rating | 58, 116.3 | 62, 116.9 | 2.0 | 120 runs | 240 |
+| screen | 18, 49.7 | 27, 63.9 | 2.4 to 2.8 | 30 runs | 84 |
+| full sweep | 264, 612.8 | 264, 539.5 | 2.0 to 2.3 | 288 runs | 662 |
+| S-parameters | 6 decks, 11.5 | 6 decks, 8.3 | 1.4 to 1.9 | 6 decks | 11 |
+| steady | 12, 109.5 | 12, 90.1 | 7.5 to 9.1 | 12 runs | 110 |
+| all | 900 | 819 | | | 1,107 |
+
+The seed ran alone with its corners over six workers in 213 s of wall time; trial 1 ran on one worker beside five others in 834 s. A trial that reaches its caps takes 1,107 CPU-seconds, 18.5 minutes of one core, and one that the stages end sooner costs what it ran: about 5 s for a trial pruned by its area, about 1 s for one that the sizing refuses, and 100 to 225 s for one pruned after its rating.
+
+Of the 12 trials of `study19`, 2 completed, 2 were pruned by their area, 6 ended after their rating and 2 were refused by the sizing: 2,630 CPU-seconds in all, 220 a trial. At that mix 100 trials take 22,000 CPU-seconds, 46 minutes on 8 cores. Where half of the trials reach the full sweep, as they may once TPE has found where the rating leaves drive for Psat, 100 trials take about 50,000 CPU-seconds, 1 hour 45 minutes on 8 cores. The study of the next step and its random-sampler twin therefore take 1.5 to 3.5 hours together on 8 cores; the median prune after the screen cuts the upper figure by the trials that it stops there.
 
 ## CI case
 
-CI_CASE
+CI runs four trials at tt on the plan `tests/cases/optimise_tt.toml`: every stage at tt alone, records of 20 cycles at 1 ps (30 for row steady), and caps of 60 rating runs, 10 screen runs, 48 sweep runs, one S-parameter deck and 2 steady runs. `tests/test_optimise_study.py` runs the case as two calls of two trials with two workers on the same SQLite study, so that the second call resumes the stored study. Its tests check that the four trials are stored in order, that the seed ran first and once and completed with a negative margin, that each trial has its own folder, spec and design file, that a completed trial holds its figures, constraints and intermediate value, and that `--adopt` writes the design file with the study, sampler, seed and trial on its first line. A garbled spec and an ngspice that exits with an error each give a failed trial with the message, and the command exits 1 where the seed fails.
+
+The case is a test of the machinery and not of the design: its records are too short for the figures to mean anything at tt.
+
+CASE_TIME
 
 ## Not covered
 
