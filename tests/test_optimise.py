@@ -464,3 +464,39 @@ def test_stress_netlist_sets_the_stress_search(tmp_path):
 def test_a_search_that_the_deck_lacks_is_refused(tmp_path):
     with pytest.raises(OptimiseError, match="no search 'nosearch'"):
         optimise.render_netlists(tmp_path, ROOT / "design" / "pa_cell.toml", search="nosearch")
+
+
+# A CORNER WHOSE STRESS LEVELS OFF UNDER THE LIMIT
+def levelling(top, gain=0.08, knee_db=2.0):
+    """Stress that rises gain V/dB up to knee_db above the spec's drive and stays there."""
+    def volts(point):
+        distance = (point.theta_deg - 22.0 + 90) % 180 - 90
+        return max(top + gain * min(point.offset_db - 1, knee_db - 1) - 4e-4 * distance ** 2, 0.5)
+    return volts
+
+
+@pytest.mark.parametrize("top, bound", [(1.55 - 0.08 - 0.003, False), (1.55 - 0.08 + 0.003, True)])
+def test_stress_that_levels_off_just_under_or_over_the_limit(top, bound):
+    # it levels off at top + 0.08 V: 3 mV under the limit binds nothing, 3 mV over binds below the knee
+    bench = Formulae(levelling(top))
+    found = optimise.allowed_drive(bench, "ss_hot", LIMIT)
+    assert found.bound is bound
+    if bound:
+        assert LIMIT - optimise.RATING_TOLERANCE_V <= found.voltage_v <= LIMIT
+        assert found.offset_db < 2.0
+    else:
+        assert found.offset_db == pytest.approx(optimise.RATING_CEILING_DB)
+        assert found.voltage_v < LIMIT - optimise.RATING_TOLERANCE_V
+    assert sum(bench.counts.values()) <= optimise.Plan().rating_runs
+
+
+def test_an_unbound_corner_never_sets_the_rating_over_a_bound_one():
+    class Two(Formulae):
+        def points(self, stage, name, points, record, stress=False):
+            self.stress = levelling(1.40) if name == "ss_hot" else peaks((0.0, 22.0, 1.57, 0.05, 0.0))
+            return super().points(stage, name, points, record, stress)
+
+    for names in (("ss_hot", "ff_cold"), ("ff_cold", "ss_hot")):
+        binding, allowed_by = optimise.rate(Two(), names, LIMIT)
+        assert binding.corner == "ff_cold" and binding.bound
+        assert not allowed_by["ss_hot"].bound

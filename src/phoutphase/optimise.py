@@ -560,6 +560,7 @@ PROBE_DEG = 2.0
 PROBE_REACH_DEG = 6.0         # how far beyond its flanks a moving peak is followed in one step
 RATING_TOLERANCE_V = 2e-3
 RATING_ROUNDS = 12
+RATING_CEILING_DB = 12.0      # above the starting drive; a corner whose stress stays under the limit there binds nothing
 FIRST_SLOPE_V_PER_DB = 0.05
 LARGEST_STEP_DB = 6.0
 COARSE_DEG = outphase.STRESS_COARSE_DEG
@@ -595,17 +596,23 @@ class Peak:
     first_slope: float = FIRST_SLOPE_V_PER_DB
 
     def slope(self):
-        """V/dB on the secant of the last two runs, or the first slope before there are two."""
+        """V/dB on the secant of the last two runs, the first slope before there are two, or None where the
+        secant is flat."""
         if len(self.history) > 1:
             (earlier, before), (offset, volts) = self.history[-2:]
-            if offset != earlier and (volts - before) / (offset - earlier) > 1e-4:
-                return (volts - before) / (offset - earlier)
+            if offset != earlier:
+                secant = (volts - before) / (offset - earlier)
+                return secant if secant > 1e-4 else None
         return self.first_slope
 
     def root(self, target):
-        """The offset at which the voltage reaches target, on the secant of the last two runs."""
+        """The offset at which the voltage reaches target, on the secant of the last two runs; the largest step
+        towards it where the secant is flat."""
         offset, volts = self.history[-1]
-        return offset + max(-LARGEST_STEP_DB, min(LARGEST_STEP_DB, (target - volts) / self.slope()))
+        slope = self.slope()
+        if slope is None:
+            return offset + math.copysign(LARGEST_STEP_DB, target - volts)
+        return offset + max(-LARGEST_STEP_DB, min(LARGEST_STEP_DB, (target - volts) / slope))
 
 
 @dataclass(frozen=True)
@@ -616,6 +623,7 @@ class Allowed:
     device: str
     theta_deg: float
     supply_h: float
+    bound: bool = True        # False: every terminal stays under the limit up to the ceiling, offset_db
 
 
 def _pair(sample):
@@ -652,8 +660,11 @@ def place_peaks(bench, name, centres, offset):
 def allowed_drive(bench, name, limit_v, start_db=0.0):
     """The greatest drive offset whose terminals all lie within limit_v HEADROOM_DB above it, and where it binds.
 
-    The greatest terminal voltage at the returned offset lies within RATING_TOLERANCE_V under limit_v.
+    The greatest terminal voltage at the returned offset lies within RATING_TOLERANCE_V under limit_v, or else
+    under it at RATING_CEILING_DB above start_db, which is returned as not bound. At the slow corners the stress
+    can level off under the limit as the drive rises.
     """
+    ceiling = start_db + RATING_CEILING_DB
     coarse_points = [Point(lead, theta, start_db + HEADROOM_DB) for lead in LEADS_H for theta in COARSE_DEG]
     coarse = bench.points("rating", name, coarse_points, bench.plan.locate, stress=True)
     by_lead = {lead: [sample.stress_v for sample in coarse if sample.run.supply_h == lead] for lead in LEADS_H}
@@ -668,9 +679,14 @@ def allowed_drive(bench, name, limit_v, start_db=0.0):
 
     target = limit_v - RATING_TOLERANCE_V / 2
     offset = start_db
+    below = above = None      # the greatest offset run with every peak under the window, the least with one over
     for _ in range(RATING_ROUNDS):
         binding = max(peaks, key=lambda peak: peak.history[-1][1])
         volts = binding.history[-1][1]
+        if volts > limit_v:
+            above = offset if above is None else min(above, offset)
+        elif volts < limit_v - RATING_TOLERANCE_V:
+            below = offset if below is None else max(below, offset)
         if limit_v - RATING_TOLERANCE_V <= volts <= limit_v:
             # Settled: run the far peaks once and the binding peak's flanks, since its angle moves with the drive.
             flanks = [Peak(binding.supply_h, (binding.theta_deg + shift) % PERIOD_DEG) for shift in (-PROBE_DEG, PROBE_DEG)]
@@ -687,10 +703,25 @@ def allowed_drive(bench, name, limit_v, start_db=0.0):
             peaks += over
             if max(values) > limit_v or predicted > limit_v:
                 # The binding peak moves to where the flanks put its top, and is run there at this drive.
-                moved = Peak(binding.supply_h, top % PERIOD_DEG, first_slope=binding.slope())
+                moved = Peak(binding.supply_h, top % PERIOD_DEG, first_slope=binding.slope() or FIRST_SLOPE_V_PER_DB)
                 _run_peaks(bench, name, [moved], offset)
                 peaks[peaks.index(binding)] = moved
-        offset = min(peak.root(target) for peak in peaks)
+            below = None      # the new peaks were not run where the others were under
+        if offset >= ceiling and volts < limit_v - RATING_TOLERANCE_V:
+            _run_peaks(bench, name, checked, offset)
+            if all(peak.history[-1][1] < limit_v - RATING_TOLERANCE_V for peak in checked):
+                return Allowed(name, offset, volts, binding.device, binding.theta_deg, binding.supply_h, bound=False)
+            peaks += checked
+            checked = []
+            below = None
+        guess = min(min(peak.root(target) for peak in peaks), ceiling)
+        if below is not None and above is not None and not below < guess < above:
+            guess = (below + above) / 2       # the secant left the bracket: bisect it
+        elif above is not None and guess >= above:
+            guess = above - LARGEST_STEP_DB
+        elif below is not None and guess <= below:
+            guess = min(below + LARGEST_STEP_DB, ceiling)
+        offset = guess
         _run_peaks(bench, name, peaks, offset)
     raise OptimiseError(f"rating at {name}: the greatest terminal voltage did not settle within "
                         f"{RATING_TOLERANCE_V * 1e3:g} mV under {limit_v:g} V in {RATING_ROUNDS} steps of the drive")
@@ -1280,8 +1311,9 @@ def check_rating(study, numbers, context, build, workers, stream=sys.stdout):
               f"bound by {least}", file=stream)
         for name in names:
             found = allowed[name]
+            reach = "" if found.bound else f" (under the limit up to +{RATING_CEILING_DB:g} dB, not bound)"
             print(f"  {name:<15} {start + found.offset_db:7.3f} dBm  {found.device} {found.voltage_v:.4f} V at "
-                  f"{found.theta_deg:.2f} deg, {found.supply_h * 1e9:g} nH", file=stream)
+                  f"{found.theta_deg:.2f} deg, {found.supply_h * 1e9:g} nH{reach}", file=stream)
 
         # STRESS BENCH AT THE RATED DRIVE
         result, design_path = size_spec(folder, context, keys | {DRIVE_KEY: rated})

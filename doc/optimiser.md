@@ -175,7 +175,7 @@ CI runs four trials at tt on the plan `tests/cases/optimise_tt.toml`: every stag
 
 The case is a test of the machinery and not of the design: its records are too short for the figures to mean anything at tt.
 
-CASE_TIME
+Under `taskset -c 2,3` at commit 6213cb6, with two other ngspice processes on the machine, the case took 273 s and the whole of `tests/test_optimise_study.py` 303 s. The seed took 80 s (28 rating runs, 7 screen runs, 44 sweep runs, one S-parameter deck and 2 steady runs) and each other trial 84 to 100 s; one of the three trials after the seed was refused by the sizing in 0.6 s, because no replica of its bias generator settled vbias within 5 ns.
 
 ## Not covered
 
