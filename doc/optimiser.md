@@ -90,8 +90,8 @@ At each corner:
 
 - The stress bench's coarse sweep (10 to 170 deg in 20 deg steps, both leads, 18 runs) at the starting drive places the peaks. Every periodic local maximum within 0.9 of the greatest is a peak, as in the stress bench.
 - A parabola through each peak's coarse neighbours places it, and the best of three runs 2 deg apart about that place is its reading. A peak more than 0.5 % under the greatest is run only once, at the final drive.
-- The drive follows the secant of each peak's voltage against the drive, every peak run again at each step, until the greatest lies within 2 mV under 1.55 V.
-- There the far peaks run once, and the binding peak runs 2 deg either side. Where a run or the parabola through the three lies above 1.55 V, the peak moves to the parabola's top, up to 6 deg beyond its flanks, and the search goes on. At most eight steps are taken.
+- The drive follows the secant of each peak's voltage against the drive, every peak run again at each step, until the greatest lies within 2 mV under 1.55 V. The search keeps the greatest drive run with every peak under that window and the least with one over it, and bisects between them where the secant leaves that bracket; where a peak's secant is flat it takes the largest step, 6 dB. A corner whose stress levels off under the window up to 12 dB above the starting drive binds nothing and is reported so; this happens at the slow corners of trials far from the seed.
+- There the far peaks run once, and the binding peak runs 2 deg either side. Where a run or the parabola through the three lies above 1.55 V, the peak moves to the parabola's top, up to 6 deg beyond its flanks, and the search goes on. At most 20 steps are taken within the stage's cap on runs, and a corner that has not settled then fails the trial. A trial far from the seed took 14 at ss_hot, where the binding pair changed from the leading upper d-s to the leading lower g-d 7 dB above the starting drive and the peak moved 2 deg.
 
 The rated drive is the least of the two corners' drives. The refinement is cheaper than the stress bench's golden section to 0.25 deg. The peaks are flat (at ff_cold on the seed, 1.5590 to 1.5598 V over 14.7 to 20.7 deg), and the check of the flanks at the final drive catches a peak that the drive has moved. See below for how it reads against the stress bench.
 
