@@ -490,3 +490,43 @@ Building the two benches and running them on the PA cell's schematic found these
      - The project's CI at commit ab24a15 failed in the faults check: entries ``combiner_capacitor_sign_loss`` (on stretch row combiner_loss) and ``unilateral_inductor_doubled_psat90`` (on stretch row psat_90) gave "the check judged nothing", because a stretch row gates nothing and so gives the fault run no item to turn. In the same run the combiner bench measured nothing, since its deck never used the corner's vdd.
      - Row psat_90 binds (psat's bound at theta 90 deg alone, which asks no less than psat), and both CI entries run against it: ``combiner_capacitor_sign_psat90`` (-0.19 dBm at ss_hot_cap_low against 8 dBm) and ``unilateral_inductor_doubled_psat90`` (6.98 dBm). The combiner's sources sit at vdd, as the drains do in the cell; the loss is unchanged (0.42967 dB at tt either way).
      - The faults check of every CI run (``signoff/pa_cell.toml``); ``doc/pa_cell.md``, sections Combiner bench and Planted faults.
+
+Building the optimiser
+----------------------
+
+Building ``phoutphase optimise`` and running its first studies on the PA cell's schematic found these.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 40 30 26
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - Q1
+     - high
+     - In study ``study19`` (12 trials at commit f884dbc), 6 of the 11 trials after the seed were refused by the sizing after their rating, because its Psat prediction at the rated drive lay under row psat and the sizing's 1 dB margin (3.6 to 9.0 dBm after ratings of -6.4 to 1.0 dBm). A refused trial is a failed one, so TPE learned nothing from them.
+     - A trial's spec sets ``margin.psat_db = 0``, since its Psat is simulated, and a trial predicted short of row psat itself is pruned with the prediction's margin as its intermediate value. The seed fails there.
+     - ``test_a_trial_that_the_sizing_predicts_short_of_psat_is_pruned_with_the_prediction``, ``test_a_seed_that_the_sizing_predicts_short_of_psat_fails`` in ``tests/test_optimise_study.py``; ``test_a_trial_spec_holds_the_psat_prediction_to_the_row_itself`` and ``test_psat_shortfall_just_past_the_row`` in ``tests/test_optimise.py``.
+   * - Q2
+     - medium
+     - With the width knob in steps of 2 fingers, 6 of the 15 trials after the seed of a first study failed in the sizing, because no replica of their finger count settled vbias within 5 ns: the replica must be an even count of whole fingers that divides the lower device.
+     - The width moves in steps of 12 fingers, so that a replica of ratio 6 is always an even count. Every count from 204 to 312 sizes with the other knobs at the seed, and 44 of 60 random draws over the seven knobs sized within the area constraint, where 25 did before.
+     - ``test_the_sizing_takes_each_knob_at_either_end`` in ``tests/test_optimise.py``; ``python benches/optimise/size_draws.py`` (``doc/optimiser.md``, Knobs).
+   * - Q3
+     - medium
+     - ``--check-rating`` ran the stress bench's control script in a deck netlisted with the outphase bench's search, and the post script refused its points.
+     - ``render_netlists`` takes the search by name, as the Makefile's ``SEARCH`` does, and the stress bench's netlist sets the stress search.
+     - ``test_stress_netlist_sets_the_stress_search`` and ``test_a_search_that_the_deck_lacks_is_refused`` in ``tests/test_optimise.py``.
+   * - Q4
+     - high
+     - ``--check-rating`` on trial 4 of ``study19`` failed at ss_hot: the rating's secant did not settle in 12 steps, where the binding pair changed 7 dB above the starting drive and the stress rose steeply past it. A corner whose stress levels off under the limit would never settle at all.
+     - The secant is bracketed and bisects where it leaves the bracket, takes the largest step where it is flat, stops at a ceiling 12 dB above the starting drive where the corner then binds nothing, and takes up to 20 steps within the stage's cap on runs.
+     - ``test_stress_that_levels_off_just_under_or_over_the_limit`` and ``test_an_unbound_corner_never_sets_the_rating_over_a_bound_one`` in ``tests/test_optimise.py``; the ``--check-rating`` run in ``doc/optimiser.md``.
+   * - Q5
+     - medium
+     - The rating's record of 40 cycles at 0.5 ps reads about 2 mV low at ff_cold against the stress bench's 120 cycles. The seed, rated to 1.5494 V at ff_cold 1 dB above 3.08 dBm, reads 1.5514 V there on the stress bench, so 48.6 mV and not 50 mV of row soa are left for extraction.
+     - None yet: the rating's window is not moved by the record's error. The stress bench on the adopted design, which runs in every signoff run, gives the margin that is left.
+     - ``phoutphase optimise --check-rating`` on ``study19`` (``doc/optimiser.md``, The rating against the stress bench).
