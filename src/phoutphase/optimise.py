@@ -1316,7 +1316,11 @@ def check_rating(study, numbers, context, build, workers, stream=sys.stdout):
                   f"{found.theta_deg:.2f} deg, {found.supply_h * 1e9:g} nH{reach}", file=stream)
 
         # STRESS BENCH AT THE RATED DRIVE
-        result, design_path = size_spec(folder, context, keys | {DRIVE_KEY: rated})
+        try:
+            result, design_path = size_spec(folder, context, keys | {DRIVE_KEY: rated})
+        except power_path.PsatShortfall as error:
+            print(f"  stress bench not run: the sizing refuses the design at {rated:.2f} dBm: {error}", file=stream)
+            continue
         bench_netlists = render_netlists(folder, design_path, STRESS_CONTROL, search="stress")
 
         locked = {corner.name: corner for corner in context.locked}
