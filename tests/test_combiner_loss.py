@@ -198,10 +198,10 @@ def deck(tmp_path_factory):
     return (ROOT / DECK).read_text()
 
 
-def test_netlist_drives_the_combiner_alone_in_antiphase(deck):
+def test_netlist_drives_the_combiner_alone_in_antiphase_from_the_supply(deck):
     lines = deck.splitlines()
-    assert "Vlead drain_lead 0 dc 0 ac 1 90" in lines
-    assert "Vlag drain_lag 0 dc 0 ac 1 -90" in lines
+    assert "Vlead drain_lead 0 dc {vdd} ac 1 90" in lines
+    assert "Vlag drain_lag 0 dc {vdd} ac 1 -90" in lines
     assert "xdut drain_lead drain_lag out 0 pa_combiner" in lines
     assert "Vload out load 0" in lines
     assert "Rload load 0 50 m=1" in lines
