@@ -150,7 +150,20 @@ The stress record of the rating was measured at single runs of the committed des
 
 At the committed design's drive, 4.24 dBm, the rating's first readings 1 dB above it were 1.5704 V at ff_cold (lagging upper d-s, 0 nH, 21.87 deg) and 1.5787 V at ff_hot (leading lower g-d, 0.5 nH, 161.25 deg). The stress bench reads 1.572 and 1.577 V there (`doc/pa_cell.md`). The stress falls slowly with the drive at ff_cold (18.5 mV/dB on the seed) and fast at ff_hot (83 mV/dB), so the seed is rated 3.08 dBm, bound by ff_cold, with ff_hot allowing 3.88 dBm. The committed 4.24 dBm rated to 1.6 V on the branch bench, so the 50 mV for extraction costs the seed 1.16 dB of drive.
 
-RATING_CHECK
+The rating runs at ff_cold and ff_hot only. `phoutphase optimise --check-rating` rates a trial at all six locked corners and then runs the stress bench's own deck at its rated drive at the rating's corners. We ran it on study `study19` for the seed and the two trials that the rating rated farthest from it in normalised knobs (`--study study19 --check-rating`, at commits 610f9ca for the seed and daaf3c1 for trials 4 and 9, whose first call stopped at the sizing's refusal described below). Each line gives the drive that puts the corner's greatest terminal 1 dB above it within 2 mV under 1.55 V, the pair, the angle and the supply lead.
+
+| corner | seed (trial 0) | trial 4 (distance 1.603) | trial 9 (distance 1.396) |
+| --- | --- | --- | --- |
+| tt | 6.584 dBm, lagging lower g-d, 13.57 deg, 0.5 nH | -2.444 dBm, leading upper d-s, 158.56 deg, 0 nH | 0.393 dBm, leading upper d-s, 162.53 deg, 0 nH |
+| ss_hot | 8.624 dBm, leading lower g-d, 161.00 deg, 0 nH | 10.241 dBm, leading lower g-d, 157.96 deg, 0.5 nH | 10.773 dBm, leading lower g-d, 138.19 deg, 0 nH |
+| ss_hot_cap_low | 8.501 dBm, lagging lower g-d, 10.68 deg, 0 nH | 10.233 dBm, leading lower g-d, 153.55 deg, 0 nH | 10.811 dBm, leading lower g-d, 173.77 deg, 0.5 nH |
+| ss_cold | 9.127 dBm, lagging lower g-d, 11.93 deg, 0 nH | 11.150 dBm, leading lower g-d, 154.99 deg, 0 nH | 11.488 dBm, leading lower g-d, 160.18 deg, 0 nH |
+| ff_cold | **3.083 dBm**, lagging upper d-s, 20.03 deg, 0 nH | **-6.417 dBm**, lagging upper d-s, 171.43 deg, 0 nH | **-4.947 dBm**, leading upper d-s, 172.98 deg, 0 nH |
+| ff_hot | 3.884 dBm, leading lower g-d, 162.73 deg, 0.5 nH | -6.158 dBm, leading upper d-s, 167.94 deg, 0 nH | -4.385 dBm, leading upper d-s, 168.30 deg, 0 nH |
+
+In all three ff_cold binds and ff_hot comes next, 0.26 to 0.80 dB above it, while tt allows 3.5 to 5.3 dB more and the slow corners 5.4 to 17.6 dB more. The two fast corners are therefore the binding ones for the seed and for trials far from it, and the rating runs there alone.
+
+At its rated drive, 3.08 dBm, the stress bench read 1.5514 V at ff_cold (19.50 deg, 40 runs) and 1.4841 V at ff_hot (160.29 deg, 41 runs) on the seed. The rating read 1.5494 V at ff_cold, so its record of 40 cycles reads 2.0 mV low there, as the record's error above says, and the seed keeps 48.6 mV of row soa for extraction and not 50 mV (review case Q5). At ff_hot the stress bench reads 65 mV under the rating's 1.549 V at 3.88 dBm, since the seed runs 0.8 dB under ff_hot's own rating. The sizing refused trials 4 and 9 at their rated drives (-6.42 and -4.95 dBm), predicting Psat 4.21 and 5.27 dBm at ss_hot against row psat, so their stress benches were not run; the study had recorded both as failed for the same reason, before review case Q1 made such trials pruned ones.
 
 ## Timed trial and budget
 
