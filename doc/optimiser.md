@@ -188,7 +188,7 @@ CI runs four trials at tt on the plan `tests/cases/optimise_tt.toml`: every stag
 
 The case is a test of the machinery and not of the design: its records are too short for the figures to mean anything at tt.
 
-Under `taskset -c 2,3` at commit 6213cb6, with two other ngspice processes on the machine, the case took 273 s and the whole of `tests/test_optimise_study.py` 303 s. The seed took 80 s (28 rating runs, 7 screen runs, 44 sweep runs, one S-parameter deck and 2 steady runs) and each other trial 84 to 100 s; one of the three trials after the seed was refused by the sizing in 0.6 s, because no replica of its bias generator settled vbias within 5 ns.
+Under `taskset -c 2,3` at commit ae72598, with two other ngspice processes on the machine, the case took 273 s and the whole of `tests/test_optimise_study.py` 303 s. The seed took 80 s (28 rating runs, 7 screen runs, 44 sweep runs, one S-parameter deck and 2 steady runs) and each other trial 84 to 100 s; one of the three trials after the seed was refused by the sizing in 0.6 s, because no replica of its bias generator settled vbias within 5 ns.
 
 ## Not covered
 
@@ -196,3 +196,5 @@ Under `taskset -c 2,3` at commit 6213cb6, with two other ngspice processes on th
 - The signoff benches on a trial other than the seed.
 - The knobs left out above, and a bias generator whose resistor and capacitor can move without breaking the sizing's own limits.
 - The screen and the full sweep at a record whose error against the signoff benches is below 0.1 dB; the errors above hold for the seed only.
+- The rating's window is not moved by its record's error of about 2 mV at ff_cold (review case Q5).
+- `phoutphase optimise --check-rating` has no test of its own; its parts (the rating, the netlists, the choice of the farthest trials) are tested, and it was run as described above.
