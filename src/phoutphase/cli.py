@@ -3,7 +3,7 @@
 import argparse
 import sys
 
-from . import (bias, branch, combiner_loss, combiner_report, devices, ideal_switch, optimise, outphase,
+from . import (bias, branch, combiner_loss, combiner_report, corner_study, devices, ideal_switch, optimise, outphase,
                pa_cell_report, params, phase, sizing, sparam, stability, trap)
 from .layout import extract, fingers, guard, pa_core, spiral
 
@@ -40,6 +40,7 @@ COMMANDS = {
     "params": (params.HELP, params.add_arguments, params.run),
     "size": (sizing.HELP, sizing.add_arguments, sizing.run),
     "optimise": (optimise.HELP, optimise.add_arguments, optimise.run),
+    "corner-study": (corner_study.HELP, corner_study.add_arguments, corner_study.main),
     "branch-study": (branch.HELP, branch.add_arguments, branch.run),
     "characterise": (devices.HELP, devices.add_arguments, devices.run),
     "bias": (bias.HELP, bias.add_arguments, bias.run),

@@ -30,6 +30,7 @@ The Makefile calls the package's command line, `phoutphase`, which `.venv` insta
 | `phoutphase size [SPEC]` | the power path from the design point, written to the design file |
 | `phoutphase size [SPEC] --point POINT` | also writes the sized path as a branch-study point |
 | `phoutphase optimise [SPEC] --trials N --workers W` | an optuna study of the sizing's knobs against the worst corner of the PA cell's schematic, stored in `build/optimise/` (`doc/optimiser.md`); `--sampler random`, `--storage URL`, `--adopt TRIAL --out FILE` and `--check-rating` |
+| `phoutphase corner-study [DESIGN] --workers W` | the design over the full corner product (405 points) on the schematic with the optimiser's staged figures, a table in `build/corner_study/`; `--report` compares the worst of the product with the locked corners' |
 | `phoutphase branch-study POINT` | both branches and the combiner in ngspice at a design point; `--rate` finds the rated drive |
 | `phoutphase stability` | S-parameters of both branches with their input networks, mu from 0.1 to 40 GHz, and the input match at f0 |
 | `phoutphase trap` | the gate trap's resonance against the Lu-Cu resonance, and its reactance at f0 |
