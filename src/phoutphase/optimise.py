@@ -193,15 +193,20 @@ class Row:
     limit: float
 
 
-def read_rows(path=corners.LIMITS, names=OBJECTIVE_ROWS + CONSTRAINT_ROWS):
-    """The rows of the locked table by name, each with its one bound."""
-    path = Path(path)
+def read_toml(path):
+    """A TOML file's tables; one that can't be read or parsed fails with its reason."""
     try:
-        data = tomllib.loads(path.read_text())
+        return tomllib.loads(Path(path).read_text())
     except OSError as error:
         raise OptimiseError(f"can't read {path}: {error.strerror}") from None
     except tomllib.TOMLDecodeError as error:
         raise OptimiseError(f"{path} is not valid TOML: {error}") from None
+
+
+def read_rows(path=corners.LIMITS, names=OBJECTIVE_ROWS + CONSTRAINT_ROWS):
+    """The rows of the locked table by name, each with its one bound."""
+    path = Path(path)
+    data = read_toml(path)
     found = {}
     for name in names:
         entries = [row for row in data.get("spec", []) if isinstance(row, dict) and row.get("name") == name]
@@ -310,12 +315,7 @@ CAP_KEYS = ("rating_runs", "screen_runs", "full_runs", "sparam_decks", "steady_r
 def load_plan(path, known=ALL_CORNERS):
     """The default plan with the keys that a plan file gives in its place."""
     path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except OSError as error:
-        raise OptimiseError(f"can't read {path}: {error.strerror}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise OptimiseError(f"{path} is not valid TOML: {error}") from None
+    data = read_toml(path)
     unknown = sorted(set(data) - set(RECORD_KEYS + CORNER_KEYS + CAP_KEYS))
     if unknown:
         raise OptimiseError(f"{path}: unknown key {', '.join(unknown)}")
