@@ -175,8 +175,18 @@ combiner-report: | venv
 signoff: layout netlist extract
 	signoff run signoff/pa_cell.toml
 
+# The optimiser's study case runs ngspice trials for about four minutes on two workers, so it runs beside the
+# rest of the suite, each pytest in a temporary folder of its own; the target fails where either fails.
+STUDY_TESTS := tests/test_optimise_study.py
 test: venv
-	python -m pytest -q
+	@mkdir -p build
+	@rm -rf build/pytest_study build/pytest_rest
+	python -m pytest -q -p no:cacheprovider --basetemp=$(CURDIR)/build/pytest_study $(STUDY_TESTS) > build/pytest_study.out 2>&1 & \
+	study=$$!; \
+	python -m pytest -q --basetemp=$(CURDIR)/build/pytest_rest --ignore=$(STUDY_TESTS); rest=$$?; \
+	wait $$study; found=$$?; \
+	echo "== $(STUDY_TESTS)"; cat build/pytest_study.out; \
+	test $$rest -eq 0 && test $$found -eq 0
 
 clean:
 	rm -rf build
