@@ -190,6 +190,42 @@ The case is a test of the machinery and not of the design: its records are too s
 
 Under `taskset -c 2,3` at commit ae72598, with two other ngspice processes on the machine, the case took 273 s and the whole of `tests/test_optimise_study.py` 303 s. The seed took 80 s (28 rating runs, 7 screen runs, 44 sweep runs, one S-parameter deck and 2 steady runs) and each other trial 84 to 100 s; one of the three trials after the seed was refused by the sizing in 0.6 s, because no replica of its bias generator settled vbias within 5 ns.
 
+## Studies
+
+### TPE, 100 trials
+
+    taskset -c 2-7 phoutphase optimise --trials 100 --workers 6
+
+run in a checkout of commit 7dc839e, with TPE's seed 1 (the default), the committed spec `spec/pa10g.toml` as the seed and the plan of the sections above, storage `build/optimise/pa_cell_tpe.db`. It ran from 00:48 to 03:05 on 2026-12-21, 2 hours 17 minutes of wall time on six cores, while a CI run and the random-sampler study below shared the machine's other two cores.
+
+| outcome | trials |
+| --- | --- |
+| completed, every constraint met | 11 |
+| completed, a constraint broken (de_6db in 22, steady in 8) | 27 |
+| pruned by the area constraint before any run | 4 |
+| pruned after the rating, the sizing predicting Psat under row psat | 16 |
+| pruned after the screen, below the median | 34 |
+| failed in the sizing: no replica of the bias generator settles vbias within 5 ns | 4 |
+| failed in the sizing: the input's matched node is not inductive | 1 |
+| failed in the rating: a 121st or 122nd run, past the stage's cap of 120 | 2 |
+| failed in the full sweep: no gain figure at ss_hot_cap_low | 1 |
+| all | 100 |
+
+No trial met every binding row at every corner. The least margin is set by de_peak at ss_hot_cap_low in nine of the eleven feasible trials, and by gain there in the seed and trial 72. The best feasible margin rose from the seed's -0.5682 (trial 0) to -0.3544 (trial 34), -0.3367 (trial 43) and -0.3309 (trial 74), and no later trial passed it. Trial 74 has Xc 1.46 R_L, 216 fingers, 0.475 V on the lower gates, an upper-gate share of 0.49, the tanks tuned at 87 deg, Lu-Cu at 2.2 GHz and spirals within 160 um; it is rated 2.07 dBm and its estimated area is 551,580 um2. On the trials' record its worst corners read: psat 7.62 dBm, de_peak 16.73 % and gain 3.92 dB, all at ss_hot_cap_low; mu_lead and mu_lag 1.022 at ss_cold; steady 0.192 % at ss_hot; de_6db 5.04 % at ss_hot_cap_low. The record reads Psat about 0.4 dB and peak DE about 0.7 points low there (see The shorter record against the signoff record), so on the signoff benches psat would lie near 8 dBm, and de_peak near 17.5 % against 25 %.
+
+The de_6db constraint binds the study: 22 of the completed trials fell below the seed's worst-corner de_6db (4.77 % at ss_hot_cap_low) and were ranked behind the feasible ones; the tanks' tuning angle and Xc, which trade de_6db for peak DE (review case P3), are held by it.
+
+### Random sampler
+
+    taskset -c 0,1 phoutphase optimise --sampler random --trials 100 --workers 2
+
+in the same checkout, with optuna's random sampler and seed 1, storage `build/optimise/pa_cell_random.db`, started at 02:04. We stopped its process at 03:03, after 20 trials, and resumed the stored study with four workers (`taskset -c 2-5 phoutphase optimise --sampler random --trials 80 --workers 4`); the two trials that were running then are recorded as failed with that reason. When this was written (03:05) it held 25 trials, of which 5 completed. Its trial 2 is the best feasible design of either study so far, margin -0.3066 (de_peak at ss_hot_cap_low): Xc 1.36 R_L, 228 fingers, 0.495 V on the lower gates, share 0.485, tanks at 89 deg, Lu-Cu at 2.2 GHz and spirals within 220 um, rated 0.48 dBm, with an estimated area of 698,850 um2, near the constraint's 720,000 um2. On the trials' record it reads psat 8.08 dBm, de_peak 17.34 % and gain 6.26 dB at ss_hot_cap_low, and de_6db 5.27 %. No feasible trial of TPE had spirals larger than 185 um, and TPE's completed trials went up to 205 um. The comparison of the two samplers waits for the random study's 100 trials.
+
+### What the studies leave open
+
+- No design of either study meets de_peak at ss_hot_cap_low; the best of TPE misses it by 8.3 points on the trials' record. The analysis of what bounds de_peak there, with three recorded attempts, the adoption of a trial and the signoff run on it are the next step.
+- The corner study (`phoutphase corner-study`) waits for the adopted design.
+
 ## Not covered
 
 - The study of 100 trials with each sampler and the adoption of its best trial, which are the next step.
