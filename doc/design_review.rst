@@ -530,3 +530,21 @@ Building ``phoutphase optimise`` and running its first studies on the PA cell's 
      - The rating's record of 40 cycles at 0.5 ps reads about 2 mV low at ff_cold against the stress bench's 120 cycles. The seed, rated to 1.5494 V at ff_cold 1 dB above 3.08 dBm, reads 1.5514 V there on the stress bench, so 48.6 mV and not 50 mV of row soa are left for extraction.
      - None yet: the rating's window is not moved by the record's error. The stress bench on the adopted design, which runs in every signoff run, gives the margin that is left.
      - ``phoutphase optimise --check-rating`` on ``study19`` (``doc/optimiser.md``, The rating against the stress bench).
+
+Extracted pa_core in the PA cell
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 40 30 26
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - X1
+     - high
+     - With signoff's extracted pa_core in place of its schematic, the cell misses psat at ss_hot, ss_hot_cap_low and ss_cold, and de_peak and gain everywhere.
+     - None yet.
+     - Not yet: no bench runs it (``signoff/pending``: psat, de_peak, gain).

@@ -189,7 +189,7 @@ Figures of `signoff run signoff/pa_cell.toml` on the schematic at commit 37b1c48
 
 The outphase and gain figures are those of the run at commit 177da91 to the last digit printed, and the theta plots differ from that run's only in the commit they name, since taking out the swing deck left both decks' sweeps as they were. The stress rows take the place of the swing deck's. Lead lower ds at tt reads 1.192 V against the swing deck's 1.200 V, because its peak lies at 0 deg between two coarse angles and is not refined (review case O5).
 
-At every corner the drain efficiency at back-off is far below 18 %, as the branch study's analysis predicts for a class-B stack held within 1.6 V. Peak efficiency is met only at ff_cold, and the gain misses at the three slow corners. Psat is met at every corner, with 0.53 dB to spare at ss_hot_cap_low. Row steady is met with little margin (0.182 % at ss_hot); a run at commit 3621c98, whose 15 deg grid sampled theta 146 deg at ss_cold, read 0.227 % there.
+At every corner the drain efficiency at back-off is far below 18 %, as the branch study's analysis predicts for a class-B stack held within 1.6 V. Peak efficiency is met only at ff_cold, and the gain misses at the three slow corners. Psat is met at every corner, with 0.53 dB to spare at ss_hot_cap_low. These figures take pa_core as drawn in its schematic. With its extracted netlist in its place, Psat misses at ss_hot, ss_hot_cap_low and ss_cold, and peak efficiency and gain miss at every corner. Row steady is met with little margin (0.182 % at ss_hot); a run at commit 3621c98, whose 15 deg grid sampled theta 146 deg at ss_cold, read 0.227 % there.
 
 ![Output power and drain efficiency against theta at tt](pa_cell/theta_tt.svg)
 
